@@ -1,0 +1,34 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all build stimulus sim test pytest signoff clean
+
+all: build
+
+# BUILD
+# The stimulus files are committed; a build writes them afresh and fails if the committed ones are stale.
+build:
+	$(PYTHON) -m ricsel.prbs build/stimulus
+	diff -r -x '*.bits' build/stimulus benches/stimulus
+	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+stimulus:
+	$(PYTHON) -m ricsel.prbs benches/stimulus
+
+# MAIN JOB
+sim: build
+	signoff sim signoff/ricsel.toml prbs --corner $(CORNER)
+
+# TESTS
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "Pending items (signoff/pending):"; cat signoff/pending
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

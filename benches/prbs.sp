@@ -1,0 +1,60 @@
+RICSEL prbs: whole circuit, PRBS7 at 3.125 Gb/s from 50 ohm legs into the VCSEL model
+.param vdd=1.2 vddh=3.3 swing=0.2
+.include ../circuit/ricsel.sp
+.include stimulus/prbs.inc
+.include parts.inc
+
+* SUPPLIES
+vvdda vdda 0 {vdd}
+vvddh vddh 0 {vddh}
+
+xsource data inp inn input_source
+xreference vdda iref reference_source
+xvcsel out vcsel
+
+* Released at {release} with a 100 ps edge, swinging to the corner's vdda.
+vpd pd 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+xdut inp inn pd iref out vdda vddh 0 ricsel
+
+.save i(v.xvcsel.vjunction) i(vvdda) i(vvddh) v(xdut.sp) v(xdut.sn) v(xdut.xdriver.tail)
+.save @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vds] @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vdss]
+.save @n.xdut.xpreamp.xmln.nsg13_hv_nmos[vds] @n.xdut.xpreamp.xmln.nsg13_hv_nmos[vdss]
+.save @n.xdut.xdriver.xtail.nsg13_lv_nmos[vds] @n.xdut.xdriver.xtail.nsg13_lv_nmos[vdss]
+.csparam stop_time={stop_time}
+
+* FIGURES
+.param window_start={first_bit+4*bit_period} window_stop={first_bit+measured_bits*bit_period}
+.meas tran idda avg i(vvdda) from={window_start} to={window_stop}
+.meas tran iddh avg i(vvddh) from={window_start} to={window_stop}
+.meas tran power_mw param='-(idda*vdd+iddh*vddh)*1e3'
+.csparam window_start={window_start}
+.csparam window_stop={window_stop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $&stop_time 0 20p
+let ivcsel = i(v.xvcsel.vjunction)
+wrdata prbs_wave.txt ivcsel
+let common = (v(xdut.sp)+v(xdut.sn))/2
+let difference = v(xdut.sp)-v(xdut.sn)
+meas tran balanced_early find common when difference=0 td=window_start cross=20
+meas tran balanced_late find common when difference=0 td=window_start cross=120
+meas tran tail_node_min min v(xdut.xdriver.tail) from=window_start to=window_stop
+meas tran swing_low min difference from=window_start to=window_stop
+meas tran swing_high max difference from=window_start to=window_stop
+let sp_sn_balanced_mv = (balanced_early+balanced_late)/2*1e3
+let sp_sn_swing_mv = (swing_high-swing_low)*1e3
+let tail_node_min_mv = tail_node_min*1e3
+let load_p = @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vds]-@n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vdss]
+let load_n = @n.xdut.xpreamp.xmln.nsg13_hv_nmos[vds]-@n.xdut.xpreamp.xmln.nsg13_hv_nmos[vdss]
+let tail = @n.xdut.xdriver.xtail.nsg13_lv_nmos[vds]-@n.xdut.xdriver.xtail.nsg13_lv_nmos[vdss]
+meas tran load_p_least min load_p from=window_start to=window_stop
+meas tran load_n_least min load_n from=window_start to=window_stop
+meas tran tail_least min tail from=window_start to=window_stop
+let load_headroom_mv = min(load_p_least,load_n_least)*1e3
+let tail_headroom_mv = tail_least*1e3
+print sp_sn_balanced_mv sp_sn_swing_mv tail_node_min_mv load_headroom_mv tail_headroom_mv
+quit
+.endc
+.end

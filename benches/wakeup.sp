@@ -1,0 +1,39 @@
+RICSEL wakeup: power-down released at 20 ns with data held high (xhigh) and held low (xlow)
+.param vdd=1.2 vddh=3.3 swing=0.2
+.include ../circuit/ricsel.sp
+.include parts.inc
+
+* SUPPLIES
+vvdda vdda 0 {vdd}
+vvddh vddh 0 {vddh}
+
+* POWER-DOWN
+* Released at 20 ns with a 100 ps edge, swinging to the corner's vdda.
+vpd pd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+
+* DATA HIGH
+vdata_high data_high 0 1
+xsource_high data_high inp_high inn_high input_source
+xreference_high vdda iref_high reference_source
+xhigh inp_high inn_high pd iref_high out_high vdda vddh 0 ricsel
+xvcsel_high out_high vcsel
+
+* DATA LOW
+vdata_low data_low 0 -1
+xsource_low data_low inp_low inn_low input_source
+xreference_low vdda iref_low reference_source
+xlow inp_low inn_low pd iref_low out_low vdda vddh 0 ricsel
+xvcsel_low out_low vcsel
+
+.save i(v.xvcsel_high.vjunction) i(v.xvcsel_low.vjunction)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 420n 0 0.2n
+let ihigh = i(v.xvcsel_high.vjunction)
+let ilow = i(v.xvcsel_low.vjunction)
+wrdata wakeup_wave.txt ihigh ilow
+quit
+.endc
+.end

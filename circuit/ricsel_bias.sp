@@ -1,0 +1,114 @@
+.subckt ricsel_bias iref pd ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh vss
+
+* REFERENCE
+* The diode closes through a switch, so the pin floats to vdda asleep and draws nothing.
+xref ngate ngate vss vss sg13_lv_nmos w=10u l=4u ng=2                     $ 50 uA, unit, sigma 0.6 mV
+xrefswitch iref pdhb ngate vss sg13_hv_nmos w=4u l=0.45u ng=1            $ 20 mV drop
+xngatepark ngate pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park to vss
+
+* NMOS OUTPUTS
+xsink sinkdrain ngate vss vss sg13_lv_nmos w=20u l=4u ng=4               $ 100 uA into PMOS master
+xsinkcascode pcasc ncasc sinkdrain vss sg13_hv_nmos w=40u l=1u ng=8
+xbias biasdrain ngate vss vss sg13_lv_nmos w=40u l=4u ng=8               $ ibias 200 uA
+xbiascascode ibias ncasc biasdrain vss sg13_hv_nmos w=80u l=1u ng=16
+
+* NMOS CASCODE GATE
+* A replica stack puts every lv drain at the reference VGS, because lv current moves 1.5% per 100 mV of VDS.
+xreplica replicadrain replicadrain vss vss sg13_lv_nmos w=5u l=4u ng=1    $ 25 uA, unit density
+xreplicacascode ncasc ncasc replicadrain vss sg13_hv_nmos w=10u l=1u ng=2 $ cascode density
+xreplicafeed replicamid pgate vddh vddh sg13_hv_pmos w=12u l=2u ng=2     $ 25 uA
+xreplicafeedcascode ncasc pcasc replicamid replicamid sg13_hv_pmos w=12u l=0.5u ng=2
+xtrickle ncasc pdh vddh vddh sg13_hv_pmos w=0.5u l=20u ng=1             $ about 1 uA, breaks the start-up deadlock
+xncascpark ncasc pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park to vss
+
+* WAKE KICK
+* For about 10 ns after release the kick pushes charge into ngate and ncasc and pulls pcasc and pgate down,
+* since the reference alone takes 40 ns to charge ngate and the PMOS gates wait on both.
+xkickres pdh delayed vss rppd w=0.5u l=190u b=0                           $ 100 kohm
+xkickcap delayed vss cap_cmim w=8u l=8u                                   $ 0.1 pF, tau 10 ns
+xkickoffup kickoff delayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1
+xkickoffdown kickoff delayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xncasckickon ncasckick pdh vddh vddh sg13_hv_pmos w=1u l=1u ng=1         $ about 50 uA
+xncasckick ncasc kickoff ncasckick ncasckick sg13_hv_pmos w=4u l=0.4u ng=1
+xngatekickon ngatekick pdh vdda vdda sg13_hv_pmos w=8u l=0.4u ng=1       $ about 50 uA
+xngatekick ngate kickoff ngatekick ngatekick sg13_hv_pmos w=16u l=0.4u ng=2
+xpcasckickon pcasckick pdhb vss vss sg13_hv_nmos w=0.5u l=2u ng=1        $ about 75 uA
+xpcasckick pcasc delayed pcasckick vss sg13_hv_nmos w=2u l=0.45u ng=1    $ tapers with the delay
+xpgatekickon pgatekick pdhb vss vss sg13_hv_nmos w=1u l=1u ng=1          $ about 200 uA
+xpgatekick pgate delayed pgatekick vss sg13_hv_nmos w=2u l=0.45u ng=1
+
+* PMOS MASTER
+xmaster pgate pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8               $ 100 uA, overdrive 0.4 V
+xmastercascode pcasc pcasc pgate pgate sg13_hv_pmos w=48u l=0.5u ng=8    $ own well, no body effect
+xpgatepark pgate pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1            $ park to vddh
+xpcascpark pcasc pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1            $ park to vddh
+
+* PMOS OUTPUTS
+xbuf bufmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ibuf 100 uA
+xbufcascode ibuf pcasc bufmid bufmid sg13_hv_pmos w=48u l=0.5u ng=8
+xpre premid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ipre 100 uA
+xprecascode ipre pcasc premid premid sg13_hv_pmos w=48u l=0.5u ng=8
+xrail railmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                $ irail 100 uA
+xrailcascode irail pcasc railmid railmid sg13_hv_pmos w=48u l=0.5u ng=8
+xmod modmid pgate vddh vddh sg13_hv_pmos w=96u l=2u ng=16                 $ imod 200 uA
+xmodcascode imod pcasc modmid modmid sg13_hv_pmos w=96u l=0.5u ng=16
+
+* INPUT INVERTER
+xinputup wake pd vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1
+xinputdown wake pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+
+* LEVEL SHIFTER
+xshiftsleepup sleep wakehigh vddh vddh sg13_hv_pmos w=1u l=1u ng=1       $ weak, pull-downs win at vdda 1.14 V
+xshiftwakeup wakehigh sleep vddh vddh sg13_hv_pmos w=1u l=1u ng=1
+xshiftsleepdown sleep wake vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+xshiftwakedown wakehigh pd vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+
+* VDDA ABSENT DETECTOR
+* The capacitor sets absent high when vddh ramps up alone. If vdda is lost while awake, only the
+* leakage of the wide off PMOS lifts absent, which takes milliseconds, since nothing else may draw current.
+xabsentdown absent vdda vss vss sg13_hv_nmos w=2u l=1u ng=1              $ beats the holder at vdda 1.14 V
+xabsentleak absent vddh vddh vddh sg13_hv_pmos w=20u l=0.4u ng=2         $ leakage tip
+xabsenthold absent absentb vddh vddh sg13_hv_pmos w=0.5u l=10u ng=1      $ weak holder, 4 uA
+xabsentbup absentb absent vddh vddh sg13_hv_pmos w=0.5u l=1u ng=1
+xabsentbdown absentb absent vss vss sg13_hv_nmos w=2u l=0.45u ng=1       $ low trip point
+xabsentcap absent vddh cap_cmim w=3u l=3u                                 $ 14 fF
+xabsentforce wakehigh absent vss vss sg13_hv_nmos w=4u l=0.45u ng=1       $ beats xshiftwakeup
+
+* PDH AND PDHB DRIVERS
+xsleepbufup sleepbuf sleep vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1
+xsleepbufdown sleepbuf sleep vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xpdhup pdh sleepbuf vddh vddh sg13_hv_pmos w=12u l=0.4u ng=2             $ 0.3 pF
+xpdhdown pdh sleepbuf vss vss sg13_hv_nmos w=6u l=0.45u ng=1
+xwakebufup wakebuf wakehigh vddh vddh sg13_hv_pmos w=8u l=0.4u ng=2
+xwakebufdown wakebuf wakehigh vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xpdhbup pdhb wakebuf vddh vddh sg13_hv_pmos w=40u l=0.4u ng=4            $ 1 pF
+xpdhbdown pdhb wakebuf vss vss sg13_hv_nmos w=20u l=0.45u ng=2
+
+* PDL AND PDLB DRIVERS
+* pdl is taken from pdh, so the vdda signals switch after the vddh ones at assertion.
+xlevelup pdlbint pdh vdda vdda sg13_hv_pmos w=16u l=0.4u ng=2
+xleveldown pdlbint pdh vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xpdlup pdl pdlbint vdda vdda sg13_hv_pmos w=40u l=0.4u ng=4               $ 0.2 pF from 1.14 V
+xpdldown pdl pdlbint vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+xpdlbup pdlb pdl vdda vdda sg13_hv_pmos w=40u l=0.4u ng=4
+xpdlbdown pdlb pdl vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+
+* WIRES
+* estimated wire load
+ciref iref vss 20f    $ estimated wire load
+cpd pd vss 20f        $ estimated wire load
+cibuf ibuf vss 30f    $ estimated wire load
+cipre ipre vss 30f    $ estimated wire load
+cirail irail vss 30f  $ estimated wire load
+cimod imod vss 30f    $ estimated wire load
+cibias ibias vss 30f  $ estimated wire load
+cpdl pdl vss 30f      $ estimated wire load
+cpdlb pdlb vss 30f    $ estimated wire load
+cpdh pdh vss 30f      $ estimated wire load
+cpdhb pdhb vss 30f    $ estimated wire load
+cngate ngate vss 10f  $ estimated wire load
+cpgate pgate vss 10f  $ estimated wire load
+cpcasc pcasc vss 10f  $ estimated wire load
+cncasc ncasc vss 10f  $ estimated wire load
+
+.ends

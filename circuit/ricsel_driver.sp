@@ -1,0 +1,62 @@
+.subckt ricsel_driver sp sn out imod ibias pdl pdlb pdh pdhb vdda vddh vss
+
+* MODULATION TAIL
+xmodref imod imod modref_s vss sg13_lv_nmos w=52u l=0.8u ng=2 $ 200 uA diode, 2 of 33 fingers
+xmodref_foot modref_s pdhb vss vss sg13_hv_nmos w=24u l=0.45u ng=2 $ copies the footer drop
+xtail tail imod tail_s vss sg13_lv_nmos w=858u l=0.8u ng=33 $ 3.3 mA, Vdsat 0.1 V
+xtail_foot tail_s pdhb vss vss sg13_hv_nmos w=396u l=0.45u ng=33 $ 12 mV at 3.3 mA
+xmodpark imod pdl vss vss sg13_lv_nmos w=2u l=0.13u
+
+* STEERING PAIR
+xswitch_n drain_n sn tail vss sg13_lv_nmos w=160u l=0.13u ng=16 $ 2% off current at ss_hot, 250 mVpp a side
+xswitch_p drain_p sp tail vss sg13_lv_nmos w=160u l=0.13u ng=16
+xcasc_n out vcn drain_n vss sg13_hv_nmos w=200u l=0.45u ng=20 $ low overdrive, caps the off drain
+xcasc_p dummy vcn drain_p vss sg13_hv_nmos w=200u l=0.45u ng=20
+xdummy vddh dummy vss rppd w=20u l=3.6u b=0 $ 50 ohm
+* The dummy node gets the anode's time constant, so both cascodes kick vcn alike.
+xdummy_cap vddh dummy cap_cmim w=24u l=24u $ 0.86 pF
+
+* CASCODE GATE VCN
+xvcn_source vcn_s ibias vddh vddh sg13_hv_pmos w=6.5u l=0.6u ng=1 $ one source finger, 50 uA
+xvcn_casc vcn vcp vcn_s vddh sg13_hv_pmos w=3.4u l=0.4u ng=1 $ one cascode finger
+xvcn_r vcn vcn_r vss rppd w=1u l=67u b=0 $ 0.8 V sets the switch drains
+xvcn_replica vcn_r vcn_r vcn_f vss sg13_hv_nmos w=3u l=0.45u ng=1 $ cascode density
+xvcn_foot vcn_f pdhb vss vss sg13_hv_nmos w=6u l=0.45u ng=1
+xvcn_park vdda pdh vcn vss sg13_hv_nmos w=2u l=0.45u ng=1
+xvcn_cap vcn vss cap_cmim w=26u l=26u $ 1 pF
+
+* PMOS SOURCE
+xsource vx ibias vddh vddh sg13_hv_pmos w=604.5u l=0.6u ng=93 $ 4.65 mA at VDS 0.3 V, triode edge
+xsource_ref vx_ref ibias vddh vddh sg13_hv_pmos w=26u l=0.6u ng=4 $ 200 uA, 4 of 93 fingers
+xcasc_source out vcp vx vddh sg13_hv_pmos w=316.2u l=0.4u ng=93 $ 0.3 pF on the anode
+xcasc_ref ref_drain vcp vx_ref vddh sg13_hv_pmos w=13.6u l=0.4u ng=4
+xref_shift ref_drain ibias vss rppd w=2u l=13.8u b=0 $ lifts the reference cascode drain to the anode level
+xvgp_park ibias pdhb vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ small, its gate edge kicks the source gate
+
+* CASCODE GATE VCP
+* The source VDS is the drop across xvcp_top at the replica current.
+xvcp_switch vcp_s pdh vddh vddh sg13_hv_pmos w=12u l=0.4u ng=1
+xvcp_top vcp_s vcp_t vss rppd w=1u l=23u b=0 $ 0.3 V at 50 uA
+xvcp_replica vcp vcp vcp_t vddh sg13_hv_pmos w=3.4u l=0.4u ng=1 $ one cascode finger
+xvcp_casc vcp vcn vcp_d vss sg13_hv_nmos w=2u l=0.45u ng=1 $ keeps the sink's drain low
+xvcp_sink vcp_d imod vcp_f vss sg13_lv_nmos w=13u l=0.8u ng=1 $ half a tail finger, 50 uA
+xvcp_foot vcp_f pdhb vss vss sg13_hv_nmos w=6u l=0.45u ng=1
+xvcp_park vdda pdh vcp vss sg13_hv_nmos w=1u l=2u ng=1 $ weak, so the source gate parks first
+* vcp is decoupled hard because the anode kicks it through the cascode, and the source in triode turns 1 mV into 0.3%.
+xvcp_cap vcp vss cap_cmim w=64u l=64u $ 6 pF
+
+* WIRING
+csp sp vss 10f $ estimated wire load
+csn sn vss 10f $ estimated wire load
+cout out vss 50f $ estimated wire load
+cimod imod vss 20f $ estimated wire load
+cibias ibias vss 20f $ estimated wire load
+cpdl pdl vss 10f $ estimated wire load
+cpdlb pdlb vss 10f $ estimated wire load
+cpdh pdh vss 10f $ estimated wire load
+cpdhb pdhb vss 10f $ estimated wire load
+ctail tail vss 10f $ estimated wire load
+cvcn vcn vss 20f $ estimated wire load
+cvcp vcp vss 20f $ estimated wire load
+
+.ends ricsel_driver

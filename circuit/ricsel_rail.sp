@@ -1,0 +1,56 @@
+.subckt ricsel_rail bp bn vrail irail pdl pdh pdhb vdda vddh vss
+
+* REPLICA, ONE TENTH OF A PRE-AMPLIFIER HALF
+xrcp bp level vss rhigh w=1u l=13u b=0                   $ 19 kohm, common mode of bp and bn
+xrcn bn level vss rhigh w=1u l=13u b=0                   $ 19 kohm
+xmri replica level rtail vss sg13_lv_nmos w=10u l=0.2u ng=1   $ one pair finger, 250 uA
+xmrl vdda rgate replica vss sg13_hv_nmos w=8u l=0.45u ng=1    $ one load finger, drain on vdda as in the pre-amplifier
+xrrg vrail rgate vss rppd w=2u l=2u b=0                  $ as the load gate resistor
+xmrt rtail irail rfoot vss sg13_lv_nmos w=12.5u l=0.5u ng=5   $ 250 uA, tail finger density
+xmrf rfoot pdhb vss vss sg13_hv_nmos w=12.5u l=0.45u ng=5     $ footer, same density
+xmd irail irail dfoot vss sg13_lv_nmos w=5u l=0.5u ng=2  $ diode, 100 uA
+xmdf dfoot pdhb vss vss sg13_hv_nmos w=5u l=0.45u ng=2   $ diode footer
+xmk irail pdl vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ park
+xrs replica sense vss rhigh w=1u l=7u b=0                $ 10 kohm, lets the loop bench force the sense
+
+* TARGET, THREE QUARTERS OF VDDA
+* A resistor ratio holds to well under 1%, while an absolute rppd value spreads 10 %
+* and would move a current-times-resistor target out of the 0.80 to 0.90 V window.
+* The window's ceiling follows vdda less the load overdrive, so a fraction of vdda tracks it.
+xrt1 vdda target vss rhigh w=1u l=17u b=0                $ 25 kohm
+xrt2 target t2 vss rhigh w=1u l=17u b=0                  $ 25 kohm
+xrt3 t2 t3 vss rhigh w=1u l=17u b=0                      $ 25 kohm
+xrt4 t3 tsink vss rhigh w=1u l=17u b=0                   $ 25 kohm
+xmtf tsink pdhb vss vss sg13_hv_nmos w=2u l=0.45u ng=1   $ footer, 12 uA
+
+* ERROR AMPLIFIER BIAS
+xmbm bsink irail bfoot vss sg13_lv_nmos w=2.5u l=0.5u ng=1  $ 50 uA
+xmbf bfoot pdhb vss vss sg13_hv_nmos w=2.5u l=0.45u ng=1  $ footer
+xmbc pbias vdda bsink vss sg13_hv_nmos w=10u l=0.45u ng=2 $ holds the lv drain below vdda
+xmpb pbias pbias vddh vddh sg13_hv_pmos w=16u l=1u ng=4  $ diode, 50 uA
+
+* ERROR AMPLIFIER
+xmpt ptail pbias vddh vddh sg13_hv_pmos w=16u l=1u ng=4  $ 50 uA
+xmpa da sense ptail vddh sg13_hv_pmos w=16u l=1u ng=4    $ sense input, 25 uA
+xmpr db target ptail vddh sg13_hv_pmos w=16u l=1u ng=4   $ target input, 25 uA
+xmna da da vss vss sg13_hv_nmos w=4u l=1u ng=2           $ diode, 25 uA
+xmnb db db vss vss sg13_hv_nmos w=4u l=1u ng=2           $ diode, 25 uA
+xmnc pgate da vss vss sg13_hv_nmos w=16u l=1u ng=8       $ 100 uA, mirror gain 4
+xmno vrail db vss vss sg13_hv_nmos w=16u l=1u ng=8       $ pull-down, 100 uA
+xmpd pgate pgate vddh vddh sg13_hv_pmos w=32u l=1u ng=8  $ diode, 100 uA
+xmpo vrail pgate vddh vddh sg13_hv_pmos w=32u l=1u ng=8  $ pull-up, 100 uA
+xcd vrail vss cap_cmim w=28u l=28u                       $ 1.2 pF decoupling
+
+* POWER-DOWN PARKING
+xkb pbias pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1
+xkp pgate pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1
+xka da pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkd db pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkr vrail pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1     $ pulls vrail to vss, small for little kick
+xkq replica pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ holds the sense low, so it does not kick the amplifier at release
+
+* WIRES
+cwr vrail vss 20f                                        $ estimated wire load
+cwi irail vss 5f                                         $ estimated wire load
+cwc level vss 5f                                         $ estimated wire load
+.ends ricsel_rail

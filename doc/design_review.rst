@@ -1,0 +1,146 @@
+Plan review
+===========
+
+Before any circuit was drawn, the plan of RICSEL was read against the specification by reviewers who had no part
+in it. They worked concrete cases through the plan by hand at the worst corners and reported only faults that they
+could show. A second reading of the plan added two cases on the sleep current and the mean-current budget. Every
+finding was accepted, and no limit of the specification was eased.
+
+The last column says what covers each case and whether it has been run. "Runs in CI" means that ``signoff run``
+executes the bench at the corners named, whatever the result; the figures are in the README's results table.
+
+Serious
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - At vdda 1.14 V on the slow corners the hv loads leave the pre-amplifier output no more than about 0.86 to
+       0.90 V, while the steering pair's threshold plus the tail's Vdsat need 0.84 V and more, so the tail leaves
+       saturation at every crossing.
+     - The DC chain is planned as windows at the slow corners: sp/sn 0.80 to 0.90 V at balance, at least 500 mVppd,
+       tail Vdsat at most 0.1 V, and a steering pair a little longer than minimum for a lower threshold.
+     - prbs prints the least VDS less Vdsat of the loads and of the tail, the lowest tail node and the balanced
+       sp/sn level, and holds the first two to 50 mV (rows load_headroom and tail_headroom). Runs in CI at every
+       corner. The slow-and-cold crossing is not run yet.
+   * - R2
+     - A replica with its load drain on vddh copies a device at 2.4 V VDS instead of 0.3 V, and DIBL puts the real
+       outputs 50 to 100 mV below target.
+     - The replica's load drain is on vdda, and the replica is a 1:10 half circuit of the pre-amplifier.
+     - railloop prints the replica output less the pre-amplifier's balanced level (row replica_tracking, 15 mV).
+       Runs in CI at every corner. The sweep of vdda from 1.14 to 1.26 V at each corner is not run yet.
+   * - R3
+     - A wake-up time measured against the run's own end value passes a macro that never wakes, at about 0 ns.
+     - The final value must lie within 10% of the design level and be still over the last 100 ns, or the figure
+       is not printed and its row fails.
+     - Tests of the measure: stuck at zero fails, settling at 400 ns reads 400 ns, a step at 120 ns reads 120 ns.
+       The planted fault that holds the level shifter in power-down is not built yet.
+   * - R4
+     - With data high the VCSEL carries the PMOS source alone, so wake-up cannot see a rail, pre-amplifier or
+       steering pair that never starts.
+     - The locked row rail_startup times a wake-up with data held low, held to 1.35 mA within 10%.
+     - wakeup prints wake_low_ns. Runs in CI at every corner. The planted fault on the rail amplifier's enable is
+       not built yet.
+   * - R5
+     - At 200 mVppd at the pins the chain delivers only 270 to 360 mVppd at sp/sn and steers 2.0 to 2.5 mA,
+       under the 2.97 mA minimum.
+     - The input range is 400 to 800 mVppd at the pins, from legs that swing 200 mV each way open circuit.
+     - The locked rows run at 400 mVppd. Rows function_wide_input and modulation_wide_input run prbs at
+       800 mVppd. Runs in CI at every corner.
+   * - R6
+     - The 4.65 mA cascoded hv PMOS source is 0.9 to 1.3 mm wide and puts 0.5 to 0.7 pF on the anode. With the
+       NMOS cascode and wiring the anode carries 1.5 to 1.8 pF, and the edge reaches 118 to 141 ps.
+     - The budget counts the sized devices and gives the switch edge 40 ps. The original's feed-forward is kept
+       in reserve for an extracted worst corner above 120 ps.
+     - anode prints the anode capacitance at every corner, and prbs the edges. Runs in CI on the schematic. The
+       extracted driver is not drawn yet.
+   * - R7
+     - The input buffer had no hv device in its supply path. Its lv tail leaks 0.3 to 8 uA asleep at ff_hot.
+     - An hv footer on pdhb in the buffer's tail, and the same rule in every block.
+     - sleep at ff_hot, with its split by block and rail. Runs in CI at every corner.
+   * - R8
+     - At 93:1 from 50 uA the PMOS source's gate holds 7 to 14 pF and takes 160 to 300 ns to slew.
+     - imod and ibias references of 200 uA, and a serial wake budget of 40 ns for the bias tree and 60 ns for the
+       local gates.
+     - wakeup at every corner. Runs in CI. Wake-up over mismatch samples is not run yet.
+   * - R9
+     - At ss_cold a tail at 0.2 V Vdsat loses 3 to 9% at the crossings, and with the source 4% high the mean reaches
+       3.33 mA.
+     - Tail Vdsat at most 0.1 V, switch pair at 0.15 V overdrive at ss_cold, accuracy split 3% for the source and
+       4% for the tail.
+     - prbs at ss_cold prints imod_ma, imean_ma and the lowest tail node. Runs in CI. The slow-and-cold crossing
+       at vdda 1.14 V is not run yet.
+   * - S1
+     - A sleep figure that sums the two supply currents cancels current that flows from vddh into vdda, for
+       example through a diode-connected vcp generator whose pull-down is cut while vcp is parked at vdda.
+     - sleep averages each rail on its own and adds only the current drawn. No vddh-to-vdda path may pass through
+       an on device asleep.
+     - sleep prints isleep_vdda_ua and isleep_vddh_ua beside isleep_ua, and a split by block and rail. Runs in CI
+       at every corner.
+   * - S2
+     - Corner errors of 3% and 4% take 6.8% of the mean's 10%, and the mismatch budget adds 3.15% sigma, so about
+       one part in six misses 2.7 to 3.3 mA at the worst corner. No row measures the mean over mismatch.
+     - The source chain's sigma is budgeted near 0.6% so that corner error plus three sigma fits in 10%. match
+       prints the mean current of each sample.
+     - Row mean_current_mismatch holds every one of 30 fixed-seed samples to 2.7 to 3.3 mA. Runs in CI at the
+       typical corner. The same samples at the worst corner are not run yet.
+
+Minor
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The pre-amplifier's tail had 0.07 to 0.13 V at the slow corners because bp/bn sat near 0.87 V.
+     - The input buffer's load drop is at most 0.14 V.
+     - Block bench of the input buffer at ss_cold. Not a CI row.
+   * - A 290 ohm dummy swings 0.96 V and kicks vcn by 70 to 125 fC an edge.
+     - The dummy is near 50 ohm, and vcn is decoupled.
+     - Block bench of the driver. Not a CI row.
+   * - A 1:1 replica of a 2.5 mA load draws 2.5 mA from vddh.
+     - The replica is 1:10.
+     - prbs prints power_mw (row active_power at tt).
+   * - "800 mVppd open circuit" could be built as 800 mVppd at the pins and hide gain margin.
+     - The legs swing 200 mV each way open circuit.
+     - The bench's input source, shared by every whole-circuit bench.
+   * - With vcn parked at vss the dummy cascode held 3.465 V from gate to drain for the whole sleep.
+     - vcn and vcp park at vdda, with an hv footer in the tail path.
+     - Block bench of the driver asleep. Not a CI row.
+   * - A sleep current in ngspice's sign convention is negative and would meet a maximum.
+     - sleep prints the current drawn as positive.
+     - sleep, every corner.
+   * - A fixed 1.2 V pd driver is 60 mV off vdda at the outer corners.
+     - pd swings to the corner's vdda.
+     - wakeup and sleep.
+   * - A linear VCSEL model holds the anode at 2.2 V asleep and lets current reverse.
+     - The VCSEL branch blocks reverse current.
+     - Every whole-circuit bench.
+   * - With data low at release the VCSEL shows the one level until vrail is up, and at assertion the tail could be
+       cut before the PMOS source parks.
+     - The PMOS source parks first, and wakeup reports the stray charge.
+     - wakeup prints stray_charge_pc. The order at assertion is checked on the bias block bench only.
+   * - The fully switched pair moves sp/sn about 60 mV above the balanced level.
+     - The window is defined at balance.
+     - prbs prints sp_sn_balanced_mv.
+   * - The 50 mV of headroom margin is shared with wire drop at 8 mA and the source's own error.
+     - The budget says so.
+     - Not measured until the driver is drawn.
+   * - The sized driver needs 11,000 to 17,000 um2.
+     - The area budget is 0.02 mm2 for the driver.
+     - Not measured until the driver is drawn.
+   * - Whole-circuit transients take about 4 CPU minutes each.
+     - match uses at most 16 bits.
+     - The CI run time, printed by .ci/run.
+   * - A single uncascoded hv PMOS source would be 40% narrower.
+     - Not taken: the specification asks for a cascoded source.
+     - None needed.

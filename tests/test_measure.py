@@ -1,0 +1,217 @@
+import math
+
+import numpy
+import pytest
+
+from ricsel import measure, prbs
+from tests import waveforms
+
+BITS = prbs.prbs7() * 2
+LN4 = math.log(4)
+
+
+@pytest.fixture(scope="module")
+def clean():
+    return waveforms.single_pole(BITS)
+
+
+def figures_of(wave, bits=BITS):
+    time, current, period, first = wave
+    figures, problem = measure.pattern(time, current, bits, period, first)
+    return figures, problem
+
+
+# PATTERN
+
+def test_clean_pattern_has_no_error(clean):
+    figures, problem = figures_of(clean)
+    assert problem == ""
+    assert figures["pattern_errors"] == 0
+
+
+def test_levels_and_mean(clean):
+    figures, _ = figures_of(clean)
+    assert figures["imod_ma"] == pytest.approx(3.3, abs=0.005)
+    # a slower fall than rise leaves 3.3 mA times 30 ps more charge at each of the 64 edge pairs
+    expected = (128 * 4.65 + 126 * 1.35) / 254 + 3.3 * 30e-12 * 64 / (254 * prbs.BIT_PERIOD)
+    assert figures["imean_ma"] == pytest.approx(expected, abs=0.003)
+
+
+def test_rise_and_fall_are_not_swapped(clean):
+    figures, _ = figures_of(clean)
+    assert figures["rise_ps"] == pytest.approx(50 * LN4, rel=0.03)
+    assert figures["fall_ps"] == pytest.approx(80 * LN4, rel=0.03)
+
+
+def test_double_modulation_reads_double():
+    figures, _ = figures_of(waveforms.single_pole(BITS, one=7.95e-3))
+    assert figures["imod_ma"] == pytest.approx(6.6, abs=0.01)
+
+
+def test_inverted_current_fails_every_bit():
+    figures, _ = figures_of(waveforms.single_pole(BITS, one=1.35e-3, zero=4.65e-3))
+    assert figures["pattern_errors"] > 100
+    assert figures["imod_ma"] < 0
+
+
+def test_one_wrong_bit_is_counted():
+    figures, _ = figures_of(waveforms.single_pole(BITS, flip=(40,)))
+    assert figures["pattern_errors"] == 1
+
+
+@pytest.mark.parametrize("latency", [0.2, 1.3, 2.7])
+def test_any_latency_within_the_lags(latency):
+    figures, _ = figures_of(waveforms.single_pole(BITS, latency=latency))
+    assert figures["pattern_errors"] == 0
+
+
+def test_flat_current_checks_nothing():
+    time = numpy.arange(0, 100e-9, 1e-12)
+    figures, problem = measure.pattern(time, numpy.full_like(time, 3e-3), BITS, prbs.BIT_PERIOD, 11.24e-9)
+    assert figures == {"pattern_errors": len(BITS)}
+    assert "no eye" in problem
+
+
+def _slow_edge_at(which, sense):
+    """A wave whose edges after the longest runs of one sense differ: the slow one first or second."""
+    longest = max(length for bit, _, length in prbs.runs(BITS) if bit == 1 - sense)
+    edges = [begin + length for bit, begin, length in prbs.runs(BITS) if bit == 1 - sense and length == longest]
+    return waveforms.single_pole(BITS, taus={edges[which]: 100e-12})
+
+
+@pytest.mark.parametrize("which", [0, 1])
+@pytest.mark.parametrize("sense,name", [(1, "rise_ps"), (0, "fall_ps")])
+def test_worst_edge_in_either_order(which, sense, name):
+    figures, _ = figures_of(_slow_edge_at(which, sense))
+    assert figures[name] == pytest.approx(100 * LN4, rel=0.03)
+
+
+def test_short_waveform_is_reported():
+    time, current, period, first = waveforms.single_pole(BITS)
+    keep = time < first + 100 * period
+    figures, problem = measure.pattern(time[keep], current[keep], BITS, period, first)
+    assert figures == {"pattern_errors": len(BITS)}
+    assert problem
+
+
+# WAKE-UP
+
+def _step(settle, level=4.65e-3, stop=600e-9, release=10e-9):
+    time = numpy.arange(0, stop, 0.1e-9)
+    current = numpy.where(time < release + settle, 0.0, level)
+    return time, current, release
+
+
+def test_clean_step_reads_its_time():
+    time, current, release = _step(120e-9)
+    settle, final = measure.wake(time, current, release, 4.65e-3)
+    assert settle == pytest.approx(120e-9, abs=0.2e-9)
+    assert final == pytest.approx(4.65e-3)
+
+
+def test_settling_at_400_ns_reads_400():
+    time, current, release = _step(400e-9, stop=700e-9)
+    settle, _ = measure.wake(time, current, release, 4.65e-3)
+    assert settle == pytest.approx(400e-9, abs=0.2e-9)
+
+
+def test_exponential_settling():
+    time = numpy.arange(0, 500e-9, 0.1e-9)
+    release, tau = 10e-9, 20e-9
+    current = 1.35e-3 * (1 - numpy.exp(-numpy.clip(time - release, 0, None) / tau))
+    settle, _ = measure.wake(time, current, release, 1.35e-3)
+    assert settle == pytest.approx(tau * math.log(20), rel=0.01)
+
+
+def test_stuck_at_zero_fails():
+    time = numpy.arange(0, 500e-9, 0.1e-9)
+    with pytest.raises(measure.MeasureError, match="outside 10%"):
+        measure.wake(time, numpy.full_like(time, 1e-9), 10e-9, 4.65e-3)
+
+
+def test_wrong_level_fails():
+    time, current, release = _step(50e-9, level=1.35e-3)
+    with pytest.raises(measure.MeasureError, match="outside 10%"):
+        measure.wake(time, current, release, 4.65e-3)
+
+
+def test_still_moving_fails():
+    time = numpy.arange(0, 500e-9, 0.1e-9)
+    current = 4.65e-3 * (0.9 + 0.2 * time / time[-1])
+    with pytest.raises(measure.MeasureError, match="still moves"):
+        measure.wake(time, current, 10e-9, 4.65e-3)
+
+
+def test_stray_charge():
+    time = numpy.arange(0, 300e-9, 0.1e-9)
+    current = numpy.where((time > 20e-9) & (time < 70e-9), 4.65e-3, 1.35e-3)
+    assert measure.stray_charge(time, current, 10e-9, 1.35e-3) == pytest.approx(165e-12, rel=0.01)
+
+
+# INPUTS
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "wave.txt"
+    waveforms.write_table(path, numpy.array([0.0, 1.0, 2.0]), ivcsel=numpy.array([1.0, 2.0, 3.0]))
+    time, columns = measure.read_table(path, ["ivcsel"])
+    assert list(columns["ivcsel"]) == [1.0, 2.0, 3.0]
+
+
+@pytest.mark.parametrize("text,message", [
+    (None, "missing"),
+    ("time ivcsel\n", "no waveform"),
+    ("time other\n0 1\n1 2\n2 3\n", "no column"),
+    ("time ivcsel\n0 1\n1 x\n2 3\n", "not numbers"),
+    ("time ivcsel\n0 1\n1 2 3\n2 3\n", "differ"),
+    ("time ivcsel\n0 1\n2 2\n1 3\n", "does not rise"),
+    ("time ivcsel\n0 1\n1 nan\n2 3\n", "not finite"),
+])
+def test_bad_tables_fail(tmp_path, text, message):
+    path = tmp_path / "wave.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_table(path, ["ivcsel"])
+
+
+def test_repeated_time_keeps_the_later_point(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("time ivcsel\n0 1\n1 2\n1 5\n2 3\n")
+    time, columns = measure.read_table(path, ["ivcsel"])
+    assert list(time) == [0, 1, 2]
+    assert list(columns["ivcsel"]) == [1, 5, 3]
+
+
+def test_garbled_stimulus_fails(tmp_path):
+    path = tmp_path / "prbs.inc"
+    path.write_text("* nothing here\n")
+    with pytest.raises(measure.MeasureError, match="not a stimulus"):
+        measure.read_stimulus(path)
+
+
+def test_command_prints_figures(tmp_path, capsys):
+    prbs.main([str(tmp_path)])
+    time, current, _, _ = waveforms.single_pole(BITS)
+    shift = 212.24e-9 - (prbs.START + 8 * prbs.BIT_PERIOD)
+    waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current)
+    assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc")]) == 0
+    out = capsys.readouterr().out
+    assert "pattern_errors = 0" in out
+    assert "imod_ma = 3.3" in out
+
+
+def test_command_fails_on_missing_waveform(tmp_path, capsys):
+    prbs.main([str(tmp_path)])
+    assert measure.main(["pattern", str(tmp_path / "none.txt"), str(tmp_path / "prbs.inc")]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_wake_command_omits_a_failed_figure(tmp_path, capsys):
+    time = numpy.arange(0, 400e-9, 0.1e-9)
+    high = numpy.where(time < 60e-9, 0.0, 4.65e-3)
+    waveforms.write_table(tmp_path / "wake.txt", time, ihigh=high, ilow=numpy.zeros_like(time))
+    assert measure.main(["wake", str(tmp_path / "wake.txt"), "--release-ns", "10"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("wake_ns = ")[1].split()[0]) == pytest.approx(50, abs=0.1)
+    assert "wake_low_ns =" not in out
+    assert "wake_low_ns not measured" in out
