@@ -10,7 +10,7 @@ all: build
 # The stimulus files are committed; a build writes them afresh and fails if the committed ones are stale.
 build:
 	$(PYTHON) -m ricsel.prbs build/stimulus
-	diff -r -x '*.bits' build/stimulus benches/stimulus
+	diff -r build/stimulus benches/stimulus
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 stimulus:

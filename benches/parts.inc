@@ -10,11 +10,11 @@ rinn inn_source inn 50
 .ends input_source
 
 * REFERENCE
-* 50 uA from vdda that stops pushing as the pin nears vdda, and sinks like a mirror's drain diode above it, so
-* cutting the reference is safe and leaves the pin at vdda.
+* 50 uA from vdda that stops pushing as the pin nears vdda and sinks at most 50 uA above it, like a mirror's drain,
+* so cutting the reference is safe and leaves the pin at vdda.
 .subckt reference_source vdda iref
 vsense vdda source 0
-biref source iref i=50u*(1-exp(min(v(iref)-v(source),0.25)/0.025))
+biref source iref i=50u*tanh((v(source)-v(iref))/0.025)
 .ends reference_source
 
 * VCSEL

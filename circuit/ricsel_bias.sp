@@ -64,10 +64,15 @@ xshiftsleepdown sleep wake vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 xshiftwakedown wakehigh pd vss vss sg13_hv_nmos w=8u l=0.45u ng=2
 
 * VDDA ABSENT DETECTOR
-* The capacitor sets absent high when vddh ramps up alone. If vdda is lost while awake, only the
-* leakage of the wide off PMOS lifts absent, which takes milliseconds, since nothing else may draw current.
+* The capacitor sets absent high when vddh ramps up alone. If vdda is lost while awake, the bleed lifts
+* absent within 2.5 us. It flows only while awake, and its long devices are gated by vdda,
+* so it draws about 20 nA with vdda present and three times that once vdda is gone.
+* The switch sits next to absent, so the long gates cannot couple a falling vdda into absent.
 xabsentdown absent vdda vss vss sg13_hv_nmos w=2u l=1u ng=1              $ beats the holder at vdda 1.14 V
 xabsentleak absent vddh vddh vddh sg13_hv_pmos w=20u l=0.4u ng=2         $ leakage tip
+xbleedupper bleedmid vdda vddh vddh sg13_hv_pmos w=0.3u l=200u ng=1      $ 16 to 26 nA awake
+xbleedlower bleedlow vdda bleedmid vddh sg13_hv_pmos w=0.3u l=200u ng=1  $ 51 to 74 nA without vdda
+xbleedswitch absent pdh bleedlow vddh sg13_hv_pmos w=0.3u l=0.4u ng=1    $ off asleep
 xabsenthold absent absentb vddh vddh sg13_hv_pmos w=0.5u l=10u ng=1      $ weak holder, 4 uA
 xabsentbup absentb absent vddh vddh sg13_hv_pmos w=0.5u l=1u ng=1
 xabsentbdown absentb absent vss vss sg13_hv_nmos w=2u l=0.45u ng=1       $ low trip point

@@ -28,7 +28,8 @@ Serious
        tail Vdsat at most 0.1 V, and a steering pair a little longer than minimum for a lower threshold.
      - prbs prints the least VDS less Vdsat of the loads and of the tail, the lowest tail node and the balanced
        sp/sn level, and holds the first two to 50 mV (rows load_headroom and tail_headroom). Runs in CI at every
-       corner. The slow-and-cold crossing is not run yet.
+       corner. The tail holds (111 mV least, ss_hot), the loads do not: they run in triode with vrail near 2.2 V
+       (-244 mV, ss_hot), and that row is pending. The slow-and-cold crossing is not run yet.
    * - R2
      - A replica with its load drain on vddh copies a device at 2.4 V VDS instead of 0.3 V, and DIBL puts the real
        outputs 50 to 100 mV below target.
@@ -76,14 +77,14 @@ Serious
        4% for the tail.
      - prbs at ss_cold prints imod_ma, imean_ma and the lowest tail node. Runs in CI. The slow-and-cold crossing
        at vdda 1.14 V is not run yet.
-   * - S1
+   * - S1 (second reading, case 1)
      - A sleep figure that sums the two supply currents cancels current that flows from vddh into vdda, for
        example through a diode-connected vcp generator whose pull-down is cut while vcp is parked at vdda.
      - sleep averages each rail on its own and adds only the current drawn. No vddh-to-vdda path may pass through
        an on device asleep.
      - sleep prints isleep_vdda_ua and isleep_vddh_ua beside isleep_ua, and a split by block and rail. Runs in CI
        at every corner.
-   * - S2
+   * - S2 (second reading, case 2)
      - Corner errors of 3% and 4% take 6.8% of the mean's 10%, and the mismatch budget adds 3.15% sigma, so about
        one part in six misses 2.7 to 3.3 mA at the worst corner. No row measures the mean over mismatch.
      - The source chain's sigma is budgeted near 0.6% so that corner error plus three sigma fits in 10%. match

@@ -94,7 +94,6 @@ def main(argv=None):
     for name, make in PATTERNS.items():
         preamble, measured, comment = make()
         (arguments.folder / f"{name}.inc").write_text(stimulus(name, preamble, measured, comment))
-        (arguments.folder / f"{name}.bits").write_text("".join(map(str, measured)) + "\n")
     return 0
 
 

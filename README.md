@@ -23,7 +23,37 @@ source delivers 4.65 mA into the anode.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one run of `signoff run signoff/ricsel.toml` (the sign-off step of `make test`) on
+2026-12-20, on the schematic netlists committed with this table. The schematics carry the kit's junction areas and
+estimated wire loads, and no block is drawn or extracted yet. "Worst" is the worst value over the corners tt,
+ss_cold, ss_hot and ff_hot, and the next column names where it fell. The model row and the saturation of the
+pre-amplifier loads are open, with their reasons in signoff/pending.
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| pattern errors, PRBS7, typical | 0 bits | 0 | tt | met |
+| pattern errors, PRBS7, every corner | 0 bits | 0 | all | met |
+| modulation current | 2.97 to 3.63 mA | 3.154 mA | ss_hot | met |
+| mean VCSEL current | 2.7 to 3.3 mA | 2.953 mA | ff_hot | met |
+| rise time, 20-80% | at most 140 ps | 122.2 ps | ss_hot | met |
+| fall time, 80-20% | at most 140 ps | 84.0 ps | ff_hot | met |
+| wake-up, data high | at most 200 ns | 44.0 ns | ff_hot | met |
+| rail start-up, data low | at most 200 ns | 57.7 ns | ff_hot | met |
+| power-down current | at most 2 uA | 0.022 uA | ff_hot | met |
+| active power | at most 60 mW | 33.9 mW | tt | met |
+| rail loop phase margin | at least 45 deg | 69.2 deg | ff_hot | met |
+| modulation sigma over 30 mismatch samples (stretch) | at most 3% | 0.80% | tt | met |
+| model agreement | at most 5% | not built | | open |
+| pattern errors at 800 mVppd | 0 bits | 0 | all | met |
+| modulation current at 800 mVppd | 2.97 to 3.63 mA | 3.463 mA | ff_hot | met |
+| mean current of each of 30 mismatch samples | 2.7 to 3.3 mA | 2.878 mA | tt | met |
+| pre-amplifier load VDS less Vdsat | at least 50 mV | -244 mV | ss_hot | open |
+| modulation tail VDS less Vdsat | at least 50 mV | 111 mV | ss_hot | met |
+| replica output less pre-amplifier common mode | within 15 mV | 0.003 mV | ff_hot | met |
+| anode capacitance, VCSEL included (stretch) | at most 1.75 pF | 1.234 pF | ss_hot | met |
+
+The prbs bench also prints the balanced sp/sn level (863 mV at ss_hot to 954 mV at ff_hot, since the rail's
+target follows vdda) and the sp/sn swing, which is 491 mVppd at ff_hot and 611 to 704 mVppd elsewhere.
 
 ## Ports
 
