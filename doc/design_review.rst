@@ -28,8 +28,8 @@ Serious
        tail Vdsat at most 0.1 V, and a steering pair a little longer than minimum for a lower threshold.
      - prbs prints the least VDS less Vdsat of the loads and of the tail, the lowest tail node and the balanced
        sp/sn level, and holds the first two to 50 mV (rows load_headroom and tail_headroom). Runs in CI at every
-       corner. The tail holds (111 mV least, ss_hot), the loads do not: they run in triode with vrail near 2.2 V
-       (-244 mV, ss_hot), and that row is pending. The slow-and-cold crossing is not run yet.
+       corner. In the schematic run of 2026-12-20 the tail holds (111 mV least, ss_hot) and the loads do not.
+       They run in triode with vrail near 2.2 V (-244 mV, ss_hot), and that row is pending. The slow-and-cold crossing is not run yet.
    * - R2
      - A replica with its load drain on vddh copies a device at 2.4 V VDS instead of 0.3 V, and DIBL puts the real
        outputs 50 to 100 mV below target.
@@ -89,8 +89,9 @@ Serious
        one part in six misses 2.7 to 3.3 mA at the worst corner. No row measures the mean over mismatch.
      - The source chain's sigma is budgeted near 0.6% so that corner error plus three sigma fits in 10%. match
        prints the mean current of each sample.
-     - Row mean_current_mismatch holds every one of 30 fixed-seed samples to 2.7 to 3.3 mA. Runs in CI at the
-       typical corner. The same samples at the worst corner are not run yet.
+     - Row mean_current_mismatch holds every one of 30 fixed-seed samples at each of the four corners to 2.7 to
+       3.3 mA. Runs in CI. The schematic run of 2026-12-20 gave 2.835 to 3.078 mA, with a sigma of 1.5% at
+       ff_hot.
 
 Minor
 -----

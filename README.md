@@ -46,7 +46,7 @@ pre-amplifier loads are open, with their reasons in signoff/pending.
 | model agreement | at most 5% | not built | | open |
 | pattern errors at 800 mVppd | 0 bits | 0 | all | met |
 | modulation current at 800 mVppd | 2.97 to 3.63 mA | 3.463 mA | ff_hot | met |
-| mean current of each of 30 mismatch samples | 2.7 to 3.3 mA | 2.878 mA | tt | met |
+| mean current of each of 30 mismatch samples, each corner | 2.7 to 3.3 mA | 2.835 mA | ff_hot | met |
 | pre-amplifier load VDS less Vdsat | at least 50 mV | -244 mV | ss_hot | open |
 | modulation tail VDS less Vdsat | at least 50 mV | 111 mV | ss_hot | met |
 | replica output less pre-amplifier common mode | within 15 mV | 0.003 mV | ff_hot | met |
