@@ -1,5 +1,3 @@
-"""Figures that .meas can't express, read from the waveforms that the benches write."""
-
 import argparse
 import math
 import pathlib

@@ -1,5 +1,3 @@
-"""PRBS7 patterns and the piecewise-linear stimulus that the benches read."""
-
 import argparse
 import pathlib
 import sys

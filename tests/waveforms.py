@@ -1,5 +1,3 @@
-"""Synthetic VCSEL currents with known answers."""
-
 import numpy
 
 from ricsel import prbs
