@@ -8,16 +8,16 @@ xngatepark ngate pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park 
 
 * NMOS OUTPUTS
 xsink sinkdrain ngate vss vss sg13_lv_nmos w=20u l=4u ng=4               $ 100 uA into PMOS master
-xsinkcascode pcasc ncasc sinkdrain vss sg13_hv_nmos w=40u l=1u ng=8
+xsinkcascode pcasc ncasc sinkdrain vss sg13_hv_nmos w=40u l=1u ng=8 $ cascode density of the replica
 xbias biasdrain ngate vss vss sg13_lv_nmos w=40u l=4u ng=8               $ ibias 200 uA
-xbiascascode ibias ncasc biasdrain vss sg13_hv_nmos w=80u l=1u ng=16
+xbiascascode ibias ncasc biasdrain vss sg13_hv_nmos w=80u l=1u ng=16 $ cascode density of the replica
 
 * NMOS CASCODE GATE
 * A replica stack puts every lv drain at the reference VGS, because lv current moves 1.5% per 100 mV of VDS.
 xreplica replicadrain replicadrain vss vss sg13_lv_nmos w=5u l=4u ng=1    $ 25 uA, unit density
 xreplicacascode ncasc ncasc replicadrain vss sg13_hv_nmos w=10u l=1u ng=2 $ cascode density
 xreplicafeed replicamid pgate vddh vddh sg13_hv_pmos w=12u l=2u ng=2     $ 25 uA
-xreplicafeedcascode ncasc pcasc replicamid replicamid sg13_hv_pmos w=12u l=0.5u ng=2
+xreplicafeedcascode ncasc pcasc replicamid replicamid sg13_hv_pmos w=12u l=0.5u ng=2 $ matches its feed
 xtrickle ncasc pdh vddh vddh sg13_hv_pmos w=0.5u l=20u ng=1             $ about 1 uA, breaks the start-up deadlock
 xncascpark ncasc pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park to vss
 
@@ -26,16 +26,16 @@ xncascpark ncasc pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park 
 * since the reference alone takes 40 ns to charge ngate and the PMOS gates wait on both.
 xkickres pdh delayed vss rppd w=0.5u l=190u b=0                           $ 100 kohm
 xkickcap delayed vss cap_cmim w=8u l=8u                                   $ 0.1 pF, tau 10 ns
-xkickoffup kickoff delayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1
-xkickoffdown kickoff delayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+xkickoffup kickoff delayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum inverter, two gates
+xkickoffdown kickoff delayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum inverter, two gates
 xncasckickon ncasckick pdh vddh vddh sg13_hv_pmos w=1u l=1u ng=1         $ about 50 uA
-xncasckick ncasc kickoff ncasckick ncasckick sg13_hv_pmos w=4u l=0.4u ng=1
+xncasckick ncasc kickoff ncasckick ncasckick sg13_hv_pmos w=4u l=0.4u ng=1 $ passes the 50 uA kick
 xngatekickon ngatekick pdh vdda vdda sg13_hv_pmos w=8u l=0.4u ng=1       $ about 50 uA
-xngatekick ngate kickoff ngatekick ngatekick sg13_hv_pmos w=16u l=0.4u ng=2
+xngatekick ngate kickoff ngatekick ngatekick sg13_hv_pmos w=16u l=0.4u ng=2 $ passes the 50 uA kick
 xpcasckickon pcasckick pdhb vss vss sg13_hv_nmos w=0.5u l=2u ng=1        $ about 75 uA
 xpcasckick pcasc delayed pcasckick vss sg13_hv_nmos w=2u l=0.45u ng=1    $ tapers with the delay
 xpgatekickon pgatekick pdhb vss vss sg13_hv_nmos w=1u l=1u ng=1          $ about 200 uA
-xpgatekick pgate delayed pgatekick vss sg13_hv_nmos w=2u l=0.45u ng=1
+xpgatekick pgate delayed pgatekick vss sg13_hv_nmos w=2u l=0.45u ng=1 $ passes the 200 uA kick
 
 * PMOS MASTER
 xmaster pgate pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8               $ 100 uA, overdrive 0.4 V
@@ -45,23 +45,23 @@ xpcascpark pcasc pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1            $ park 
 
 * PMOS OUTPUTS
 xbuf bufmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ibuf 100 uA
-xbufcascode ibuf pcasc bufmid bufmid sg13_hv_pmos w=48u l=0.5u ng=8
+xbufcascode ibuf pcasc bufmid bufmid sg13_hv_pmos w=48u l=0.5u ng=8 $ as the master cascode
 xpre premid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ipre 100 uA
-xprecascode ipre pcasc premid premid sg13_hv_pmos w=48u l=0.5u ng=8
+xprecascode ipre pcasc premid premid sg13_hv_pmos w=48u l=0.5u ng=8 $ as the master cascode
 xrail railmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                $ irail 100 uA
-xrailcascode irail pcasc railmid railmid sg13_hv_pmos w=48u l=0.5u ng=8
+xrailcascode irail pcasc railmid railmid sg13_hv_pmos w=48u l=0.5u ng=8 $ as the master cascode
 xmod modmid pgate vddh vddh sg13_hv_pmos w=96u l=2u ng=16                 $ imod 200 uA
-xmodcascode imod pcasc modmid modmid sg13_hv_pmos w=96u l=0.5u ng=16
+xmodcascode imod pcasc modmid modmid sg13_hv_pmos w=96u l=0.5u ng=16 $ twice the master cascode
 
 * INPUT INVERTER
-xinputup wake pd vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1
-xinputdown wake pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xinputup wake pd vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1 $ drives one shifter gate
+xinputdown wake pd vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ drives one shifter gate
 
 * LEVEL SHIFTER
 xshiftsleepup sleep wakehigh vddh vddh sg13_hv_pmos w=1u l=1u ng=1       $ weak, pull-downs win at vdda 1.14 V
-xshiftwakeup wakehigh sleep vddh vddh sg13_hv_pmos w=1u l=1u ng=1
-xshiftsleepdown sleep wake vss vss sg13_hv_nmos w=8u l=0.45u ng=2
-xshiftwakedown wakehigh pd vss vss sg13_hv_nmos w=8u l=0.45u ng=2
+xshiftwakeup wakehigh sleep vddh vddh sg13_hv_pmos w=1u l=1u ng=1 $ as its partner
+xshiftsleepdown sleep wake vss vss sg13_hv_nmos w=8u l=0.45u ng=2 $ beats the 1 um pull-up at 1.14 V
+xshiftwakedown wakehigh pd vss vss sg13_hv_nmos w=8u l=0.45u ng=2 $ beats the 1 um pull-up at 1.14 V
 
 * VDDA ABSENT DETECTOR
 * The capacitor sets absent high when vddh ramps up alone. If vdda is lost while awake, the bleed lifts
@@ -74,29 +74,29 @@ xbleedupper bleedmid vdda vddh vddh sg13_hv_pmos w=0.3u l=200u ng=1      $ 16 to
 xbleedlower bleedlow vdda bleedmid vddh sg13_hv_pmos w=0.3u l=200u ng=1  $ 51 to 74 nA without vdda
 xbleedswitch absent pdh bleedlow vddh sg13_hv_pmos w=0.3u l=0.4u ng=1    $ off asleep
 xabsenthold absent absentb vddh vddh sg13_hv_pmos w=0.5u l=10u ng=1      $ weak holder, 4 uA
-xabsentbup absentb absent vddh vddh sg13_hv_pmos w=0.5u l=1u ng=1
+xabsentbup absentb absent vddh vddh sg13_hv_pmos w=0.5u l=1u ng=1 $ minimum, holder inverter
 xabsentbdown absentb absent vss vss sg13_hv_nmos w=2u l=0.45u ng=1       $ low trip point
 xabsentcap absent vddh cap_cmim w=3u l=3u                                 $ 14 fF
 xabsentforce wakehigh absent vss vss sg13_hv_nmos w=4u l=0.45u ng=1       $ beats xshiftwakeup
 
 * PDH AND PDHB DRIVERS
-xsleepbufup sleepbuf sleep vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1
-xsleepbufdown sleepbuf sleep vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+xsleepbufup sleepbuf sleep vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ first stage of the pdh driver
+xsleepbufdown sleepbuf sleep vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ first stage of the pdh driver
 xpdhup pdh sleepbuf vddh vddh sg13_hv_pmos w=12u l=0.4u ng=2             $ 0.3 pF
-xpdhdown pdh sleepbuf vss vss sg13_hv_nmos w=6u l=0.45u ng=1
-xwakebufup wakebuf wakehigh vddh vddh sg13_hv_pmos w=8u l=0.4u ng=2
-xwakebufdown wakebuf wakehigh vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xpdhdown pdh sleepbuf vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 0.3 pF in under 1 ns
+xwakebufup wakebuf wakehigh vddh vddh sg13_hv_pmos w=8u l=0.4u ng=2 $ first stage of the pdhb driver
+xwakebufdown wakebuf wakehigh vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ first stage of the pdhb driver
 xpdhbup pdhb wakebuf vddh vddh sg13_hv_pmos w=40u l=0.4u ng=4            $ 1 pF
-xpdhbdown pdhb wakebuf vss vss sg13_hv_nmos w=20u l=0.45u ng=2
+xpdhbdown pdhb wakebuf vss vss sg13_hv_nmos w=20u l=0.45u ng=2 $ 1 pF in under 1 ns
 
 * PDL AND PDLB DRIVERS
 * pdl is taken from pdh, so the vdda signals switch after the vddh ones at assertion.
-xlevelup pdlbint pdh vdda vdda sg13_hv_pmos w=16u l=0.4u ng=2
-xleveldown pdlbint pdh vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+xlevelup pdlbint pdh vdda vdda sg13_hv_pmos w=16u l=0.4u ng=2 $ pdlb from pdh
+xleveldown pdlbint pdh vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ pdlb from pdh
 xpdlup pdl pdlbint vdda vdda sg13_hv_pmos w=40u l=0.4u ng=4               $ 0.2 pF from 1.14 V
-xpdldown pdl pdlbint vss vss sg13_hv_nmos w=10u l=0.45u ng=2
-xpdlbup pdlb pdl vdda vdda sg13_hv_pmos w=40u l=0.4u ng=4
-xpdlbdown pdlb pdl vss vss sg13_hv_nmos w=10u l=0.45u ng=2
+xpdldown pdl pdlbint vss vss sg13_hv_nmos w=10u l=0.45u ng=2 $ 0.2 pF in under 1 ns
+xpdlbup pdlb pdl vdda vdda sg13_hv_pmos w=40u l=0.4u ng=4 $ 0.2 pF from 1.14 V
+xpdlbdown pdlb pdl vss vss sg13_hv_nmos w=10u l=0.45u ng=2 $ 0.2 pF in under 1 ns
 
 * WIRES
 * estimated wire load

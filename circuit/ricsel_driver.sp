@@ -5,13 +5,13 @@ xmodref imod imod modref_s vss sg13_lv_nmos w=52u l=0.8u ng=2 $ 200 uA diode, 2 
 xmodref_foot modref_s pdhb vss vss sg13_hv_nmos w=24u l=0.45u ng=2 $ copies the footer drop
 xtail tail imod tail_s vss sg13_lv_nmos w=858u l=0.8u ng=33 $ 3.3 mA, Vdsat 0.1 V
 xtail_foot tail_s pdhb vss vss sg13_hv_nmos w=396u l=0.45u ng=33 $ 12 mV at 3.3 mA
-xmodpark imod pdl vss vss sg13_lv_nmos w=2u l=0.13u
+xmodpark imod pdl vss vss sg13_lv_nmos w=2u l=0.13u $ park switch, no current
 
 * STEERING PAIR
 xswitch_n drain_n sn tail vss sg13_lv_nmos w=160u l=0.13u ng=16 $ 2% off current at ss_hot, 250 mVpp a side
-xswitch_p drain_p sp tail vss sg13_lv_nmos w=160u l=0.13u ng=16
+xswitch_p drain_p sp tail vss sg13_lv_nmos w=160u l=0.13u ng=16 $ matches xswitch_n
 xcasc_n out vcn drain_n vss sg13_hv_nmos w=200u l=0.45u ng=20 $ low overdrive, caps the off drain
-xcasc_p dummy vcn drain_p vss sg13_hv_nmos w=200u l=0.45u ng=20
+xcasc_p dummy vcn drain_p vss sg13_hv_nmos w=200u l=0.45u ng=20 $ matches xcasc_n
 xdummy vddh dummy vss rppd w=20u l=3.6u b=0 $ 50 ohm
 * The dummy node gets the anode's time constant, so both cascodes kick vcn alike.
 xdummy_cap vddh dummy cap_cmim w=24u l=24u $ 0.86 pF
@@ -21,26 +21,26 @@ xvcn_source vcn_s ibias vddh vddh sg13_hv_pmos w=6.5u l=0.6u ng=1 $ one source f
 xvcn_casc vcn vcp vcn_s vddh sg13_hv_pmos w=3.4u l=0.4u ng=1 $ one cascode finger
 xvcn_r vcn vcn_r vss rppd w=1u l=67u b=0 $ 0.8 V sets the switch drains
 xvcn_replica vcn_r vcn_r vcn_f vss sg13_hv_nmos w=3u l=0.45u ng=1 $ cascode density
-xvcn_foot vcn_f pdhb vss vss sg13_hv_nmos w=6u l=0.45u ng=1
-xvcn_park vdda pdh vcn vss sg13_hv_nmos w=2u l=0.45u ng=1
+xvcn_foot vcn_f pdhb vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ cuts the vcn branch asleep
+xvcn_park vdda pdh vcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ park switch, no current
 xvcn_cap vcn vss cap_cmim w=26u l=26u $ 1 pF
 
 * PMOS SOURCE
 xsource vx ibias vddh vddh sg13_hv_pmos w=604.5u l=0.6u ng=93 $ 4.65 mA at VDS 0.3 V, triode edge
 xsource_ref vx_ref ibias vddh vddh sg13_hv_pmos w=26u l=0.6u ng=4 $ 200 uA, 4 of 93 fingers
 xcasc_source out vcp vx vddh sg13_hv_pmos w=316.2u l=0.4u ng=93 $ 0.3 pF on the anode
-xcasc_ref ref_drain vcp vx_ref vddh sg13_hv_pmos w=13.6u l=0.4u ng=4
+xcasc_ref ref_drain vcp vx_ref vddh sg13_hv_pmos w=13.6u l=0.4u ng=4 $ 4 of 93 cascode fingers
 xref_shift ref_drain ibias vss rppd w=2u l=13.8u b=0 $ lifts the reference cascode drain to the anode level
 xvgp_park ibias pdhb vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ small, its gate edge kicks the source gate
 
 * CASCODE GATE VCP
 * The source VDS is the drop across xvcp_top at the replica current.
-xvcp_switch vcp_s pdh vddh vddh sg13_hv_pmos w=12u l=0.4u ng=1
+xvcp_switch vcp_s pdh vddh vddh sg13_hv_pmos w=12u l=0.4u ng=1 $ cuts the vcp branch asleep
 xvcp_top vcp_s vcp_t vss rppd w=1u l=23u b=0 $ 0.3 V at 50 uA
 xvcp_replica vcp vcp vcp_t vddh sg13_hv_pmos w=3.4u l=0.4u ng=1 $ one cascode finger
 xvcp_casc vcp vcn vcp_d vss sg13_hv_nmos w=2u l=0.45u ng=1 $ keeps the sink's drain low
 xvcp_sink vcp_d imod vcp_f vss sg13_lv_nmos w=13u l=0.8u ng=1 $ half a tail finger, 50 uA
-xvcp_foot vcp_f pdhb vss vss sg13_hv_nmos w=6u l=0.45u ng=1
+xvcp_foot vcp_f pdhb vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ cuts the vcp branch asleep
 xvcp_park vdda pdh vcp vss sg13_hv_nmos w=1u l=2u ng=1 $ weak, so the source gate parks first
 * vcp is decoupled hard because the anode kicks it through the cascode, and the source in triode turns 1 mV into 0.3%.
 xvcp_cap vcp vss cap_cmim w=64u l=64u $ 6 pF

@@ -42,10 +42,10 @@ xmpo vrail pgate vddh vddh sg13_hv_pmos w=32u l=1u ng=8  $ pull-up, 100 uA
 xcd vrail vss cap_cmim w=28u l=28u                       $ 1.2 pF decoupling
 
 * POWER-DOWN PARKING
-xkb pbias pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1
-xkp pgate pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1
-xka da pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xkd db pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xkb pbias pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1 $ park switch, small for little kick
+xkp pgate pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1 $ park switch, small for little kick
+xka da pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ park switch, small for little kick
+xkd db pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ park switch, small for little kick
 xkr vrail pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1     $ pulls vrail to vss, small for little kick
 xkq replica pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ holds the sense low, so it does not kick the amplifier at release
 
