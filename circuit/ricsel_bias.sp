@@ -26,8 +26,8 @@ xncascpark ncasc pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park 
 * since the reference alone takes 40 ns to charge ngate and the PMOS gates wait on both.
 xkickres pdh delayed vss rppd w=0.5u l=190u b=0                           $ 100 kohm
 xkickcap delayed vss cap_cmim w=8u l=8u                                   $ 0.1 pF, tau 10 ns
-xkickoffup kickoff delayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum inverter, two gates
-xkickoffdown kickoff delayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum inverter, two gates
+xkickoffup kickoff delayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ small inverter, two gates
+xkickoffdown kickoff delayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ small inverter, two gates
 xncasckickon ncasckick pdh vddh vddh sg13_hv_pmos w=1u l=1u ng=1         $ about 50 uA
 xncasckick ncasc kickoff ncasckick ncasckick sg13_hv_pmos w=4u l=0.4u ng=1 $ passes the 50 uA kick
 xngatekickon ngatekick pdh vdda vdda sg13_hv_pmos w=8u l=0.4u ng=1       $ about 50 uA
@@ -74,7 +74,7 @@ xbleedupper bleedmid vdda vddh vddh sg13_hv_pmos w=0.3u l=200u ng=1      $ 16 to
 xbleedlower bleedlow vdda bleedmid vddh sg13_hv_pmos w=0.3u l=200u ng=1  $ 51 to 74 nA without vdda
 xbleedswitch absent pdh bleedlow vddh sg13_hv_pmos w=0.3u l=0.4u ng=1    $ off asleep
 xabsenthold absent absentb vddh vddh sg13_hv_pmos w=0.5u l=10u ng=1      $ weak holder, 4 uA
-xabsentbup absentb absent vddh vddh sg13_hv_pmos w=0.5u l=1u ng=1 $ minimum, holder inverter
+xabsentbup absentb absent vddh vddh sg13_hv_pmos w=0.5u l=1u ng=1 $ weak, holder inverter
 xabsentbdown absentb absent vss vss sg13_hv_nmos w=2u l=0.45u ng=1       $ low trip point
 xabsentcap absent vddh cap_cmim w=3u l=3u                                 $ 14 fF
 xabsentforce wakehigh absent vss vss sg13_hv_nmos w=4u l=0.45u ng=1       $ beats xshiftwakeup
