@@ -16,10 +16,19 @@ xvcsel out vcsel
 vpd pd 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
 xdut inp inn pd iref out vdda vddh 0 ricsel
 
-.save i(v.xvcsel.vjunction) i(vvdda) i(vvddh) v(xdut.sp) v(xdut.sn) v(xdut.xdriver.tail)
+* TAIL PROBE
+* The drawn driver's devices are renumbered after extraction, so its tail is read through one bench finger of the
+* same size that copies the tail's gate, drain and source voltages. Its saturation voltage is the tail's.
+.param tail_finger_w=26u tail_l=0.8u
+eprobe_gate probe_gate 0 xdut.imod 0 1
+eprobe_drain probe_drain 0 xdut.xdriver.tail 0 1
+eprobe_source probe_source 0 xdut.xdriver.tail_s 0 1
+xtail_probe probe_drain probe_gate probe_source 0 sg13_lv_nmos w={tail_finger_w} l={tail_l} ng=1
+
+.save i(v.xvcsel.vjunction) i(vvdda) i(vvddh) v(xdut.sp) v(xdut.sn) v(xdut.xdriver.tail) v(xdut.xdriver.dummy) v(vddh) v(probe_gate)
 .save @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vds] @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vdss]
 .save @n.xdut.xpreamp.xmln.nsg13_hv_nmos[vds] @n.xdut.xpreamp.xmln.nsg13_hv_nmos[vdss]
-.save @n.xdut.xdriver.xtail.nsg13_lv_nmos[vds] @n.xdut.xdriver.xtail.nsg13_lv_nmos[vdss]
+.save @n.xtail_probe.nsg13_lv_nmos[vds] @n.xtail_probe.nsg13_lv_nmos[vdss]
 .csparam stop_time={stop_time}
 
 * FIGURES
@@ -35,7 +44,8 @@ set wr_singlescale
 set wr_vecnames
 tran 1p $&stop_time 0 20p
 let ivcsel = i(v.xvcsel.vjunction)
-wrdata prbs_wave.txt ivcsel
+let dummy_drop = v(vddh)-v(xdut.xdriver.dummy)
+wrdata prbs_wave.txt ivcsel dummy_drop
 let common = (v(xdut.sp)+v(xdut.sn))/2
 let difference = v(xdut.sp)-v(xdut.sn)
 meas tran balanced_early find common when difference=0 td=window_start cross=20
@@ -48,13 +58,20 @@ let sp_sn_swing_mv = (swing_high-swing_low)*1e3
 let tail_node_min_mv = tail_node_min*1e3
 let load_p = @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vds]-@n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vdss]
 let load_n = @n.xdut.xpreamp.xmln.nsg13_hv_nmos[vds]-@n.xdut.xpreamp.xmln.nsg13_hv_nmos[vdss]
-let tail = @n.xdut.xdriver.xtail.nsg13_lv_nmos[vds]-@n.xdut.xdriver.xtail.nsg13_lv_nmos[vdss]
+let tail = @n.xtail_probe.nsg13_lv_nmos[vds]-@n.xtail_probe.nsg13_lv_nmos[vdss]
 meas tran load_p_least min load_p from=window_start to=window_stop
 meas tran load_n_least min load_n from=window_start to=window_stop
 meas tran tail_least min tail from=window_start to=window_stop
 let load_headroom_mv = min(load_p_least,load_n_least)*1e3
-let tail_headroom_mv = tail_least*1e3
-print sp_sn_balanced_mv sp_sn_swing_mv tail_node_min_mv load_headroom_mv tail_headroom_mv
+print sp_sn_balanced_mv sp_sn_swing_mv tail_node_min_mv load_headroom_mv
+* A probe whose gate reads a net that is not there sits at 0 V and would report headroom it does not have.
+meas tran probe_gate_least min v(probe_gate) from=window_start to=window_stop
+if probe_gate_least > 0.3
+  let tail_headroom_mv = tail_least*1e3
+  print tail_headroom_mv
+else
+  echo tail headroom not measured: the probe's gate does not reach the tail's
+end
 quit
 .endc
 .end

@@ -138,8 +138,44 @@ def _edge(time, current, start, stop, low, high, rising):
     return float(second[0] - first[0])
 
 
-def pattern(time, current, bits, period, first):
-    """pattern_errors, imod_ma, imean_ma, rise_ps and fall_ps of a current that should follow the bits."""
+def _duty_cycle_distortion(time, current, bits, start, period, middle):
+    """Mean rising crossing less mean falling crossing of the middle level, each taken from its own bit boundary."""
+    offsets = {True: [], False: []}
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        rising = bits[index] == 1
+        boundary = start + index * period
+        window = (time >= boundary - 0.5 * period) & (time <= boundary + 0.5 * period)
+        found = crossings(time[window], current[window], middle, rising)
+        if len(found) != 1:
+            return None, f"the edge at bit {index} crosses the middle level {len(found)} times within its bit"
+        offsets[rising].append(found[0] - boundary)
+    if not offsets[True] or not offsets[False]:
+        return None, "the pattern has no rising or no falling edge"
+    return float(numpy.mean(offsets[True]) - numpy.mean(offsets[False])), ""
+
+
+def _off_switch_share(time, dummy_drop, bits, period, first, delay):
+    """Share of the tail that the dummy-side switch keeps while off, from the dummy resistor's drop at settled bits.
+
+    The dummy carries the tail less the off share for a one and the off share alone for a zero, so the resistor and
+    the tail cancel in the ratio.
+    """
+    samples = _samples(time, dummy_drop, period, first, len(bits), delay)
+    if samples is None:
+        raise MeasureError("the dummy waveform ends before the measured bits")
+    on, off = _settled(bits, samples)
+    if on <= 0 or on <= off:
+        raise MeasureError(f"the dummy drop is not largest at the one level ({on * 1e3:.4g} mV against {off * 1e3:.4g} mV)")
+    return max(off, 0.0) / (on + max(off, 0.0))
+
+
+def pattern(time, current, bits, period, first, dummy_drop=None):
+    """pattern_errors, imod_ma, imean_ma, rise_ps, fall_ps and dcd_ps of a current that should follow the bits.
+
+    Given the dummy resistor's drop on the same time axis, off_switch_pct too.
+    """
     count = len(bits)
     figures = {"pattern_errors": count}
     phase, middle = _eye(time, current, period, first, count)
@@ -161,6 +197,11 @@ def pattern(time, current, bits, period, first):
     one, zero = _settled(bits, samples)
     figures["pattern_errors"] = count - _matched(bits, samples, one, zero)
     figures["imod_ma"] = (one - zero) * 1e3
+    if dummy_drop is not None:
+        try:
+            figures["off_switch_pct"] = 100 * _off_switch_share(time, dummy_drop, bits, period, first, delay)
+        except MeasureError as error:
+            return figures, str(error)
     start = first + delay
     inside = (time >= start) & (time <= start + count * period)
     figures["imean_ma"] = float(numpy.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])) * 1e3
@@ -179,6 +220,10 @@ def pattern(time, current, bits, period, first):
         return figures, "the pattern has no edge after its longest runs"
     figures["rise_ps"] = max(edges[1]) * 1e12
     figures["fall_ps"] = max(edges[0]) * 1e12
+    distortion, problem = _duty_cycle_distortion(time, current, bits, start, period, (one + zero) / 2)
+    if distortion is None:
+        return figures, problem
+    figures["dcd_ps"] = distortion * 1e12
     return figures, ""
 
 
@@ -228,8 +273,9 @@ def _print(figures):
 
 def run_pattern(arguments):
     period, first, bits = read_stimulus(arguments.stimulus)
-    time, columns = read_table(arguments.waveform, ["ivcsel"])
-    figures, problem = pattern(time, columns["ivcsel"], bits, period, first)
+    names = ["ivcsel", "dummy_drop"] if arguments.off_switch else ["ivcsel"]
+    time, columns = read_table(arguments.waveform, names)
+    figures, problem = pattern(time, columns["ivcsel"], bits, period, first, columns.get("dummy_drop"))
     _print(figures)
     if problem:
         print(f"pattern not measured: {problem}")
@@ -260,6 +306,7 @@ def main(argv=None):
     one = commands.add_parser("pattern", help="pattern errors, levels and edges of the VCSEL current")
     one.add_argument("waveform")
     one.add_argument("stimulus")
+    one.add_argument("--off-switch", action="store_true", help="also read dummy_drop and print off_switch_pct")
     one.set_defaults(handler=run_pattern)
     two = commands.add_parser("wake", help="wake-up times with data high and data low")
     two.add_argument("waveform")

@@ -86,6 +86,46 @@ def test_worst_edge_in_either_order(which, sense, name):
     assert figures[name] == pytest.approx(100 * LN4, rel=0.03)
 
 
+@pytest.mark.parametrize("skew", [20e-12, -20e-12])
+def test_duty_cycle_distortion_has_the_sign_of_the_late_edge(skew):
+    figures, problem = figures_of(waveforms.single_pole(BITS, rise_tau=50e-12, fall_tau=50e-12, skew=skew))
+    assert problem == ""
+    assert figures["dcd_ps"] == pytest.approx(skew * 1e12, abs=1)
+
+
+def test_duty_cycle_distortion_of_a_slow_fall(clean):
+    figures, _ = figures_of(clean)
+    # the middle is crossed tau ln 2 after each edge starts
+    assert figures["dcd_ps"] == pytest.approx((50 - 80) * math.log(2), abs=1)
+
+
+def test_duty_cycle_distortion_needs_every_edge():
+    figures, problem = figures_of(waveforms.single_pole(BITS, flip=(40,)))
+    assert "dcd_ps" not in figures
+    assert "crosses the middle level 0 times" in problem
+
+
+def _dummy(share, tail=3.3e-3, resistor=50.0):
+    """The dummy's drop for an off switch that keeps share of the tail, on the time axis of the clean wave."""
+    return waveforms.single_pole(BITS, one=(1 - share) * tail * resistor, zero=share * tail * resistor)
+
+
+@pytest.mark.parametrize("share", [0.004, 0.023])
+def test_off_switch_share(clean, share):
+    time, current, period, first = clean
+    figures, problem = measure.pattern(time, current, BITS, period, first, _dummy(share)[1])
+    assert problem == ""
+    assert figures["off_switch_pct"] == pytest.approx(100 * share, rel=0.02)
+
+
+def test_off_switch_share_refuses_a_swapped_dummy(clean):
+    time, current, period, first = clean
+    swapped = _dummy(0.02)[1].max() + _dummy(0.02)[1].min() - _dummy(0.02)[1]
+    figures, problem = measure.pattern(time, current, BITS, period, first, swapped)
+    assert "off_switch_pct" not in figures
+    assert "not largest at the one level" in problem
+
+
 def test_short_waveform_is_reported():
     time, current, period, first = waveforms.single_pole(BITS)
     keep = time < first + 100 * period
@@ -198,6 +238,24 @@ def test_command_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "pattern_errors = 0" in out
     assert "imod_ma = 3.3" in out
+
+
+def test_command_reads_the_dummy_drop(tmp_path, capsys):
+    prbs.main([str(tmp_path)])
+    time, current, _, _ = waveforms.single_pole(BITS)
+    shift = 212.24e-9 - (prbs.START + 8 * prbs.BIT_PERIOD)
+    waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current, dummy_drop=_dummy(0.01)[1])
+    assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc"), "--off-switch"]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("off_switch_pct = ")[1].split()[0]) == pytest.approx(1.0, rel=0.02)
+
+
+def test_command_fails_without_the_dummy_column(tmp_path, capsys):
+    prbs.main([str(tmp_path)])
+    time, current, _, _ = waveforms.single_pole(BITS)
+    waveforms.write_table(tmp_path / "wave.txt", time, ivcsel=current)
+    assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc"), "--off-switch"]) == 1
+    assert "no column dummy_drop" in capsys.readouterr().err
 
 
 def test_command_fails_on_missing_waveform(tmp_path, capsys):
