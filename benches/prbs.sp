@@ -18,12 +18,12 @@ xdut inp inn pd iref out vdda vddh 0 ricsel
 
 * TAIL PROBE
 * The drawn driver's devices are renumbered after extraction, so its tail is read through one bench finger of the
-* same size that copies the tail's gate, drain and source voltages. Its saturation voltage is the tail's.
-.param tail_finger_w=26u tail_l=0.8u
+* tail's kind and finger size that copies the tail's gate, drain and source voltages. Its saturation voltage is the
+* tail's. The probe follows the tail in circuit/ricsel_driver.sp, and a test holds the two alike.
 eprobe_gate probe_gate 0 xdut.imod 0 1
 eprobe_drain probe_drain 0 xdut.xdriver.tail 0 1
 eprobe_source probe_source 0 xdut.xdriver.tail_s 0 1
-xtail_probe probe_drain probe_gate probe_source 0 sg13_lv_nmos w={tail_finger_w} l={tail_l} ng=1
+xtail_probe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=26u l=0.8u ng=1
 
 .save i(v.xvcsel.vjunction) i(vvdda) i(vvddh) v(xdut.sp) v(xdut.sn) v(xdut.xdriver.tail) v(xdut.xdriver.dummy) v(vddh) v(probe_gate)
 .save @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vds] @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vdss]

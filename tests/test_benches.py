@@ -12,8 +12,14 @@ def _microns(text):
 
 def test_tail_probe_is_one_tail_finger():
     bench = (ROOT / "benches/prbs.sp").read_text()
-    width = re.search(r"^\.param tail_finger_w=(\S+) tail_l=(\S+)$", bench, re.M)
-    tail = re.search(r"^xtail tail imod tail_s vss sg13_lv_nmos w=(\S+) l=(\S+) ng=(\d+)", (ROOT / "circuit/ricsel_driver.sp").read_text(), re.M)
-    assert width and tail, "the probe's or the tail's size is not where this test reads it"
-    assert abs(_microns(width[1]) - _microns(tail[1]) / int(tail[3])) < 1e-9
-    assert _microns(width[2]) == _microns(tail[2])
+    circuit = (ROOT / "circuit/ricsel_driver.sp").read_text()
+    tail = re.search(r"^xtail tail imod (\S+) vss (\S+) w=(\S+) l=(\S+) ng=(\d+)", circuit, re.M)
+    probe = re.search(r"^xtail_probe probe_drain probe_gate probe_source 0 (\S+) w=(\S+) l=(\S+) ng=1\b", bench, re.M)
+    source = re.search(r"^eprobe_source probe_source 0 (\S+) 0 1$", bench, re.M)
+    assert tail and probe and source, "the probe's or the tail's line is not where this test reads it"
+    net, model, width, length, fingers = tail.groups()
+    assert probe[1] == model
+    assert abs(_microns(probe[2]) - _microns(width) / int(fingers)) < 0.001
+    assert _microns(probe[3]) == _microns(length)
+    assert source[1] == ("0" if net == "vss" else f"xdut.xdriver.{net}")
+    assert set(re.findall(r"@n\.xtail_probe\.(\w+)\[", bench)) == {"n" + model}
