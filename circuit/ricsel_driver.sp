@@ -1,12 +1,12 @@
 .subckt ricsel_driver sp sn out imod ibias pdl pdlb pdh pdhb vdda vddh vss
 
 * MODULATION TAIL
-* The footers also degenerate the mirror: 50 mV across them halves the way the tail's current follows its drain,
-* since the lv device moves 6% per 150 mV of drain at 0.8 um and still 3 to 5% at several um.
-xmodref imod imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA diode, 5 of 80 fingers
-xmodref_foot modref_s pdhb vss vss sg13_hv_nmos w=6.25u l=0.45u ng=1 $ tail footer density
-xtail tail imod tail_s vss sg13_lv_nmos w=800u l=0.8u ng=80 $ 3.2 mA, the feed-forward adds to the modulation
-xtail_foot tail_s pdhb vss vss sg13_hv_nmos w=100u l=0.45u ng=10 $ 50 mV, degenerates the tail
+* The lv tail moves 6% per 150 mV of drain at 0.8 um and still 3 to 5% at several um, and its 25 mV footer
+* degenerates it a little. The prbs bench reads its headroom through an lv probe of this length.
+xmodref imod imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA diode, 5 of 79 fingers
+xmodref_foot modref_s pdhb vss vss sg13_hv_nmos w=12.66u l=0.45u ng=2 $ tail footer density
+xtail tail imod tail_s vss sg13_lv_nmos w=790u l=0.8u ng=79 $ 3.16 mA, the feed-forward adds to the modulation
+xtail_foot tail_s pdhb vss vss sg13_hv_nmos w=200u l=0.45u ng=20 $ 25 mV, degenerates the tail
 xmodpark imod pdl vss vss sg13_lv_nmos w=2u l=0.13u $ park switch, no current
 
 * STEERING PAIR
@@ -23,7 +23,7 @@ xdummy_cap vddh dummy cap_cmim w=24u l=24u $ 0.86 pF
 xcross_p sn sp cross vss sg13_lv_nmos w=24u l=0.13u ng=2 $ gm well below the loads', so no latch
 xcross_n sp sn cross vss sg13_lv_nmos w=24u l=0.13u ng=2 $ matches xcross_p
 xcross_tail cross imod cross_s vss sg13_lv_nmos w=300u l=0.8u ng=30 $ 1.2 mA, 30 tail fingers
-xcross_foot cross_s pdhb vss vss sg13_hv_nmos w=37.5u l=0.45u ng=4 $ tail footer density
+xcross_foot cross_s pdhb vss vss sg13_hv_nmos w=75.9u l=0.45u ng=8 $ tail footer density
 
 * CASCODE GATE VCN
 xvcn_source vcn_s ibias vddh vddh sg13_hv_pmos w=6.5u l=0.6u ng=1 $ one source finger, 50 uA
@@ -60,7 +60,7 @@ xvcp_top vcp_s vcp_t vss rppd w=1u l=23u b=0 $ 0.3 V at 50 uA
 xvcp_replica vcp vcp vcp_t vddh sg13_hv_pmos w=5.1u l=0.4u ng=1 $ one cascode finger
 xvcp_casc vcp vcn vcp_d vss sg13_hv_nmos w=2u l=0.45u ng=1 $ keeps the sink's drain low
 xvcp_sink vcp_d imod vcp_f vss sg13_lv_nmos w=12.5u l=0.8u ng=2 $ 50 uA, tail density
-xvcp_foot vcp_f pdhb vss vss sg13_hv_nmos w=1.56u l=0.45u ng=1 $ tail footer density
+xvcp_foot vcp_f pdhb vss vss sg13_hv_nmos w=3.16u l=0.45u ng=1 $ tail footer density
 xvcp_park vdda pdh vcp vss sg13_hv_nmos w=1u l=2u ng=1 $ weak, so the source gate parks first
 * vcp is decoupled hard because the anode kicks it through the cascode, and the source in triode turns 1 mV into 0.3%.
 * It goes to vddh, so the source's VDS holds while vddh moves.
