@@ -3,9 +3,9 @@
 * MODULATION TAIL
 * The lv tail moves 6% per 150 mV of drain at 0.8 um and still 3 to 5% at several um, and its 25 mV footer
 * degenerates it a little. The prbs bench reads its headroom through an lv probe of this length.
-xmodref imod imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA diode, the tail 15.5 times wider
+xmodref imod imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA diode, the tail 15.44 times wider
 xmodref_foot modref_s pdhb vss vss sg13_hv_nmos w=12.66u l=0.45u ng=2 $ tail footer density
-xtail tail imod tail_s vss sg13_lv_nmos w=775u l=0.8u ng=78 $ 3.1 mA, the feed-forward adds to the modulation
+xtail tail imod tail_s vss sg13_lv_nmos w=772.2u l=0.8u ng=78 $ 3.09 mA, the feed-forward adds to the modulation
 xtail_foot tail_s pdhb vss vss sg13_hv_nmos w=200u l=0.45u ng=20 $ 25 mV, degenerates the tail
 xmodpark imod pdl vss vss sg13_lv_nmos w=2u l=0.13u $ park switch, no current
 
