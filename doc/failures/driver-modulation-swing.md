@@ -10,7 +10,7 @@ An off switch that keeps a share e of the tail takes it from both levels, so the
 
 - A cross-coupled lv pair on sp and sn, 1.2 mA from the tail mirror, widens the settled swing at the driver by 60 to 100 mVppd. Its gm stays well below the loads', so it does not latch.
 - The steering pair is 180 um at 0.13 um. With the pair, the cross pair and the vcn replica at the cascodes' density, the off share on the driver bench at 500 mVppd is 0.29% at ss_cold, 0.37% at tt, 0.54% at ss_hot and 0.75% at ff_hot.
-- The tail is set for the modulation that remains (79 fingers, 3.16 mA, with the feed-forward's data share on top).
+- The tail is set for the modulation that remains (78 fingers of 9.9 um, 3.09 mA, with the feed-forward's data share on top), which centres it between ss_cold at 400 mVppd and ff_hot at 800 mVppd.
 
 ## What we tried
 
@@ -22,14 +22,14 @@ Whole circuit, PRBS7, `signoff sim signoff/ricsel.toml prbs --corner CORNER -j 2
 
 | corner | modulation at 400 / 800 mVppd at the pins | off switch share |
 |---|---|---|
-| tt | 3.336 / 3.373 mA | 0.53 / 0.46% |
-| ss_cold | 3.188 / 3.213 mA | 0.45 / 0.45% |
-| ss_hot | 3.204 / 3.238 mA | 0.63 / 0.57% |
-| ff_hot | 3.315 / 3.436 mA | 2.16 / 0.98% |
-| sf crossing | 3.260 / 3.311 mA | 0.80 / 0.59% |
+| tt | 3.324 / 3.362 mA | 0.53 / 0.47% |
+| ss_cold | 3.176 / 3.202 mA | 0.45 / 0.45% |
+| ss_hot | 3.193 / 3.227 mA | 0.63 / 0.57% |
+| ff_hot | 3.305 / 3.425 mA | 2.15 / 0.98% |
+| sf crossing | 3.250 / 3.300 mA | 0.80 / 0.59% |
 
 Every value lies within 3.135 to 3.465 mA. The least tail headroom is 66 mV at ss_hot.
 
 ## What is still open
 
-The off switch keeps more than 0.5% of the tail at the smallest swing: 2.16% at ff_hot in the whole circuit, where the settled differential at the driver is about 560 mVppd, and 0.84% on the driver bench at 500 mVppd. The lv tail follows its drain by more than 3% over 0.12 to 0.6 V. Both need either a larger settled swing from the pre-amplifier at ff_hot or an hv tail, which the prbs bench's tail probe would have to follow.
+The off switch keeps more than 0.5% of the tail at the smallest swing: 2.15% at ff_hot in the whole circuit, where the settled differential at the driver is about 560 mVppd, and 0.84% on the driver bench at 500 mVppd. The lv tail follows its drain by more than 3% over 0.12 to 0.6 V. Both need either a larger settled swing from the pre-amplifier at ff_hot or an hv tail, which the prbs bench's tail probe would have to follow.

@@ -29,4 +29,4 @@ The 20% to 2% time did not shorten. The off switch now keeps 0.2% of the tail in
 
 ## What is still open
 
-In the whole circuit (prbs at tt, ss_cold, ss_hot and ff_hot, both swings, 2026-12-21, schematic) the rise is 88.9 to 102.4 ps and the fall 67.0 to 78.1 ps, both within 105 ps, but the rise less fall is 17.3 to 26.8 ps and the duty-cycle distortion -14.1 to -21.6 ps, against 15 and 10 ps. The first cut gave 112 and 74 ps and -16.6 ps at tt. More feed-forward fingers shorten the rise further, but their gates have not settled at the end of a short run, so their DC follows the data and adds to the modulation. Sixteen fingers took the rise less fall at ss_hot on the driver bench from 26.5 to 22.2 ps and added 0.12 mA of modulation. Neither the feed-forward nor a keep-alive of 120 uA a side moved the duty-cycle distortion by more than 4 ps. It needs less capacitance on the tail node or a tail node that does not dip at the crossings.
+In the whole circuit (prbs at tt, ss_cold, ss_hot and ff_hot, both swings, 2026-12-21, schematic) the rise is 89.0 to 102.3 ps and the fall 67.0 to 78.0 ps, both within 105 ps, but the rise less fall is 17.4 to 26.8 ps and the duty-cycle distortion -14.1 to -21.6 ps, against 15 and 10 ps. The first cut gave 112 and 74 ps and -16.6 ps at tt. More feed-forward fingers shorten the rise further, but their gates have not settled at the end of a short run, so their DC follows the data and adds to the modulation. Sixteen fingers took the rise less fall at ss_hot on the driver bench from 26.5 to 22.2 ps and added 0.12 mA of modulation. Neither the feed-forward nor a keep-alive of 120 uA a side moved the duty-cycle distortion by more than 4 ps. It needs less capacitance on the tail node or a tail node that does not dip at the crossings.
