@@ -23,7 +23,7 @@ xdut inp inn pd iref out vdda vddh 0 ricsel
 eprobe_gate probe_gate 0 xdut.imod 0 1
 eprobe_drain probe_drain 0 xdut.xdriver.tail 0 1
 eprobe_source probe_source 0 xdut.xdriver.tail_s 0 1
-xtail_probe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=26u l=0.8u ng=1
+xtail_probe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=9.9u l=0.8u ng=1
 
 .save i(v.xvcsel.vjunction) i(vvdda) i(vvddh) v(xdut.sp) v(xdut.sn) v(xdut.xdriver.tail) v(xdut.xdriver.dummy) v(vddh) v(probe_gate)
 .save @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vds] @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vdss]
