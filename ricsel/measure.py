@@ -219,6 +219,38 @@ def stray_charge(time, current, release, level):
     return float(numpy.trapezoid(excess, time[after]))
 
 
+# SUPPLY RIPPLE
+
+def level_movement(time, current, bits, period, first):
+    """Peak-to-peak movement of the settled one and zero levels, in amperes, as (one, zero).
+
+    A bit counts as settled from the SETTLED_RUN-th bit of a run on; bits are read at the eye's centre.
+    """
+    count = len(bits)
+    phase, middle = _eye(time, current, period, first, count)
+    if phase is None:
+        raise MeasureError("the current has no eye: it does not move between two levels")
+    best = None
+    for lag in LAGS:
+        samples = _samples(time, current, period, first, count, lag * period + phase)
+        if samples is None:
+            continue
+        score = int(numpy.sum(numpy.where(samples > middle, 1, 0) == numpy.array(bits)))
+        if best is None or score > best[0]:
+            best = (score, samples)
+    if best is None:
+        raise MeasureError("the waveform ends before the measured bits")
+    score, samples = best
+    if score < count:
+        raise MeasureError(f"{count - score} of {count} bits are wrong, so the levels cannot be told apart")
+    levels = {1: [], 0: []}
+    for value, start, length in runs(bits):
+        levels[value].extend(samples[start + SETTLED_RUN - 1:start + length])
+    if len(levels[1]) < 2 or len(levels[0]) < 2:
+        raise MeasureError(f"the pattern has fewer than two settled bits of a level (runs of {SETTLED_RUN} or more)")
+    return float(numpy.ptp(levels[1])), float(numpy.ptp(levels[0]))
+
+
 # COMMANDS
 
 def _print(figures):
@@ -254,6 +286,14 @@ def run_wake(arguments):
     return 0
 
 
+def run_ripple(arguments):
+    period, first, bits = read_stimulus(arguments.stimulus)
+    time, columns = read_table(arguments.waveform, ["ivcsel"])
+    one, zero = level_movement(time, columns["ivcsel"], bits, period, first)
+    _print({"ripple_one_ua": one * 1e6, "ripple_zero_ua": zero * 1e6, "ripple_ua": max(one, zero) * 1e6})
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="print a bench's figures as name = value lines")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -265,6 +305,10 @@ def main(argv=None):
     two.add_argument("waveform")
     two.add_argument("--release-ns", type=float, required=True)
     two.set_defaults(handler=run_wake)
+    three = commands.add_parser("ripple", help="how far the settled one and zero levels move")
+    three.add_argument("waveform")
+    three.add_argument("stimulus")
+    three.set_defaults(handler=run_ripple)
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)

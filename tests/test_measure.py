@@ -215,3 +215,76 @@ def test_wake_command_omits_a_failed_figure(tmp_path, capsys):
     assert float(out.split("wake_ns = ")[1].split()[0]) == pytest.approx(50, abs=0.1)
     assert "wake_low_ns =" not in out
     assert "wake_low_ns not measured" in out
+
+
+# SUPPLY RIPPLE
+
+PERIOD_BITS = prbs.prbs7()
+
+
+@pytest.fixture(scope="module")
+def one_period():
+    return waveforms.single_pole(PERIOD_BITS)
+
+
+def _with_steps(wave, one_step, zero_step):
+    """The wave with each level stepped halfway through the measured bits."""
+    time, current, period, first = wave
+    later = time > first + 64 * period
+    high = current > 3e-3
+    moved = current + numpy.where(later & high, one_step, 0.0) + numpy.where(later & ~high, zero_step, 0.0)
+    return time, moved, period, first
+
+
+def movement(wave, bits=PERIOD_BITS):
+    time, current, period, first = wave
+    return measure.level_movement(time, current, bits, period, first)
+
+
+def test_still_levels_do_not_move(one_period):
+    one, zero = movement(one_period)
+    assert one < 1e-6 and zero < 1e-6
+
+
+@pytest.mark.parametrize("one_step,zero_step", [(80e-6, 30e-6), (30e-6, 80e-6), (-80e-6, 0.0)])
+def test_stepped_levels_read_their_step(one_period, one_step, zero_step):
+    one, zero = movement(_with_steps(one_period, one_step, zero_step))
+    assert one == pytest.approx(abs(one_step), abs=1e-6)
+    assert zero == pytest.approx(abs(zero_step), abs=1e-6)
+
+
+def test_sine_ripple_reads_near_its_peak_to_peak(one_period):
+    time, current, period, first = one_period
+    # One period holds only 15 settled bits, so the sine's crests are sampled near, not at, their peaks.
+    rippled = current + 50e-6 * numpy.sin(2 * math.pi * 37e6 * time)
+    one, zero = movement((time, rippled, period, first))
+    assert 60e-6 < one <= 100e-6
+    assert 60e-6 < zero <= 100e-6
+
+
+def test_wrong_bits_fail():
+    with pytest.raises(measure.MeasureError, match="wrong"):
+        movement(waveforms.single_pole(PERIOD_BITS, flip=(40,)))
+
+
+def test_flat_current_fails():
+    time = numpy.arange(0, 60e-9, 1e-12)
+    with pytest.raises(measure.MeasureError, match="no eye"):
+        measure.level_movement(time, numpy.full_like(time, 3e-3), PERIOD_BITS, prbs.BIT_PERIOD, 3.56e-9)
+
+
+def test_ripple_command_prints_the_larger(tmp_path, capsys, one_period):
+    prbs.main([str(tmp_path)])
+    time, current, _, first = _with_steps(one_period, 30e-6, 80e-6)
+    shift = 212.24e-9 - first
+    waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current)
+    assert measure.main(["ripple", str(tmp_path / "wave.txt"), str(tmp_path / "ripple.inc")]) == 0
+    out = capsys.readouterr().out
+    assert float(out.split("ripple_ua = ")[1].split()[0]) == pytest.approx(80, abs=1)
+    assert float(out.split("ripple_one_ua = ")[1].split()[0]) == pytest.approx(30, abs=1)
+
+
+def test_ripple_command_fails_on_missing_waveform(tmp_path, capsys):
+    prbs.main([str(tmp_path)])
+    assert measure.main(["ripple", str(tmp_path / "none.txt"), str(tmp_path / "ripple.inc")]) == 1
+    assert "missing" in capsys.readouterr().err

@@ -41,3 +41,11 @@ def test_stimulus_states_its_measured_bits(tmp_path):
     assert "first_bit=212240p" in text
     assert "release=2000p" in text
     assert "* measured bits: " + "".join(map(str, prbs.prbs7() * 2)) + "\n" in text
+
+
+def test_ripple_stimulus_holds_one_period(tmp_path):
+    assert prbs.main([str(tmp_path)]) == 0
+    text = (tmp_path / "ripple.inc").read_text()
+    assert "measured_bits=127" in text
+    assert "first_bit=212240p" in text
+    assert "* measured bits: " + "".join(map(str, prbs.prbs7())) + "\n" in text

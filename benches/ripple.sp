@@ -1,0 +1,31 @@
+RICSEL ripple: whole circuit, PRBS7 with sine ripple on vddh and vdda, settled levels of the VCSEL current
+.param vdd=1.2 vddh=3.3 swing=0.2
+.include ../circuit/ricsel.sp
+.include stimulus/ripple.inc
+.include parts.inc
+
+* SUPPLIES WITH RIPPLE
+* 37 and 23 MHz are no whole fraction of the bit rate, so the ripple meets the bits at every phase.
+vvdda vdda 0 sin({vdd} 30m 23meg)
+vvddh vddh 0 sin({vddh} 50m 37meg)
+
+xsource data inp inn input_source
+xreference vdda iref reference_source
+xvcsel out vcsel
+
+* Released at {release} with a 100 ps edge, swinging to the corner's vdda.
+vpd pd 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+xdut inp inn pd iref out vdda vddh 0 ricsel
+
+.save i(v.xvcsel.vjunction)
+.csparam stop_time={stop_time}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $&stop_time 0 20p
+let ivcsel = i(v.xvcsel.vjunction)
+wrdata ripple_wave.txt ivcsel
+quit
+.endc
+.end
