@@ -42,6 +42,9 @@ xmaster pgate pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8               $ 100 u
 xmastercascode pcasc pcasc pgate pgate sg13_hv_pmos w=48u l=0.5u ng=8    $ own well, no body effect
 xpgatepark pgate pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1            $ park to vddh
 xpcascpark pcasc pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1            $ park to vddh
+* The PMOS gates are decoupled to vddh, so their currents hold while vddh ripples.
+xpgatecap pgate vddh cap_cmim w=13u l=13u                                 $ 0.25 pF, four times the pull to vss
+xpcasccap pcasc vddh cap_cmim w=13u l=13u                                 $ 0.25 pF, four times the cascode Cgd
 
 * PMOS OUTPUTS
 xbuf bufmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ibuf 100 uA
