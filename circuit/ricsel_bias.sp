@@ -24,6 +24,7 @@ xncascpark ncasc pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park 
 * WAKE KICK
 * For about 10 ns after release the kick pushes charge into ngate and ncasc and pulls pcasc and pgate down,
 * since the reference alone takes 40 ns to charge ngate and the PMOS gates wait on both.
+* The PMOS kicks also carry the charge of the gates' decoupling to vddh.
 xkickres pdh delayed vss rppd w=0.5u l=190u b=0                           $ 100 kohm
 xkickcap delayed vss cap_cmim w=8u l=8u                                   $ 0.1 pF, tau 10 ns
 xkickoffup kickoff delayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ small inverter, two gates
@@ -32,9 +33,9 @@ xncasckickon ncasckick pdh vddh vddh sg13_hv_pmos w=1u l=1u ng=1         $ about
 xncasckick ncasc kickoff ncasckick ncasckick sg13_hv_pmos w=4u l=0.4u ng=1 $ passes the 50 uA kick
 xngatekickon ngatekick pdh vdda vdda sg13_hv_pmos w=8u l=0.4u ng=1       $ about 50 uA
 xngatekick ngate kickoff ngatekick ngatekick sg13_hv_pmos w=16u l=0.4u ng=2 $ passes the 50 uA kick
-xpcasckickon pcasckick pdhb vss vss sg13_hv_nmos w=0.5u l=2u ng=1        $ about 75 uA
+xpcasckickon pcasckick pdhb vss vss sg13_hv_nmos w=1u l=2u ng=1          $ about 150 uA
 xpcasckick pcasc delayed pcasckick vss sg13_hv_nmos w=2u l=0.45u ng=1    $ tapers with the delay
-xpgatekickon pgatekick pdhb vss vss sg13_hv_nmos w=1u l=1u ng=1          $ about 200 uA
+xpgatekickon pgatekick pdhb vss vss sg13_hv_nmos w=1.25u l=1u ng=1       $ about 250 uA
 xpgatekick pgate delayed pgatekick vss sg13_hv_nmos w=2u l=0.45u ng=1 $ passes the 200 uA kick
 
 * PMOS MASTER
@@ -43,8 +44,8 @@ xmastercascode pcasc pcasc pgate pgate sg13_hv_pmos w=48u l=0.5u ng=8    $ own w
 xpgatepark pgate pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1            $ park to vddh
 xpcascpark pcasc pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1            $ park to vddh
 * The PMOS gates are decoupled to vddh, so their currents hold while vddh ripples.
-xpgatecap pgate vddh cap_cmim w=13u l=13u                                 $ 0.25 pF, four times the pull to vss
-xpcasccap pcasc vddh cap_cmim w=13u l=13u                                 $ 0.25 pF, four times the cascode Cgd
+xpgatecap pgate vddh cap_cmim w=8u l=8u                                   $ 0.1 pF, ten times the wire load
+xpcasccap pcasc vddh cap_cmim w=8u l=8u                                   $ 0.1 pF, above the cascodes' Cgd
 
 * PMOS OUTPUTS
 xbuf bufmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ibuf 100 uA

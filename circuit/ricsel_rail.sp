@@ -28,7 +28,7 @@ xmbm bsink irail bfoot vss sg13_lv_nmos w=2.5u l=0.5u ng=1  $ 50 uA
 xmbf bfoot pdhb vss vss sg13_hv_nmos w=2.5u l=0.45u ng=1  $ footer
 xmbc pbias vdda bsink vss sg13_hv_nmos w=10u l=0.45u ng=2 $ holds the lv drain below vdda
 xmpb pbias pbias vddh vddh sg13_hv_pmos w=16u l=1u ng=4  $ diode, 50 uA
-xpbiascap pbias vddh cap_cmim w=13u l=13u              $ 0.25 pF, decoupled to vddh
+xpbiascap pbias vddh cap_cmim w=8u l=8u                $ 0.1 pF, decoupled to vddh
 
 * ERROR AMPLIFIER
 xmpt ptail pbias vddh vddh sg13_hv_pmos w=16u l=1u ng=4  $ 50 uA
