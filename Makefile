@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build stimulus sim test pytest signoff clean
+.PHONY: all build stimulus sim test pytest signoff crossings clean
 
 all: build
 
@@ -29,6 +29,23 @@ pytest:
 signoff:
 	@echo "Pending items (signoff/pending):"; cat signoff/pending
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# CROSSINGS
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI.
+# The figures are copied to doc/crossings, where the note on the crossings reads them.
+CROSSINGS := crossings/ricsel_crossings.toml
+CROSSING_CORNERS = $(shell $(PYTHON) -c "import tomllib; print(','.join(corner['name'] for corner in tomllib.load(open('$(CROSSINGS)', 'rb'))['corner']))")
+CROSSING_BENCHES := railloop anode wakeup sleep preamp
+JOBS ?= 2
+OUT ?= build/crossings
+
+crossings: build
+	signoff validate $(CROSSINGS)
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out $(OUT)/blocks
+	signoff sim $(CROSSINGS) prbs --corner $(CROSSING_CORNERS) --at swing=0.2,0.4 -j $(JOBS) --out $(OUT)/prbs
+	mkdir -p doc/crossings
+	cp $(OUT)/blocks/spec/values.csv doc/crossings/blocks.csv
+	cp $(OUT)/prbs/spec/values.csv doc/crossings/prbs.csv
 
 clean:
 	rm -rf build
