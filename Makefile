@@ -39,13 +39,19 @@ CROSSING_BENCHES := railloop anode wakeup sleep preamp
 JOBS ?= 2
 OUT ?= build/crossings
 
+# A row missed at a crossing fails the target only after every figure is written.
 crossings: build
 	signoff validate $(CROSSINGS)
-	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out $(OUT)/blocks
-	signoff sim $(CROSSINGS) prbs --corner $(CROSSING_CORNERS) --at swing=0.2,0.4 -j $(JOBS) --out $(OUT)/prbs
-	mkdir -p doc/crossings
-	cp $(OUT)/blocks/spec/values.csv doc/crossings/blocks.csv
-	cp $(OUT)/prbs/spec/values.csv doc/crossings/prbs.csv
+	mkdir -p $(OUT) doc/crossings
+	status=0; \
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(JOBS) --out $(OUT)/blocks > $(OUT)/blocks.log || status=1; \
+	signoff sim $(CROSSINGS) prbs --corner $(CROSSING_CORNERS) --at swing=0.2,0.4 -j $(JOBS) --out $(OUT)/prbs > $(OUT)/prbs.log || status=1; \
+	for part in blocks prbs; do \
+		cat $(OUT)/$$part.log; \
+		grep -v '^Not a sign-off' $(OUT)/$$part.log > doc/crossings/$$part.txt || status=1; \
+		cp $(OUT)/$$part/spec/values.csv doc/crossings/$$part.csv || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
