@@ -66,6 +66,7 @@ repeat 3
   ac dec 100 1e7 2e10
   let load = mag(1/i(vforce))
   meas ac load_low find load at=1e7
+  * The peak is sought from 20 MHz up, so an impedance that only falls reads below 0 dB.
   meas ac load_peak max load from=2e7 to=2e10
   let load_ohm[index] = load_low
   let rise[index] = 20*log10(load_peak/load_low)
