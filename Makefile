@@ -48,7 +48,7 @@ crossings: build
 	signoff sim $(CROSSINGS) prbs --corner $(CROSSING_CORNERS) --at swing=0.2,0.4 -j $(JOBS) --out $(OUT)/prbs > $(OUT)/prbs.log || status=1; \
 	for part in blocks prbs; do \
 		cat $(OUT)/$$part.log; \
-		grep -v '^Not a sign-off' $(OUT)/$$part.log > doc/crossings/$$part.txt || status=1; \
+		grep -v '^Not a sign-off' $(OUT)/$$part.log | sed 's|; see [^ ]*||' > doc/crossings/$$part.txt || status=1; \
 		cp $(OUT)/$$part/spec/values.csv doc/crossings/$$part.csv || status=1; \
 	done; \
 	exit $$status

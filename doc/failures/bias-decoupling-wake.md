@@ -8,7 +8,7 @@ For about 10 ns after release the wake kick pulls a fixed charge out of the PMOS
 
 ## Fix
 
-The capacitors are now 0.1 pF, ten times the estimated wire load that these gates have to vss, and the kicks are widened to about 250 uA (mirror gate) and 150 uA (cascode gate), so they carry the capacitors' charge too. The wakeup bench gives, on the schematic with the driver of f5502c9:
+The capacitors are now 0.1 pF, ten times the estimated wire load that these gates have to vss, and the kicks are widened to about 250 uA (mirror gate) and 150 uA (cascode gate), so they carry the capacitors' charge too. The wakeup bench gives, on the schematic on 2026-12-20 with the driver of f5502c9 (`signoff sim signoff/ricsel.toml wakeup --corner tt,ss_cold,ss_hot,ff_hot`):
 
 | corner | wake, data high | rail start-up, data low |
 |---|---|---|
@@ -17,4 +17,4 @@ The capacitors are now 0.1 pF, ten times the estimated wire load that these gate
 | ss_hot | 59.4 ns | 119.0 ns |
 | ff_hot | 19.9 ns | 92.1 ns |
 
-The remaining slow part of the data-low start is the driver's source gate, which overshoots while the rail starts and settles over about 100 ns.
+The remaining slow part of the data-low start is the driver's source gate, which overshoots while the rail starts and settles over about 100 ns. The driver of commit 0dffe33 takes 145 ns (data high) and 194 ns (data low) at ss_hot with these bias and rail blocks and 145 and 193 ns with the first ones, so the decoupling costs it nothing.
