@@ -61,4 +61,18 @@ Every row of the specification that these benches carry is met at every crossing
 - The pre-amplifier loads' VDS less Vdsat is -143 to -252 mV, as at the sign-off corners; the row stands pending and the rise of the loads' impedance is what they keep.
 - The architecture's budgets are missed in places where no row holds them: the off switch keeps up to 1.97% of the tail (ff_hot_low_supplies, 400 mVppd) against 0.5%, modulation runs from 3.115 to 3.537 mA against 3.135 to 3.465 mA, rise exceeds fall by about 20 ps against 15 ps, and the duty-cycle distortion is -16 to -21 ps against 10 ps. All of these sit in the driver.
 
-The ripple bench is not among the shortest benches, but we ran it once at the crossings on the driver of commit f5502c9 (`signoff sim crossings/ricsel_crossings.toml ripple`, 2026-12-21, schematic). The settled levels moved 99.4 uA peak to peak at ss_hot_fast_passives, 95.0 uA at fs_hot_vdda_high_vddh_low and 41 to 90 uA elsewhere, against 100 uA. The crossings at vddh 3.135 V are the worst, because the source at the edge of triode rejects vddh least there.
+The ripple bench is not among the shortest benches, but we ran it once at the crossings on the same circuit (`signoff sim crossings/ricsel_crossings.toml ripple --corner ...` with every crossing, 2026-12-21, schematic). The settled levels moved, peak to peak, the larger of the two levels:
+
+| crossing | level movement |
+|---|---|
+| ss_cold_fast_passives | 74.5 uA |
+| ss_hot_fast_passives | 81.9 uA |
+| ff_hot_low_supplies | 75.4 uA |
+| ff_hot_slow_passives | 67.4 uA |
+| sf_hot_vdda_low_vddh_high | 61.8 uA |
+| sf_hot_vdda_high_vddh_low | 84.1 uA |
+| fs_hot_vdda_low_vddh_high | 60.0 uA |
+| fs_hot_vdda_high_vddh_low | 83.9 uA |
+| sf_cold_vdda_low_vddh_high | 60.2 uA |
+
+Each is within the 100 uA of the row supply_ripple. The one level moves most, and most at vddh 3.135 V, where the source at the edge of triode rejects vddh least.
