@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build stimulus sim test pytest signoff crossings clean
+.PHONY: all build stimulus sim test pytest signoff crossings mismatch clean
 
 all: build
 
@@ -51,6 +51,23 @@ crossings: build
 		grep -v '^Not a sign-off' $(OUT)/$$part.log | sed 's|; see [^ ]*||' > doc/crossings/$$part.txt || status=1; \
 		cp $(OUT)/$$part/spec/values.csv doc/crossings/$$part.csv || status=1; \
 	done; \
+	exit $$status
+
+# MISMATCH
+# match at 300 fixed-seed samples at the slowest and the fastest corner, outside CI. Each corner is a target of its
+# own, so make -j 2 runs both at once; the figures are copied to doc/mismatch.
+MISMATCH_CORNERS := ss_hot ff_hot
+MISMATCH_SAMPLES ?= 300
+
+mismatch: $(MISMATCH_CORNERS:%=mismatch-%)
+
+mismatch-%: build
+	mkdir -p build/mismatch doc/mismatch
+	status=0; \
+	signoff sim signoff/ricsel.toml match --corner $* --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/$* > build/mismatch/$*.log || status=1; \
+	cat build/mismatch/$*.log; \
+	grep -v '^Not a sign-off' build/mismatch/$*.log | sed 's|; see [^ ]*||' > doc/mismatch/$*.txt || status=1; \
+	cp build/mismatch/$*/spec/values.csv doc/mismatch/$*.csv || status=1; \
 	exit $$status
 
 clean:
