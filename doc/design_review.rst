@@ -146,3 +146,86 @@ Minor
    * - A single uncascoded hv PMOS source would be 40% narrower.
      - Not taken: the specification asks for a cascoded source.
      - None needed.
+
+Review of the first circuit
+===========================
+
+The first circuit landed working at the four corners on the schematic. It was then read and run as at a design
+review: its netlists, the PRBS waveforms at each corner, a driver-alone edge bench and runs at corners that CI does
+not use. One more reader, who saw only the specification, the revised plan and the circuit, checked it by hand, and a
+supply-ripple run added C7. Every case was accepted, and no limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Modulation followed the input swing. It ran from 3.15 mA (ss_hot) to 3.46 mA (ff_hot, 800 mVppd) and to
+       3.10 mA at sf, 85 C, vdda 1.14 V, vddh 3.465 V, because the off switch kept 2.3% of the tail at ss_hot and the
+       lv tail's current followed its drain.
+     - Modulation is held within 5% of 3.3 mA. A cross-coupled pair on sp and sn widens the settled swing, the
+       steering pair is 180 um, the vcn replica sits at the cascodes' density, and the tail's finger count centres
+       the modulation between the corners. The budget's off share of 0.5% and tail flatness of 3% are not reached
+       (signoff/pending, rows off_switch_share and tail_flatness).
+     - prbs prints off_switch_pct. Rows modulation_within_five_percent and its wide-input twin hold 3.135 to
+       3.465 mA at every corner. Runs in CI. The crossings note (Crossings, Results) holds the crossings, which were
+       run once outside CI.
+   * - C2
+     - Rise was slower than fall (112 and 74 ps at tt) and the rising crossings came 11 to 22 ps early, because
+       the anode-side cascode's current trails its switch at turn-off.
+     - Cascodes 100 um instead of 200 um, and the original's feed-forward: twelve PMOS source fingers whose gates
+       are coupled to the dummy-side switch drain add about 0.6 mA to the anode for about 0.4 ns at the rising edge,
+       and their 0.6 mA of DC is counted in the 4.65 mA source. Rise and fall now meet 105 ps on the schematic. The
+       rise still exceeds the fall by 17 to 27 ps and the duty-cycle distortion is -14 to -22 ps, since the tail
+       node dips at each crossing (the note "Driver: rising edge trails and the rising crossings lead").
+     - The driver bench's cascode current 20% to 2% time at tt (in that note). prbs prints dcd_ps, held by the rows
+       duty_cycle_distortion and its wide-input twin at 10 ps, which stand pending. The locked edge rows run on
+       the extracted driver in CI.
+   * - C3
+     - A keep-alive of a few percent leaves a trail of C over gm at its own current, longer than the anode's time
+       constant, so it closes little of the gap; closing it that way costs a 6.3 mA source.
+     - No keep-alive is used. A trial of 40 to 120 uA a side changed the gap by less than 4 ps.
+     - As C2.
+   * - C4
+     - Each millivolt on the tail's sources costs 1.3 to 2% of modulation, and a capacitance-only extraction shows
+       none of it.
+     - The tail's and the PMOS source's bus resistances are computed from the drawn geometry and the kit's sheet
+       resistances, with the error they cause.
+     - The layout note's resistance table. driver_modulation runs on the extracted driver in CI.
+   * - C5
+     - The mean budget could not hold every one of 30 mismatch samples: a 2% source chain sigma alone takes the worst
+       sample 13 to 14% off at the worst corner.
+     - Source within 2% over corners, modulation within 5%, extraction 0.5%, leaving 3.7% for 2.1 sigma, so the
+       source chain's sigma is at most 1.0%.
+     - mean_current_mismatch at every corner (30 samples), in CI. ``make mismatch`` runs match at 300 samples at
+       ss_hot and ff_hot outside CI; the mismatch note records it.
+   * - C6
+     - The loads run below saturation at the top of the swing (-244 mV of VDS less Vdsat at ss_hot), and nothing
+       showed that they still act as inductors there.
+     - The plan asks for a rising load impedance at the settled top of the swing, not for saturation, as the
+       original ran its loads. load_headroom stays printed and pending with its analysis.
+     - The preamp bench prints the load impedance's rise above its 10 MHz value and the pre-amplifier's bandwidth,
+       balanced and at the top of the swing, and the row load_peaking_top holds the rise at the top above 0 dB.
+       Runs in CI at every corner.
+   * - C7
+     - 50 mV of vddh ripple at 37 MHz moved the settled levels about 370 uA peak to peak at tt, because vcp was
+       decoupled to vss and the source at the edge of triode followed vddh.
+     - The source's gate and cascode gate are decoupled to vddh, and so are the bias tree's and the rail
+       amplifier's PMOS gates.
+     - The ripple bench (PRBS7, 50 mV at 37 MHz on vddh and 30 mV at 23 MHz on vdda) prints the movement of the
+       settled levels, held by supply_ripple to 100 uA at every corner. Runs in CI.
+
+Minor:
+
+- The edge budget did not close over its own capacitance range. The anode is now held to 1.47 pF on the schematic and
+  1.70 pF extracted, printed by the anode bench (1.70 pF is the row's extracted figure in the README).
+- A keep-alive cut with the tail while the source gate still parks would lift the VCSEL above the one level at
+  assertion. No keep-alive is used, and the feed-forward fingers' bias parks with the source gate.
+- With vdda absent, vcn and vcp parked to vdda fall to 0 V and leave the dummy cascode with vddh from drain to gate.
+  Their park level is to come from vddh, with a sequence bench. Not built yet (signoff/pending).
+- With data low at release, the VCSEL carries the one level while the rail starts. The wakeup bench prints the
+  stray charge; it is for the datasheet, which is not written yet.
