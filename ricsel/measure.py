@@ -107,6 +107,26 @@ def _samples(time, current, period, first, count, delay):
     return numpy.interp(centres, time, current)
 
 
+def _aligned(time, current, bits, period, first):
+    """Bits matched, delay and samples at the bit centres, for the lag that matches the most bits."""
+    count = len(bits)
+    phase, middle = _eye(time, current, period, first, count)
+    if phase is None:
+        raise MeasureError("the current has no eye: it does not move between two levels")
+    best = None
+    for lag in LAGS:
+        delay = lag * period + phase
+        samples = _samples(time, current, period, first, count, delay)
+        if samples is None:
+            continue
+        score = int(numpy.sum(numpy.where(samples > middle, 1, 0) == numpy.array(bits)))
+        if best is None or score > best[0]:
+            best = (score, delay, samples)
+    if best is None:
+        raise MeasureError("the waveform ends before the measured bits")
+    return best
+
+
 def _settled(bits, samples):
     ones, zeros = [], []
     for value, start, length in runs(bits):
@@ -178,22 +198,10 @@ def pattern(time, current, bits, period, first, dummy_drop=None):
     """
     count = len(bits)
     figures = {"pattern_errors": count}
-    phase, middle = _eye(time, current, period, first, count)
-    if phase is None:
-        return figures, "the current has no eye: it does not move between two levels"
-    best = None
-    for lag in LAGS:
-        delay = lag * period + phase
-        samples = _samples(time, current, period, first, count, delay)
-        if samples is None:
-            continue
-        decided = numpy.where(samples > middle, 1, 0)
-        score = int(numpy.sum(decided == numpy.array(bits)))
-        if best is None or score > best[0]:
-            best = (score, delay, samples)
-    if best is None:
-        return figures, "the waveform ends before the measured bits"
-    _, delay, samples = best
+    try:
+        _, delay, samples = _aligned(time, current, bits, period, first)
+    except MeasureError as error:
+        return figures, str(error)
     one, zero = _settled(bits, samples)
     figures["pattern_errors"] = count - _matched(bits, samples, one, zero)
     figures["imod_ma"] = (one - zero) * 1e3
@@ -272,20 +280,7 @@ def level_movement(time, current, bits, period, first):
     A bit counts as settled from the SETTLED_RUN-th bit of a run on; bits are read at the eye's centre.
     """
     count = len(bits)
-    phase, middle = _eye(time, current, period, first, count)
-    if phase is None:
-        raise MeasureError("the current has no eye: it does not move between two levels")
-    best = None
-    for lag in LAGS:
-        samples = _samples(time, current, period, first, count, lag * period + phase)
-        if samples is None:
-            continue
-        score = int(numpy.sum(numpy.where(samples > middle, 1, 0) == numpy.array(bits)))
-        if best is None or score > best[0]:
-            best = (score, samples)
-    if best is None:
-        raise MeasureError("the waveform ends before the measured bits")
-    score, samples = best
+    score, _, samples = _aligned(time, current, bits, period, first)
     if score < count:
         raise MeasureError(f"{count - score} of {count} bits are wrong, so the levels cannot be told apart")
     levels = {1: [], 0: []}
