@@ -20,21 +20,21 @@ The bipolar corner follows the transistors'.
 
 ## Results
 
-All figures come from one run of `make crossings JOBS=2` on 2026-12-21, on the schematic netlists with the kit's junction areas and estimated wire loads, at branch commit 5a9546e, whose driver is that of the driver branch's commit 0dffe33. Nothing is drawn or extracted.
+All figures come from one run of `make crossings JOBS=2` on 2026-12-21, on the schematic netlists with the kit's junction areas and estimated wire loads, at branch commit 16314da, whose driver is that of the driver branch's commit 2afffae. Nothing is drawn or extracted.
 
 Blocks (railloop, anode, wakeup, sleep and preamp):
 
 | crossing | rail phase margin | anode | wake, data high | rail start-up, data low | sleep | load rise, balanced | load rise, top | pre-amplifier bandwidth |
 |---|---|---|---|---|---|---|---|---|
-| ss_cold_fast_passives | 68.3 deg | 1.185 pF | 109.8 ns | not measured | 0.001 uA | 4.58 dB | 0.82 dB | 4.63 GHz |
-| ss_hot_fast_passives | 71.9 deg | 1.209 pF | 122.2 ns | not measured | 0.002 uA | 2.74 dB | 0.51 dB | 3.69 GHz |
-| ff_hot_low_supplies | 70.9 deg | 1.200 pF | 114.8 ns | 161.1 ns | 0.016 uA | 3.02 dB | 0.84 dB | 4.24 GHz |
-| ff_hot_slow_passives | 71.6 deg | 1.137 pF | 128.1 ns | 199.3 ns | 0.021 uA | 3.71 dB | 1.00 dB | 4.43 GHz |
-| sf_hot_vdda_low_vddh_high | 72.7 deg | 1.138 pF | 132.7 ns | not measured | 0.006 uA | 2.88 dB | 0.45 dB | 3.91 GHz |
-| sf_hot_vdda_high_vddh_low | 71.1 deg | 1.214 pF | 121.3 ns | 171.4 ns | 0.006 uA | 3.43 dB | 0.83 dB | 3.99 GHz |
-| fs_hot_vdda_low_vddh_high | 73.0 deg | 1.142 pF | 134.2 ns | 194.8 ns | 0.007 uA | 3.03 dB | 0.60 dB | 4.17 GHz |
-| fs_hot_vdda_high_vddh_low | 71.5 deg | 1.226 pF | 124.1 ns | 169.6 ns | 0.009 uA | 3.59 dB | 1.08 dB | 4.28 GHz |
-| sf_cold_vdda_low_vddh_high | 68.5 deg | 1.131 pF | 121.4 ns | 178.4 ns | 0.001 uA | 4.72 dB | 0.56 dB | 4.89 GHz |
+| ss_cold_fast_passives | 68.3 deg | 1.190 pF | 52.9 ns | not measured | 0.001 uA | 4.58 dB | 0.82 dB | 4.66 GHz |
+| ss_hot_fast_passives | 71.9 deg | 1.216 pF | 54.5 ns | 69.0 ns | 0.002 uA | 2.75 dB | 0.51 dB | 3.70 GHz |
+| ff_hot_low_supplies | 70.9 deg | 1.209 pF | 46.6 ns | 49.8 ns | 0.017 uA | 3.02 dB | 0.84 dB | 4.24 GHz |
+| ff_hot_slow_passives | 71.6 deg | 1.143 pF | 45.6 ns | 53.2 ns | 0.022 uA | 3.72 dB | 1.01 dB | 4.43 GHz |
+| sf_hot_vdda_low_vddh_high | 72.7 deg | 1.142 pF | 45.6 ns | not measured | 0.006 uA | 2.88 dB | 0.45 dB | 3.92 GHz |
+| sf_hot_vdda_high_vddh_low | 71.1 deg | 1.226 pF | 42.2 ns | 53.0 ns | 0.006 uA | 3.43 dB | 0.83 dB | 4.00 GHz |
+| fs_hot_vdda_low_vddh_high | 73.0 deg | 1.146 pF | 46.4 ns | 48.8 ns | 0.007 uA | 3.03 dB | 0.61 dB | 4.18 GHz |
+| fs_hot_vdda_high_vddh_low | 71.5 deg | 1.241 pF | 42.8 ns | 48.4 ns | 0.009 uA | 3.60 dB | 1.08 dB | 4.28 GHz |
+| sf_cold_vdda_low_vddh_high | 68.5 deg | 1.134 pF | 31.6 ns | not measured | 0.001 uA | 4.72 dB | 0.56 dB | 4.92 GHz |
 
 The replica tracks the pre-amplifier's common mode within 0.004 mV at every crossing.
 
@@ -42,37 +42,39 @@ The whole circuit (prbs), with 400 / 800 mVppd at the pins:
 
 | crossing | pattern errors | modulation | mean | rise | fall | duty-cycle distortion | off switch | sp/sn swing | power |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_fast_passives | 0 / 0 | 3.134 / 3.160 mA | 3.117 / 3.107 mA | 84.3 / 83.6 ps | 63.6 / 63.2 ps | -19.1 / -19.8 ps | 0.39 / 0.38% | 718 / 781 mVppd | 32.3 / 32.4 mW |
-| ss_hot_fast_passives | 0 / 0 | 3.115 / 3.168 mA | 3.112 / 3.101 mA | 95.7 / 91.8 ps | 75.1 / 70.9 ps | -19.5 / -20.7 ps | 0.88 / 0.59% | 629 / 727 mVppd | 32.5 / 32.6 mW |
-| ff_hot_low_supplies | 0 / 0 | 3.196 / 3.305 mA | 3.003 / 2.993 mA | 97.5 / 92.6 ps | 77.9 / 73.7 ps | -15.9 / -17.8 ps | 1.97 / 0.91% | 567 / 666 mVppd | 33.3 / 33.4 mW |
-| ff_hot_slow_passives | 0 / 0 | 3.484 / 3.537 mA | 2.944 / 2.935 mA | 89.9 / 87.3 ps | 70.0 / 67.7 ps | -17.4 / -18.7 ps | 0.92 / 0.65% | 693 / 784 mVppd | 37.3 / 37.3 mW |
-| sf_hot_vdda_low_vddh_high | 0 / 0 | 3.273 / 3.319 mA | 3.063 / 3.052 mA | 91.2 / 88.1 ps | 70.6 / 67.4 ps | -19.6 / -20.6 ps | 0.82 / 0.61% | 671 / 765 mVppd | 35.2 / 35.3 mW |
-| sf_hot_vdda_high_vddh_low | 0 / 0 | 3.283 / 3.327 mA | 2.998 / 2.988 mA | 93.7 / 90.9 ps | 73.0 / 70.0 ps | -19.2 / -20.3 ps | 0.78 / 0.58% | 693 / 791 mVppd | 34.0 / 34.1 mW |
-| fs_hot_vdda_low_vddh_high | 0 / 0 | 3.317 / 3.381 mA | 3.005 / 2.995 mA | 92.3 / 88.8 ps | 72.2 / 68.5 ps | -17.9 / -19.3 ps | 1.10 / 0.68% | 640 / 735 mVppd | 35.6 / 35.7 mW |
-| fs_hot_vdda_high_vddh_low | 0 / 0 | 3.312 / 3.376 mA | 2.947 / 2.937 mA | 95.1 / 91.6 ps | 74.9 / 72.0 ps | -17.3 / -18.8 ps | 1.10 / 0.67% | 654 / 752 mVppd | 34.4 / 34.4 mW |
-| sf_cold_vdda_low_vddh_high | 0 / 0 | 3.273 / 3.299 mA | 3.050 / 3.041 mA | 82.2 / 81.6 ps | 61.5 / 61.5 ps | -19.4 / -20.1 ps | 0.42 / 0.41% | 763 / 824 mVppd | 35.0 / 35.1 mW |
+| ss_cold_fast_passives | 0 / 0 | 3.084 / 3.114 mA | 3.041 / 3.030 mA | 90.0 / 89.4 ps | 66.1 / 66.2 ps | -18.9 / -19.7 ps | 0.41 / 0.39% | 716 / 779 mVppd | 32.3 / 32.4 mW |
+| ss_hot_fast_passives | 0 / 0 | 3.094 / 3.150 mA | 2.963 / 2.951 mA | 102.4 / 98.7 ps | 78.3 / 74.2 ps | -19.0 / -20.3 ps | 0.88 / 0.59% | 628 / 726 mVppd | 32.3 / 32.4 mW |
+| ff_hot_low_supplies | 0 / 0 | 3.199 / 3.311 mA | 3.016 / 3.005 mA | 101.3 / 97.0 ps | 80.9 / 76.6 ps | -15.3 / -17.2 ps | 1.97 / 0.92% | 568 / 667 mVppd | 33.8 / 33.9 mW |
+| ff_hot_slow_passives | 0 / 0 | 3.520 / 3.578 mA | 3.074 / 3.064 mA | 93.7 / 91.4 ps | 72.1 / 70.1 ps | -16.4 / -17.8 ps | 0.89 / 0.62% | 694 / 785 mVppd | 38.3 / 38.4 mW |
+| sf_hot_vdda_low_vddh_high | 0 / 0 | 3.260 / 3.311 mA | 3.066 / 3.054 mA | 96.4 / 93.6 ps | 73.3 / 70.2 ps | -18.6 / -19.7 ps | 0.80 / 0.59% | 671 / 765 mVppd | 35.6 / 35.7 mW |
+| sf_hot_vdda_high_vddh_low | 0 / 0 | 3.287 / 3.336 mA | 3.027 / 3.015 mA | 99.0 / 96.4 ps | 76.1 / 73.6 ps | -18.6 / -19.6 ps | 0.76 / 0.57% | 693 / 791 mVppd | 34.6 / 34.6 mW |
+| fs_hot_vdda_low_vddh_high | 0 / 0 | 3.323 / 3.392 mA | 3.058 / 3.047 mA | 96.5 / 93.4 ps | 74.6 / 71.1 ps | -16.9 / -18.4 ps | 1.08 / 0.67% | 641 / 735 mVppd | 36.2 / 36.3 mW |
+| fs_hot_vdda_high_vddh_low | 0 / 0 | 3.330 / 3.399 mA | 2.992 / 2.981 mA | 100.1 / 96.8 ps | 78.4 / 75.7 ps | -16.8 / -18.3 ps | 1.08 / 0.66% | 654 / 753 mVppd | 35.0 / 35.1 mW |
+| sf_cold_vdda_low_vddh_high | 0 / 0 | 3.237 / 3.267 mA | 3.097 / 3.086 mA | 86.6 / 86.1 ps | 63.6 / 63.8 ps | -18.5 / -19.3 ps | 0.42 / 0.41% | 762 / 823 mVppd | 35.5 / 35.6 mW |
 
-Every row of the specification that these benches carry is met at every crossing except the rail start-up. The pre-amplifier's loads still rise with frequency at the top of the swing everywhere, by 0.45 dB at least (sf_hot_vdda_low_vddh_high).
+Every row of the specification that these benches carry is met at every crossing, except that the rail start-up is not measured at three of them (below). The pre-amplifier's loads still rise with frequency at the top of the swing everywhere, by 0.45 dB at least (sf_hot_vdda_low_vddh_high), and the modulation tail keeps 52.8 mV of VDS less Vdsat at least (ss_hot_fast_passives, 400 mVppd).
 
 ## Misses
 
-- Rail start-up (data low) is not measured at ss_cold_fast_passives, ss_hot_fast_passives and sf_hot_vdda_low_vddh_high, because the VCSEL current settles at 1.556, 1.561 and 1.493 mA, outside 10% of the 1.35 mA zero level. Elsewhere it takes 161 to 199 ns, and wake-up with data high takes 110 to 134 ns, against 200 ns. The slow part is the driver. In a wakeup run at ss_hot the bias tree's gates, the modulation reference and vrail have settled 80 ns after release, while the driver's source gate creeps from 1.15 to 1.28 V of VSG between 80 and 250 ns and the data-low current with it. The first bias and rail (commit 265249d) under the same driver give the same times (144.9 and 193.2 ns at ss_hot, against 144.9 and 193.6 ns). With the first driver and this branch's bias and rail, ss_hot_fast_passives woke in 58.8 ns (data high) and 65.1 ns (data low), and ss_cold_fast_passives in 45.8 and 64.6 ns. The driver is outside this branch's files, so the case is listed here and not mended.
-- The modulation tail keeps 22.6 mV (400 mVppd) and 30.9 mV (800 mVppd) of VDS less Vdsat at ss_hot_fast_passives, under the 50 mV of the row tail_headroom. It reads through the prbs bench's tail probe, whose finger is 26 um against the driver's 10 um fingers (the probe's own test fails on this driver), so the figure is close but not exact.
-- The pre-amplifier loads' VDS less Vdsat is -143 to -252 mV, as at the sign-off corners; the row stands pending and the rise of the loads' impedance is what they keep.
-- The architecture's budgets are missed in places where no row holds them: the off switch keeps up to 1.97% of the tail (ff_hot_low_supplies, 400 mVppd) against 0.5%, modulation runs from 3.115 to 3.537 mA against 3.135 to 3.465 mA, rise exceeds fall by about 20 ps against 15 ps, and the duty-cycle distortion is -16 to -21 ps against 10 ps. All of these sit in the driver.
+- Rail start-up (data low) is not measured at ss_cold_fast_passives, sf_hot_vdda_low_vddh_high and sf_cold_vdda_low_vddh_high, because the VCSEL current settles at 1.529, 1.490 and 1.529 mA with data held low, outside 10% of the 1.35 mA zero level. Elsewhere the zero level is 1.371 to 1.449 mA. With data held high the current settles at 4.42 to 4.71 mA. The static zero level is the source's 4.65 mA less the 3.1 mA tail, which the feed-forward tops up only at the edges, so this sits in the driver, outside this branch's files. In the wakeup runs that we probed (ss_hot and ss_hot_fast_passives, earlier drivers) the bias tree, the modulation reference and vrail had settled about 80 ns after release.
+- The pre-amplifier loads' VDS less Vdsat is -143 to -251 mV, as at the sign-off corners; the row stands pending and the rise of the loads' impedance is what they keep.
+- The architecture's budgets are missed in places where no row of this branch holds them, all in the driver: the off switch keeps up to 1.97% of the tail (ff_hot_low_supplies, 400 mVppd) against 0.5%, modulation runs from 3.084 to 3.578 mA against 3.135 to 3.465 mA, rise exceeds fall by 20 to 25 ps against 15 ps, and the duty-cycle distortion is -15 to -20 ps against 10 ps.
+- The prbs bench's tail probe is one 26 um finger, while this driver's tail fingers are 9.9 um wide, so the tail headroom is read close but not exactly, and the probe's own test fails on this driver.
 
-The ripple bench is not among the shortest benches, but we ran it once at the crossings on the same circuit (`signoff sim crossings/ricsel_crossings.toml ripple --corner ...` with every crossing, 2026-12-21, schematic). The settled levels moved, peak to peak, the larger of the two levels:
+Earlier drivers of the driver branch ran the same crossings on 2026-12-20 and 2026-12-21. With commit f5502c9 the rail start-up took 204.3 ns at ss_hot_fast_passives and wake-up with data high 151.9 ns at ss_cold_fast_passives, and with commit 0dffe33 the rail start-up was 161 to 199 ns or not measured, while the same bias and rail with the first driver (commit 265249d) woke in 45.8 to 58.8 ns (data high) and 64.6 to 65.1 ns (data low) at those crossings. Those misses came from the driver's source gate settling slowly after release, and the driver of 2afffae wakes in 31.6 to 54.5 ns.
 
-| crossing | level movement |
-|---|---|
-| ss_cold_fast_passives | 74.5 uA |
-| ss_hot_fast_passives | 81.9 uA |
-| ff_hot_low_supplies | 75.4 uA |
-| ff_hot_slow_passives | 67.4 uA |
-| sf_hot_vdda_low_vddh_high | 61.8 uA |
-| sf_hot_vdda_high_vddh_low | 84.1 uA |
-| fs_hot_vdda_low_vddh_high | 60.0 uA |
-| fs_hot_vdda_high_vddh_low | 83.9 uA |
-| sf_cold_vdda_low_vddh_high | 60.2 uA |
+The ripple bench is not among the shortest benches, but we ran it once at the crossings on the same circuit (`signoff sim crossings/ricsel_crossings.toml ripple --corner ...` with every crossing, 2026-12-21, schematic). The settled levels moved, peak to peak, the larger of the two levels, on the driver of 2afffae and, for comparison, on that of 0dffe33:
 
-Each is within the 100 uA of the row supply_ripple. The one level moves most, and most at vddh 3.135 V, where the source at the edge of triode rejects vddh least.
+| crossing | driver 2afffae | driver 0dffe33 |
+|---|---|---|
+| ss_cold_fast_passives | 128.8 uA | 74.5 uA |
+| ss_hot_fast_passives | 143.3 uA | 81.9 uA |
+| ff_hot_low_supplies | 118.9 uA | 75.4 uA |
+| ff_hot_slow_passives | 131.0 uA | 67.4 uA |
+| sf_hot_vdda_low_vddh_high | 127.7 uA | 61.8 uA |
+| sf_hot_vdda_high_vddh_low | 133.6 uA | 84.1 uA |
+| fs_hot_vdda_low_vddh_high | 114.6 uA | 60.0 uA |
+| fs_hot_vdda_high_vddh_low | 134.7 uA | 83.9 uA |
+| sf_cold_vdda_low_vddh_high | 112.8 uA | 60.2 uA |
+
+The driver of 2afffae misses the 100 uA of the row supply_ripple at every crossing, and at tt, ss_cold and ss_hot too (the note "VCSEL levels follow vddh ripple" has the cause).

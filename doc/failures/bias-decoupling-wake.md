@@ -17,4 +17,4 @@ The capacitors are now 0.1 pF, ten times the estimated wire load that these gate
 | ss_hot | 59.4 ns | 119.0 ns |
 | ff_hot | 19.9 ns | 92.1 ns |
 
-The remaining slow part of the data-low start is the driver's source gate, which overshoots while the rail starts and settles over about 100 ns. The driver of commit 0dffe33 takes 145 ns (data high) and 194 ns (data low) at ss_hot with these bias and rail blocks and 145 and 193 ns with the first ones, so the decoupling costs it nothing.
+The remaining slow part of the data-low start is the driver's source gate, which overshoots while the rail starts and settles over about 100 ns. The driver of commit 0dffe33 takes 145 ns (data high) and 194 ns (data low) at ss_hot with these bias and rail blocks and 145 and 193 ns with the first ones, so the decoupling costs it nothing. With the driver of commit 2afffae it gives 31.5 to 41.9 ns (data high) and 50.3 to 61.6 ns (data low) at tt, ss_hot and ff_hot, while at ss_cold the data-low current settles at 1.489 mA, outside 10% of the 1.35 mA zero level, so the start-up is not measured there.

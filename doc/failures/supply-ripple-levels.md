@@ -8,13 +8,17 @@ The driver's source cascode gate vcp was decoupled to vss with 6 pF, so the sour
 
 ## Fix
 
-The driver of commit f5502c9 decouples vcp and the source gate to vddh, and so does that of commit 0dffe33. The bias tree's mirror gate and cascode gate and the rail amplifier's PMOS bias gate are decoupled to vddh with 0.1 pF each, so no PMOS gate on vddh leans on vss (the note "Bias decoupling to vddh slowed the rail start" has their size). The ripple bench gives, on the schematic on 2026-12-20 (driver f5502c9) and 2026-12-21 (driver 0dffe33) (`signoff sim signoff/ricsel.toml ripple --corner tt,ss_cold,ss_hot,ff_hot`):
+The driver of commit f5502c9 decouples vcp and the source gate to vddh, and so do those of commits 0dffe33 and 2afffae. The bias tree's mirror gate and cascode gate and the rail amplifier's PMOS bias gate are decoupled to vddh with 0.1 pF each, so no PMOS gate on vddh leans on vss (the note "Bias decoupling to vddh slowed the rail start" has their size). The ripple bench gives, on the schematic on 2026-12-20 (driver f5502c9) and 2026-12-21 (drivers 0dffe33 and 2afffae) (`signoff sim signoff/ricsel.toml ripple --corner tt,ss_cold,ss_hot,ff_hot`):
 
-| corner | one level, driver f5502c9 | zero level, driver f5502c9 | one level, driver 0dffe33 | zero level, driver 0dffe33 |
-|---|---|---|---|---|
-| tt | 50.6 uA | 48.6 uA | 62.8 uA | 48.2 uA |
-| ss_cold | 78.0 uA | 63.1 uA | 83.4 uA | 58.6 uA |
-| ss_hot | 96.7 uA | 67.2 uA | 97.1 uA | 57.6 uA |
-| ff_hot | 44.5 uA | 26.5 uA | 49.9 uA | 32.3 uA |
+| corner | f5502c9, one / zero | 0dffe33, one / zero | 2afffae, one / zero |
+|---|---|---|---|
+| tt | 50.6 / 48.6 uA | 62.8 / 48.2 uA | 111.3 / 113.6 uA |
+| ss_cold | 78.0 / 63.1 uA | 83.4 / 58.6 uA | 145.1 / 106.9 uA |
+| ss_hot | 96.7 / 67.2 uA | 97.1 / 57.6 uA | 161.3 / 107.7 uA |
+| ff_hot | 44.5 / 26.5 uA | 49.9 / 32.3 uA | 93.0 / 99.6 uA |
 
 At ss_hot, with the earlier 0.25 pF of bias decoupling and the driver of f5502c9, vddh alone moves the levels 96 uA and vdda alone 26 uA, and without ripple they move 9.6 uA at tt from the pattern itself. The one level is the PMOS source's current, so what is left is the source's own supply rejection, which is least at vddh 3.135 V.
+
+## Open
+
+The driver of commit 2afffae misses the row again, by up to 161 uA at ss_hot. At tt vddh alone moves its levels 108.7 uA and vdda alone 88.7 uA. Its feed-forward bias ff_bias, a PMOS gate on vddh, is now a diode fed from an lv sink under a shield whose gate is vdda, and no longer carries 3.7 pF to vddh. A trial with that 3.7 pF put back from ff_bias to vddh gave 71.9 uA at tt. The driver is not in this branch's files, so the row stands missed on this branch's circuit.
