@@ -2,13 +2,13 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build stimulus sim test pytest signoff clean
+.PHONY: all build layout stimulus sim test pytest signoff clean
 
 all: build
 
 # BUILD
 # The stimulus files are committed; a build writes them afresh and fails if the committed ones are stale.
-build:
+build: layout
 	$(PYTHON) -m ricsel.prbs build/stimulus
 	diff -r build/stimulus benches/stimulus
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
@@ -32,3 +32,10 @@ signoff:
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# The kit's PCells need KLayout's Python, which $PYTHON_EXE names on this machine.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(KLAYOUT_PYTHON) layout/ricsel_driver.py

@@ -45,18 +45,4 @@ xvcp_park vdda pdh vcp vss sg13_hv_nmos w=1u l=2u ng=1 $ weak, so the source gat
 * vcp is decoupled hard because the anode kicks it through the cascode, and the source in triode turns 1 mV into 0.3%.
 xvcp_cap vcp vss cap_cmim w=64u l=64u $ 6 pF
 
-* WIRING
-csp sp vss 10f $ estimated wire load
-csn sn vss 10f $ estimated wire load
-cout out vss 50f $ estimated wire load
-cimod imod vss 20f $ estimated wire load
-cibias ibias vss 20f $ estimated wire load
-cpdl pdl vss 10f $ estimated wire load
-cpdlb pdlb vss 10f $ estimated wire load
-cpdh pdh vss 10f $ estimated wire load
-cpdhb pdhb vss 10f $ estimated wire load
-ctail tail vss 10f $ estimated wire load
-cvcn vcn vss 20f $ estimated wire load
-cvcp vcp vss 20f $ estimated wire load
-
 .ends ricsel_driver
