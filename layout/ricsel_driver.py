@@ -64,7 +64,7 @@ ROWS = [
 ]
 SIDE = ["vcp_foot", "vcn_foot", "vcp_sink", "modpark", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park",
         "vcp_replica", "vcn_casc", "vcn_source", "vcp_switch", "vgp_park"]
-TRACKS = ["vss", "vcp_f", "vcn_f", "pdhb", "vcp_d", "imod", "pdl", "vcn_r", "vdda", "pdh", "vcp", "vcn", "vcp_t",
+TRACKS = ["vcn", "vcp", "vss", "vcp_f", "vcn_f", "pdhb", "vcp_d", "imod", "pdl", "vcn_r", "vdda", "pdh", "vcp_t",
           "vcn_s", "vcp_s", "ibias", "pdlb", "vddh"]
 
 # LAYERS
@@ -257,6 +257,7 @@ for row, (lower, placed, y1, y2) in rows.items():
 # INTER-ROW LINKS
 # Facing bands on the same net are joined by Metal3 over the whole overlap, with Via2 arrays on both bands.
 order = list(rows)
+sheets = {}
 for lower_row, upper_row in zip(order, order[1:]):
     if lower_row == "cascode":
         continue
@@ -270,6 +271,15 @@ for lower_row, upper_row in zip(order, order[1:]):
             box("m3", left, a1, right, b2)
             cuts("v2", left, a1, right, b1)
             cuts("v2", left, a2, right, b2)
+            sheets.setdefault((upper_row, net), []).append((left, right, a2, b2))
+
+# Halves of a device split by its reference fingers are bridged on Metal4 over their upper row's band.
+for (row, net), parts in sheets.items():
+    if len(parts) > 1:
+        a, b = parts[0][2:4]
+        box("m4", parts[0][0], a, parts[-1][1], b)
+        for left, right, a, b in parts:
+            cuts("v3", left, a, right, b)
 
 # EDGES OF THE MAIN ROWS
 x_min = min(m.x1 for r in rows.values() for _, m in r[1])
@@ -373,13 +383,13 @@ for net, runs in escapes.items():
     for first, last in runs:
         a, b = first.y1 - 0.8, first.y1 - 0.25
         if net == "sp":
-            box("m2", last.x2, a, last.x2 + 2.0, b)
+            box("m2", last.fingers[-1][0], a, last.x2 + 2.0, b)
             via("m2", "m3", last.x2 + 1.2, a, last.x2 + 2.0, b)
             box("m3", last.x2 + 1.2, a, last.x2 + 4.0, b)
             box("m3pin", last.x2 + 3.0, a, last.x2 + 4.0, b)
             top.shapes(L["m3pin"]).insert(db.Text("sp", um(last.x2 + 3.5), um((a + b) / 2)))
             continue
-        box("m2", first.x1 - 1.2, a, first.x1, b)
+        box("m2", first.x1 - 1.2, a, first.fingers[0][1], b)
         via("m2", "m3", first.x1 - 1.2, a, first.x1 - 0.4, b)
         reserved.append((a, b))
         if net == "sn":
@@ -401,7 +411,8 @@ cuts("v3", -0.5, link_y, 0.5, link_y + 0.8)
 via("m3", "m4", right, link_y, right + 0.8, link_y + 0.8)
 gate_y = tail[2] - 0.8
 box("m3", right, gate_y, right + 0.8, link_y + 0.8)
-box("m2", span["tail"][1] - 1.0, gate_y, right + 0.8, gate_y + 0.55)
+last = [m for e, m in tail[1] if e != "dummy"][-1]
+box("m2", last.fingers[-1][0], gate_y, right + 0.8, gate_y + 0.55)
 cuts("v2", right, gate_y, right + 0.8, gate_y + 0.55)
 
 # ANODE AND DUMMY
@@ -414,6 +425,8 @@ box("m3", left, out_band[2], right, p_band[0][3])
 cuts("v2", left, out_band[2], right, out_band[3])
 for x1, x2, a, b, net in p_band:
     via("m2", "m3", x1, a, x2, b)
+    cuts("v3", x1, a, x2, b)
+box("m4", p_band[0][0], p_band[0][2], p_band[-1][1], p_band[0][3])
 box("m3pin", left, out_band[3] + 0.5, left + 2.0, out_band[3] + 1.5)
 top.shapes(L["m3pin"]).insert(db.Text("out", um(left + 1.0), um(out_band[3] + 1.0)))
 box("m2", out_band[0] - 2.0, out_band[2], out_band[0], out_band[3])
@@ -442,7 +455,7 @@ box("m2", r_x, upper_head[1], upper_head[2], dummy_band[3])
 cuts("v1", upper_head[0], upper_head[1], upper_head[2], upper_head[3])
 box("m2", lower_head[0], lower_head[1], x_right, lower_head[3])
 cuts("v1", lower_head[0], lower_head[1], lower_head[2], lower_head[3])
-feed_x = x_right - 4.0
+feed_x = x_right - 2.5
 box("m2", lower_head[0], lower_head[1] - 3.0, x_right, lower_head[3])
 via("m2", "m4", feed_x, lower_head[1] - 3.0, x_right, lower_head[3])
 box("m4", feed_x, lower_head[1] - 3.0, x_right, top_y + 1.0)
@@ -461,7 +474,8 @@ ibias_x = ref_x + 2.0
 box("m3", high_h[0], high_h[1], ibias_x + 0.8, high_h[3])
 gate = psource[2] - 0.8
 box("m3", ibias_x, high_h[1], ibias_x + 0.8, gate + 0.55)
-box("m2", span["psource"][1] - 1.0, gate, ibias_x + 0.8, gate + 0.55)
+last = [m for e, m in psource[1] if e != "dummy"][-1]
+box("m2", last.fingers[-1][0], gate, ibias_x + 0.8, gate + 0.55)
 cuts("v2", ibias_x, gate, ibias_x + 0.8, gate + 0.55)
 
 # SIDE COLUMN
