@@ -10,13 +10,11 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # name: PCell, total w (um), l (um), drawn fingers, drain, gate, source, as in circuit/ricsel_driver.sp.
 # LVS adds parallel widths and ignores ng, so a small device may be drawn in more fingers than its ng.
 DEVICES = {
-    "modref": ("nmos", 52, 0.8, 2, "imod", "imod", "modref_s"),
-    "modref_foot": ("nmosHV", 24, 0.45, 2, "modref_s", "pdhb", "vss"),
-    "tail": ("nmos", 858, 0.8, 33, "tail", "imod", "tail_s"),
-    "tail_foot": ("nmosHV", 396, 0.45, 33, "tail_s", "pdhb", "vss"),
+    "modref": ("nmosHV", 120, 2.0, 6, "modref_d", "imod", "vss"),
+    "tail": ("nmosHV", 2060, 2.0, 103, "tail", "imod", "vss"),
     "modpark": ("nmos", 2, 0.13, 1, "imod", "pdl", "vss"),
-    "switch_n": ("nmos", 160, 0.13, 16, "drain_n", "sn", "tail"),
-    "switch_p": ("nmos", 160, 0.13, 16, "drain_p", "sp", "tail"),
+    "switch_n": ("nmos", 240, 0.13, 24, "drain_n", "sn", "tail"),
+    "switch_p": ("nmos", 240, 0.13, 24, "drain_p", "sp", "tail"),
     "casc_n": ("nmosHV", 200, 0.45, 20, "out", "vcn", "drain_n"),
     "casc_p": ("nmosHV", 200, 0.45, 20, "dummy", "vcn", "drain_p"),
     "vcn_source": ("pmosHV", 6.5, 0.6, 2, "vcn_s", "ibias", "vddh"),
@@ -32,8 +30,7 @@ DEVICES = {
     "vcp_switch": ("pmosHV", 12, 0.4, 4, "vcp_s", "pdh", "vddh"),
     "vcp_replica": ("pmosHV", 3.4, 0.4, 2, "vcp", "vcp", "vcp_t"),
     "vcp_casc": ("nmosHV", 2, 0.45, 1, "vcp", "vcn", "vcp_d"),
-    "vcp_sink": ("nmos", 13, 0.8, 4, "vcp_d", "imod", "vcp_f"),
-    "vcp_foot": ("nmosHV", 6, 0.45, 2, "vcp_f", "pdhb", "vss"),
+    "vcp_sink": ("nmosHV", 30, 2.0, 3, "vcp_d", "imod", "vss"),
     "vcp_park": ("nmosHV", 1, 2.0, 1, "vdda", "pdh", "vcp"),
 }
 # name: w, l (um), first terminal, second terminal
@@ -42,12 +39,14 @@ RESISTORS = {
     "vcn_r": (1, 67, "vcn", "vcn_r"),
     "ref_shift": (2, 13.8, "ref_drain", "ibias"),
     "vcp_top": (1, 23, "vcp_s", "vcp_t"),
+    "modshift": (1, 8, "imod", "modref_d"),
 }
 # name: w, l (um), top plate, bottom plate
 CAPACITORS = {
-    "vcp_cap": (64, 64, "vcp", "vss"),
+    "vcp_cap": (64, 64, "vcp", "vddh"),
     "vcn_cap": (26, 26, "vcn", "vss"),
     "dummy_cap": (24, 24, "vddh", "dummy"),
+    "source_cap": (26, 26, "ibias", "vddh"),
 }
 PORTS = ["sp", "sn", "out", "imod", "ibias", "pdl", "pdlb", "pdh", "pdhb", "vdda", "vddh", "vss"]
 
@@ -55,17 +54,18 @@ PORTS = ["sp", "sn", "out", "imod", "ibias", "pdl", "pdlb", "pdh", "pdhb", "vdda
 # From the bottom. Each entry is a device, a device's left or right half ("tail:L") or a dummy. The lower band of
 # every instance takes the role given for its row, so facing bands of neighbouring rows are joined by Metal3.
 ROWS = [
-    ("footer", "S", ["dummy", "tail_foot:L", "modref_foot", "tail_foot:R", "dummy"]),
-    ("tail", "S", ["dummy", "tail:L", "modref", "tail:R", "dummy"]),
+    ("tail1", "S", ["dummy", "tail:1/6", "modref:1/3", "tail:2/6", "dummy"]),
+    ("tail2", "D", ["dummy", "tail:3/6", "modref:2/3", "tail:4/6", "dummy"]),
+    ("tail3", "S", ["dummy", "tail:5/6", "modref:3/3", "tail:6/6", "dummy"]),
     ("pair", "S", ["switch_n", "switch_p"]),
     ("cascode", "S", ["casc_n", "casc_p"]),
-    ("pcascode", "D", ["dummy", "casc_source:L", "casc_ref", "casc_source:R", "dummy"]),
-    ("psource", "D", ["dummy", "source:L", "source_ref", "source:R", "dummy"]),
+    ("pcascode", "D", ["dummy", "casc_source:1/2", "casc_ref", "casc_source:2/2", "dummy"]),
+    ("psource", "D", ["dummy", "source:1/2", "source_ref", "source:2/2", "dummy"]),
 ]
-SIDE = ["vcp_foot", "vcn_foot", "vcp_sink", "modpark", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park",
+SIDE = ["modpark", "vcn_foot", "vcp_sink", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park",
         "vcp_replica", "vcn_casc", "vcn_source", "vcp_switch", "vgp_park"]
-TRACKS = ["vcn", "vcp", "vss", "vcp_f", "vcn_f", "pdhb", "vcp_d", "imod", "pdl", "vcn_r", "vdda", "pdh", "vcp_t",
-          "vcn_s", "vcp_s", "ibias", "pdlb", "vddh"]
+TRACKS = ["vcn", "vcp", "vss", "vcn_f", "pdhb", "vcp_d", "imod", "pdl", "pdlb", "vcn_r", "vdda", "pdh", "vcp_t",
+          "vcn_s", "vcp_s", "ibias", "vddh"]
 
 # LAYERS
 layout = db.Layout()
@@ -183,20 +183,20 @@ class Mos:
 
 
 # PLACEMENT OF THE MAIN ROWS
-GAP = {"footer": 0, "tail": 4.0, "pair": 4.0, "cascode": 4.0, "pcascode": 3.4, "psource": 2.2}
-TAP = {"tail": True, "pair": True, "cascode": True}
+GAP = {"tail1": 0, "tail2": 4.0, "tail3": 4.0, "pair": 4.0, "cascode": 4.0, "pcascode": 3.4, "psource": 2.2}
 y = 9.5
 rows = {}
 for row, lower, entries in ROWS:
     y += GAP[row]
     parts = []
     for entry in entries:
-        name, _, half = entry.partition(":")
+        name, _, part = entry.partition(":")
         if name == "dummy":
             continue
         kind, w, l, ng = DEVICES[name][:4]
-        if half:
-            own = (ng + 1) // 2 if half == "L" else ng // 2
+        if part:
+            index, count = (int(n) for n in part.split("/"))
+            own = ng // count + (1 if index <= ng % count else 0)
             parts.append((entry, kind, w / ng * own, l, own))
         else:
             parts.append((entry, kind, w, l, ng))
@@ -275,7 +275,7 @@ for lower_row, upper_row in zip(order, order[1:]):
 
 # Halves of a device split by its reference fingers are bridged on Metal4 over their upper row's band.
 for (row, net), parts in sheets.items():
-    if len(parts) > 1:
+    if (row, net) == ("psource", "vx"):
         a, b = parts[0][2:4]
         box("m4", parts[0][0], a, parts[-1][1], b)
         for left, right, a, b in parts:
@@ -285,16 +285,34 @@ for (row, net), parts in sheets.items():
 x_min = min(m.x1 for r in rows.values() for _, m in r[1])
 x_max = max(m.x2 for r in rows.values() for _, m in r[1])
 span = {row: (min(m.x1 for _, m in r[1]), max(m.x2 for _, m in r[1])) for row, r in rows.items()}
-footer, tail, pair, cascode, pcascode, psource = (rows[r] for r in order)
+tail1, tail2, tail3, pair, cascode, pcascode, psource = (rows[r] for r in order)
 
-# CHANNEL, SIDE COLUMN AND RESISTOR COLUMN
+# TAIL BLOCK RAILS
+# Left of the tail rows: the vss rail that feeds the source bus shared by the upper two rows, then the rail that
+# takes the left drains of the lower rows up. Right of them: the rail for the right drains, the gate rail and the
+# diode's level-shift resistor.
+tail_rows = ("tail1", "tail2", "tail3")
+tail_left = min(span[row][0] for row in tail_rows)
+tail_right = max(span[row][1] for row in tail_rows)
+vss_rail = tail_left - 2.5
+drain_left = tail_left - 4.5
+drain_right = tail_right + 1.5
+imod_rail = tail_right + 3.5
+shift_x = tail_right + 5.5
+
+# CHANNEL AND SIDE COLUMN
+# From the right: the side column, its well and substrate taps, then the tracks, with room for the capacitors'
+# via stacks beside the vcn, vcp and ibias tracks. The two long resistors lie under the tracks.
+side_right = min(x_min, drain_left) - 2.5
+tap_x = side_right - 9.5
+rail_x = tap_x - 2.5
+widths = {net: 2.0 if net in ("vss", "vddh") else 0.3 for net in TRACKS}
+after = {net: {"vcn": 1.2, "vcp": 2.6, "vcp_s": 1.2, "ibias": 2.6}.get(net, 0.3) for net in TRACKS}
+x = rail_x - 1.5 - sum(widths.values()) - sum(after[net] for net in TRACKS[:-1])
 track_x = {}
-x = x_min - 30.0
 for net in TRACKS:
-    width = 2.0 if net in ("vss", "vddh") else 0.5
-    track_x[net] = (x, x + width)
-    x += width + (2.6 if net == "vcp" else 0.6)
-side_right = x_min - 3.5
+    track_x[net] = (x, x + widths[net])
+    x += widths[net] + after[net]
 track_y = {net: [] for net in TRACKS}
 used = []
 reserved = []
@@ -310,7 +328,9 @@ def stub(net, x1, y1, y2, layer="m3"):
 
 
 # SUPPLY BUSES
-x_left, x_right = track_x[TRACKS[0]][0] - 8.0, x_max + 8.0
+ref_x = x_max + 2.0
+ibias_x = ref_x + 2.0
+x_left, x_right = track_x[TRACKS[0]][0] - 2.0, max(shift_x + 1.0, ibias_x + 0.8) + 3.4
 for layer in ("m2", "m3", "m4"):
     box(layer, x_left, 0, x_right, 8.0)
 cuts("v2", x_left, 0, x_right, 8.0)
@@ -332,11 +352,15 @@ track_y["vss"] += [0.0]
 track_y["vddh"] += [top_y]
 
 # SUBSTRATE TAPS BETWEEN NMOS ROWS
-for lower_row, upper_row in (("footer", "tail"), ("tail", "pair"), ("pair", "cascode")):
+for lower_row, upper_row in zip(order[:4], order[1:5]):
     y1 = rows[lower_row][3] + 1.0
     x1 = min(span[lower_row][0], span[upper_row][0])
     x2 = max(span[lower_row][1], span[upper_row][1])
     pcell("ptap1", {"w": f"{round(x2 - x1, 2)}u", "l": "1u"}, x1, y1)
+    if upper_row in ("tail2", "tail3"):
+        box("m1", vss_rail, y1 + 0.2, x1 + 1.0, y1 + 0.8)
+        via("m1", "m4", vss_rail, y1 + 0.2, vss_rail + 1.0, y1 + 0.8)
+        continue
     box("m1", x1 - 1.5, y1 + 0.2, x1 + 1.0, y1 + 0.8)
     cuts("v1", x1 - 1.5, y1 + 0.2, x1 - 0.7, y1 + 0.8)
     via("m2", "m3", x1 - 1.5, y1 + 0.2, x1 - 0.7, y1 + 0.8)
@@ -348,8 +372,8 @@ for row, (lower, placed, y1, y2) in rows.items():
     for entry, mos in placed:
         if entry != "dummy":
             continue
-        if row in ("footer", "tail"):
-            mos.shorted(y1 - 2.2 if row == "tail" else 7.0)
+        if row in tail_rows:
+            mos.shorted(y1 - 2.2 if row != "tail1" else 7.0)
         elif row == "psource":
             mos.shorted(ntap_y + 0.5)
         else:
@@ -359,21 +383,66 @@ for row, (lower, placed, y1, y2) in rows.items():
             via("m1", "m3", a - 0.08, y2 - 0.8, b + 0.08, y2)
             box("m3", a - 0.08, y2 - 0.8, b + 0.08, psource[3] - 0.3)
 
-# LONG STRAPS
-# The footer's sources and the PMOS source's sources are fed at the centre only, where the reference's own
-# sources join them, so both mirrors see the same supply point.
-for row, side, upper in (("footer", "low", "m3"), ("psource", "high", "m4")):
-    for x1, x2, a, b, net in bands[row][side]:
-        via("m2", upper, x1, a, x2, b)
-a, b = bands["footer"]["low"][0][2:4]
-box("m3", -1.5, 4.0, 1.5, b)
-cuts("v2", -1.5, a, 1.5, b)
+# SOURCE BUSES
+# The lowest tail row's sources sit on the vss bus over their whole length. The upper two rows share the bus
+# between them, fed from the left. The PMOS source's sources are fed at the centre only, where the reference's
+# own sources join them. In every row the diode's or reference's sources join the bus at its centre.
+x1, x2, a, b, net = bands["tail1"]["low"][0]
+box("m3", x1 + 0.4, 4.0, x2 - 0.4, b)
+cuts("v2", x1 + 0.4, a, x2 - 0.4, b)
+x1, x2, a, b, net = bands["tail2"]["high"][0]
+box("m2", vss_rail, a, x1, b)
+via("m2", "m4", vss_rail, a, vss_rail + 1.0, b)
+box("m4", vss_rail, 4.0, vss_rail + 1.0, b)
+for x1, x2, a, b, net in bands["psource"]["high"]:
+    via("m2", "m4", x1, a, x2, b)
 a, b = bands["psource"]["high"][0][2:4]
 for layer in ("m3", "m4"):
     box(layer, -1.5, a, 1.5, top_y + 4.0)
 
+# TAIL DRAINS
+for row, side in (("tail2", "low"), ("tail3", "high")):
+    left, right = bands[row][side][0], bands[row][side][-1]
+    box("m2", drain_left, left[2], left[0], left[3])
+    via("m2", "m3", drain_left, left[2], drain_left + 1.0, left[3])
+    box("m2", right[1], right[2], drain_right + 1.0, right[3])
+    via("m2", "m3", drain_right, right[2], drain_right + 1.0, right[3])
+low, high = bands["tail2"]["low"][0], bands["tail3"]["high"][0]
+box("m3", drain_left, low[2], drain_left + 1.0, high[3])
+box("m3", drain_right, low[2], drain_right + 1.0, high[3])
+
+# DIODE DRAINS
+# The lower two diode drains meet between their rows; the upper one comes down on Metal4 over the diode, and the
+# level shift to the gates sits at the right end.
+x1, x2, a, b, net = [band for band in bands["tail3"]["high"] if band[4] == "modref_d"][0]
+via("m2", "m4", -0.6, a, 0.6, b)
+low = [band for band in bands["tail2"]["low"] if band[4] == "modref_d"][0]
+box("m4", -0.6, low[2], 0.6, b)
+cuts("v3", -0.6, low[2], 0.6, low[3])
+box("m4", -0.6, a, shift_x + 1.0, b)
+shift = RESISTORS["modshift"]
+cell = pcell("rppd", {"w": f"{shift[0]}u", "l": f"{shift[1]}u", "b": 0}, shift_x, b - 0.5 - shift[1])
+heads = sorted(shapes(cell, 8), key=lambda h: h[1])
+low_h, high_h = [(h[0] + shift_x, h[1] + b - 0.5 - shift[1], h[2] + shift_x, h[3] + b - 0.5 - shift[1])
+                 for h in (heads[0], heads[-1])]
+via("m1", "m4", high_h[0], high_h[1], high_h[2], high_h[3])
+box("m4", high_h[0], high_h[1], high_h[2], b)
+via("m1", "m3", low_h[0], low_h[1], low_h[2], low_h[3])
+box("m3", imod_rail, low_h[1], low_h[2], low_h[3])
+
+# TAIL GATES
+# Every tail row's gate reaches the rail at the right; the lowest also leaves left for the imod track.
+gate_ys = []
+for row in tail_rows:
+    last = [m for e, m in rows[row][1] if e != "dummy"][-1]
+    gate_y = rows[row][2] - 0.8
+    box("m2", last.fingers[-1][0], gate_y, imod_rail + 1.0, gate_y + 0.55)
+    cuts("v2", imod_rail, gate_y, imod_rail + 1.0, gate_y + 0.55)
+    gate_ys.append(gate_y)
+box("m3", imod_rail, gate_ys[0], imod_rail + 1.0, low_h[3])
+
 # HV AND WELL MARKERS
-for row in ("footer", "cascode"):
+for row in tail_rows + ("cascode",):
     box("tgo", span[row][0] - 0.6, rows[row][2] - 1.2, span[row][1] + 0.6, rows[row][3] + 0.52)
 box("tgo", span["psource"][0] - 1.0, pcascode[2] - 1.4, span["psource"][1] + 1.0, psource[3] + 0.52)
 box("nwell", span["psource"][0] - 1.7, pcascode[2] - 2.0, span["psource"][1] + 1.7, ntap_y + 1.5)
@@ -389,6 +458,8 @@ for net, runs in escapes.items():
             box("m3pin", last.x2 + 3.0, a, last.x2 + 4.0, b)
             top.shapes(L["m3pin"]).insert(db.Text("sp", um(last.x2 + 3.5), um((a + b) / 2)))
             continue
+        if net == "imod" and first.y1 != tail1[2]:
+            continue
         box("m2", first.x1 - 1.2, a, first.fingers[0][1], b)
         via("m2", "m3", first.x1 - 1.2, a, first.x1 - 0.4, b)
         reserved.append((a, b))
@@ -398,22 +469,6 @@ for net, runs in escapes.items():
             top.shapes(L["m3pin"]).insert(db.Text("sn", um(first.x1 - 3.5), um((a + b) / 2)))
         else:
             stub(net, first.x1 - 1.2, a, b)
-
-# DIODE DRAIN TO ITS GATE
-# The diode's drain sits between the tail's drains, so it leaves on Metal4 to the row's right end.
-a, b = [band for band in bands["tail"]["high"] if band[4] == "imod"][0][2:4]
-link_y = tail[3] + 2.2
-box("m3", -0.5, a, 0.5, link_y + 0.8)
-cuts("v2", -0.5, a, 0.5, b)
-right = span["tail"][1] + 1.5
-box("m4", -0.5, link_y, right + 0.8, link_y + 0.8)
-cuts("v3", -0.5, link_y, 0.5, link_y + 0.8)
-via("m3", "m4", right, link_y, right + 0.8, link_y + 0.8)
-gate_y = tail[2] - 0.8
-box("m3", right, gate_y, right + 0.8, link_y + 0.8)
-last = [m for e, m in tail[1] if e != "dummy"][-1]
-box("m2", last.fingers[-1][0], gate_y, right + 0.8, gate_y + 0.55)
-cuts("v2", right, gate_y, right + 0.8, gate_y + 0.55)
 
 # ANODE AND DUMMY
 # The cascodes' drains are mirrored; the anode rises straight into the PMOS cascode's drains.
@@ -439,7 +494,6 @@ x1, x2, a, b, net = [band for band in bands["pcascode"]["low"] if band[4] == "re
 ref_y = cascode[3] + 1.0
 box("m3", -0.5, ref_y, 0.5, b)
 cuts("v2", -0.5, a, 0.5, b)
-ref_x = x_max + 2.0
 box("m4", -0.5, ref_y, ref_x + 1.0, ref_y + 0.8)
 cuts("v3", -0.5, ref_y, 0.5, ref_y + 0.8)
 
@@ -470,7 +524,6 @@ box("m2", low_h[0], low_h[1], ref_x + 1.0, low_h[3])
 via("m2", "m4", ref_x, low_h[1], ref_x + 1.0, low_h[3])
 box("m4", ref_x, low_h[1], ref_x + 1.0, ref_y + 0.8)
 via("m1", "m3", high_h[0], high_h[1], high_h[2], high_h[3])
-ibias_x = ref_x + 2.0
 box("m3", high_h[0], high_h[1], ibias_x + 0.8, high_h[3])
 gate = psource[2] - 0.8
 box("m3", ibias_x, high_h[1], ibias_x + 0.8, gate + 0.55)
@@ -520,7 +573,6 @@ nmos = [name for name in SIDE if DEVICES[name][0] != "pmosHV"]
 group = sum(height(name) + 0.4 for name in pmos) + 2.0
 well_y = fit(group, 9.6)
 y = well_y + 1.0
-tap_x = side_right - 6.0
 side = {}
 for name in pmos:
     y = fit(height(name) + 0.4, y)
@@ -539,9 +591,8 @@ for name in nmos:
     y = fit(height(name) + 0.6, y)
     side[name] = side_device(name, y)
     y += height(name) + 0.6
-    if DEVICES[name][0] == "nmosHV":
-        box("tgo", side[name].x1 - 0.6, side[name].y1 - 1.2, side[name].x2 + 0.6, side[name].y2 + 1.0)
-rail_x = tap_x - 2.5
+hv = [side[name] for name in nmos if DEVICES[name][0] == "nmosHV"]
+box("tgo", side_right - 8.0, min(m.y1 for m in hv) - 1.2, side_right + 0.8, max(m.y2 for m in hv) + 1.0)
 box("m1", rail_x, 7.0, rail_x + 0.8, y)
 top_side = y
 y = 9.6
@@ -552,10 +603,10 @@ while y < top_side - 3.0:
 
 # RESISTORS ON THE LEFT
 # Their heads reach the tracks on Metal2, under the devices' Metal3 wires.
-res_x = track_x[TRACKS[0]][0] - 3.0
+res_x = track_x["vss"][1] + 1.0
 for index, name in enumerate(("vcn_r", "vcp_top")):
     w, l, first, second = RESISTORS[name]
-    x = res_x - index * 3.0
+    x = res_x + index * 2.4
     y0 = 10.0
     while any(not (y0 + end + 0.45 < a - 0.3 or y0 + end - 0.45 > b + 0.3) for a, b in used for end in (0, l)):
         y0 = round(y0 + 0.1, 2)
@@ -565,26 +616,30 @@ for index, name in enumerate(("vcn_r", "vcp_top")):
         x1, y1, x2, y2 = head[0] + x, head[1] + y0, head[2] + x, head[3] + y0
         cuts("v1", x1, y1, x2, y2)
         t1, t2 = track_x[net]
-        box("m2", x1, y1, t2, y2)
-        via("m2", "m4", t1, y1, t2, y2)
+        box("m2", min(x1, t1), y1, max(x2, t2), y2)
+        via("m2", "m4", t1, y1 - 0.15, t2, y2 + 0.15)
         track_y[net] += [y1, y2]
         used.append((y1, y2))
 
 # CAPACITORS
-vss_x = track_x["vss"][0]
-places = {"vcp_cap": (vss_x + 0.2, 1.0), "vcn_cap": (vss_x + 0.2, 67.0),
-          "dummy_cap": (dummy_band[1] - 2.0, top_y + 1.0 - CAPACITORS["dummy_cap"][1])}
+# Each bottom plate lands on its own net's Metal4 under it (bus, track or dummy stack); each top plate reaches its
+# net's track or feed through a via stack beside the plate.
+vss_x, vddh_x = track_x["vss"][0], track_x["vddh"][0]
+dummy_stack = (dummy_band[1] + 1.0, dummy_band[2], dummy_band[1] + 3.0, dummy_band[3])
+places = {
+    "vcn_cap": (vss_x + 0.2, 1.0, (vss_x, 1.0, vss_x + 2.0, 27.0)),
+    "source_cap": (vddh_x + 0.2, 30.0, (vddh_x, 30.0, vddh_x + 2.0, 56.0)),
+    "vcp_cap": (vss_x + 0.2, top_y + 7.0 - CAPACITORS["vcp_cap"][1], (vss_x + 0.2, top_y + 0.5, vss_x + 64, top_y + 7.0)),
+    "dummy_cap": (dummy_band[1] - 2.0, dummy_band[3] + 0.5 - CAPACITORS["dummy_cap"][1], dummy_stack),
+}
+track_y["vddh"] += [30.0, 56.0]
 for name, (w, l, top_net, bottom_net) in CAPACITORS.items():
-    x, y = places[name]
+    x, y, landing = places[name]
     pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
-    if bottom_net == "vss":
-        cuts("v4", vss_x, y, vss_x + 2.0, y + l)
-        track_y["vss"] += [y + l]
-    else:
-        cuts("v4", dummy_band[1] + 1.0, dummy_band[2], dummy_band[1] + 3.0, dummy_band[3])
-    if top_net == "vddh":
-        cx, cy = x + w / 2, top_y + 4.0
-        box("tm1", cx - 1.05, y + l - 1.0, cx + 1.05, cy)
+    cuts("v4", *landing)
+    if name == "dummy_cap":
+        cx, cy = feed_x + 1.25, dummy_band[2]
+        box("tm1", x + w - 1.0, cy - 1.05, cx, cy + 1.05)
     else:
         t1, t2 = track_x[top_net]
         cx, cy = (t1 + t2) / 2, y + l / 2
