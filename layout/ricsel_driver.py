@@ -183,8 +183,9 @@ class Mos:
 
 
 # PLACEMENT OF THE MAIN ROWS
+BUS = 5.0  # supply bus height, 10 mA a layer at the kit's 2 mA/um
 GAP = {"tail1": 0, "tail2": 4.0, "tail3": 4.0, "pair": 4.0, "cascode": 4.0, "pcascode": 3.4, "psource": 2.2}
-y = 9.5
+y = BUS + 1.5
 rows = {}
 for row, lower, entries in ROWS:
     y += GAP[row]
@@ -332,16 +333,16 @@ ref_x = x_max + 2.0
 ibias_x = ref_x + 2.0
 x_left, x_right = track_x[TRACKS[0]][0] - 2.0, max(shift_x + 1.0, ibias_x + 0.8) + 3.4
 for layer in ("m2", "m3", "m4"):
-    box(layer, x_left, 0, x_right, 8.0)
-cuts("v2", x_left, 0, x_right, 8.0)
-cuts("v3", x_left, 0, x_right, 8.0)
-bus_tap = pcell("ptap1", {"w": f"{round(x_right - x_left - 2, 2)}u", "l": "1u"}, x_left + 1, 6.5)
-cuts("v1", x_left + 1.2, 6.6, x_right - 1.2, 7.4)
+    box(layer, x_left, 0, x_right, BUS)
+cuts("v2", x_left, 0, x_right, BUS)
+cuts("v3", x_left, 0, x_right, BUS)
+pcell("ptap1", {"w": f"{round(x_right - x_left - 2, 2)}u", "l": "1u"}, x_left + 1, BUS - 1.5)
+cuts("v1", x_left + 1.2, BUS - 1.4, x_right - 1.2, BUS - 0.6)
 top_y = psource[3] + 3.0
 for layer in ("m2", "m3", "m4"):
-    box(layer, x_left, top_y, x_right, top_y + 8.0)
-cuts("v2", x_left, top_y, x_right, top_y + 8.0)
-cuts("v3", x_left, top_y, x_right, top_y + 8.0)
+    box(layer, x_left, top_y, x_right, top_y + BUS)
+cuts("v2", x_left, top_y, x_right, top_y + BUS)
+cuts("v3", x_left, top_y, x_right, top_y + BUS)
 ntap_y = psource[3] + 1.0
 pcell("ntap1", {"w": f"{round(span['psource'][1] - span['psource'][0] + 2, 2)}u", "l": "1u"},
       span["psource"][0] - 1.0, ntap_y)
@@ -373,7 +374,7 @@ for row, (lower, placed, y1, y2) in rows.items():
         if entry != "dummy":
             continue
         if row in tail_rows:
-            mos.shorted(y1 - 2.2 if row != "tail1" else 7.0)
+            mos.shorted(y1 - 2.2 if row != "tail1" else BUS - 1.0)
         elif row == "psource":
             mos.shorted(ntap_y + 0.5)
         else:
@@ -388,17 +389,17 @@ for row, (lower, placed, y1, y2) in rows.items():
 # between them, fed from the left. The PMOS source's sources are fed at the centre only, where the reference's
 # own sources join them. In every row the diode's or reference's sources join the bus at its centre.
 x1, x2, a, b, net = bands["tail1"]["low"][0]
-box("m3", x1 + 0.4, 4.0, x2 - 0.4, b)
+box("m3", x1 + 0.4, BUS - 1.0, x2 - 0.4, b)
 cuts("v2", x1 + 0.4, a, x2 - 0.4, b)
 x1, x2, a, b, net = bands["tail2"]["high"][0]
 box("m2", vss_rail, a, x1, b)
 via("m2", "m4", vss_rail, a, vss_rail + 1.0, b)
-box("m4", vss_rail, 4.0, vss_rail + 1.0, b)
+box("m4", vss_rail, BUS - 1.0, vss_rail + 1.0, b)
 for x1, x2, a, b, net in bands["psource"]["high"]:
     via("m2", "m4", x1, a, x2, b)
 a, b = bands["psource"]["high"][0][2:4]
 for layer in ("m3", "m4"):
-    box(layer, -1.5, a, 1.5, top_y + 4.0)
+    box(layer, -1.5, a, 1.5, top_y + BUS - 1.0)
 
 # TAIL DRAINS
 for row, side in (("tail2", "low"), ("tail3", "high")):
@@ -571,7 +572,7 @@ def height(name):
 pmos = [name for name in SIDE if DEVICES[name][0] == "pmosHV"]
 nmos = [name for name in SIDE if DEVICES[name][0] != "pmosHV"]
 group = sum(height(name) + 0.4 for name in pmos) + 2.0
-well_y = fit(group, 9.6)
+well_y = fit(group, BUS + 1.6)
 y = well_y + 1.0
 side = {}
 for name in pmos:
@@ -586,16 +587,16 @@ windows.append((well_y, well_y + group))
 box("nwell", tap_x - 0.8, well_y, side_right + 1.0, well_y + group)
 pcell("ntap1", {"w": "1u", "l": f"{round(group - 1.6, 2)}u"}, tap_x, well_y + 0.8)
 box("tgo", tap_x - 0.6, well_y + 0.5, side_right + 0.8, well_y + group - 0.5)
-y = 9.6
+y = BUS + 1.6
 for name in nmos:
     y = fit(height(name) + 0.6, y)
     side[name] = side_device(name, y)
     y += height(name) + 0.6
 hv = [side[name] for name in nmos if DEVICES[name][0] == "nmosHV"]
 box("tgo", side_right - 8.0, min(m.y1 for m in hv) - 1.2, side_right + 0.8, max(m.y2 for m in hv) + 1.0)
-box("m1", rail_x, 7.0, rail_x + 0.8, y)
+box("m1", rail_x, BUS - 1.0, rail_x + 0.8, y)
 top_side = y
-y = 9.6
+y = BUS + 1.6
 while y < top_side - 3.0:
     if y > well_y + group + 1.0 or y + 3.0 < well_y - 1.0:
         pcell("ptap1", {"w": "0.8u", "l": "3u"}, rail_x, y)
@@ -629,7 +630,8 @@ dummy_stack = (dummy_band[1] + 1.0, dummy_band[2], dummy_band[1] + 3.0, dummy_ba
 places = {
     "vcn_cap": (vss_x + 0.2, 1.0, (vss_x, 1.0, vss_x + 2.0, 27.0)),
     "source_cap": (vddh_x + 0.2, 30.0, (vddh_x, 30.0, vddh_x + 2.0, 56.0)),
-    "vcp_cap": (vss_x + 0.2, top_y + 7.0 - CAPACITORS["vcp_cap"][1], (vss_x + 0.2, top_y + 0.5, vss_x + 64, top_y + 7.0)),
+    "vcp_cap": (vss_x + 0.2, top_y + BUS - 1.0 - CAPACITORS["vcp_cap"][1],
+                (vss_x + 0.2, top_y + 0.5, vss_x + 64, top_y + BUS - 1.0)),
     "dummy_cap": (dummy_band[1] - 2.0, dummy_band[3] + 0.5 - CAPACITORS["dummy_cap"][1], dummy_stack),
 }
 track_y["vddh"] += [30.0, 56.0]
@@ -658,7 +660,7 @@ for net, (t1, t2) in track_x.items():
     if net in PORTS and net not in ("vss", "vddh"):
         box("m4pin", t1, y2 - 1.0, t2, y2)
         top.shapes(L["m4pin"]).insert(db.Text(net, um((t1 + t2) / 2), um(y2 - 0.5)))
-for net, y in (("vss", 4.0), ("vddh", top_y + 4.0)):
+for net, y in (("vss", BUS / 2), ("vddh", top_y + BUS / 2)):
     box("m4pin", x_left, y - 1.0, x_left + 2.0, y + 1.0)
     top.shapes(L["m4pin"]).insert(db.Text(net, um(x_left + 1.0), um(y)))
 
