@@ -142,7 +142,7 @@ class Mos:
         fingers = [b for b in shapes(cell, 5) if b[3] - b[1] > self.w]
         self.fingers = sorted({(round(b[0] + dx, 3), round(b[2] + dx, 3)) for b in fingers})
         margin = 0.05 if self.w < 2 else 0.3
-        height = min(3.0, max(0.29, (self.w - 2 * margin - 0.5) / 2))
+        height = min(3.0, max(0.29, (self.w - 2 * margin - 0.7) / 2))
         self.band = {"low": (y + margin, y + margin + height), "high": (self.y2 - margin - height, self.y2 - margin)}
 
     def strap(self, role, side, extend=(0, 0)):
@@ -385,21 +385,20 @@ for row, (lower, placed, y1, y2) in rows.items():
             box("m3", a - 0.08, y2 - 0.8, b + 0.08, psource[3] - 0.3)
 
 # SOURCE BUSES
-# The lowest tail row's sources sit on the vss bus over their whole length. The upper two rows share the bus
-# between them, fed from the left. The PMOS source's sources are fed at the centre only, where the reference's
-# own sources join them. In every row the diode's or reference's sources join the bus at its centre.
+# The lowest tail row's sources sit on the vss bus over their whole length, and so do the PMOS source's on the
+# vddh bus. The upper two tail rows share the bus between them, fed from the left. In every row the diode's or
+# the reference's own sources join that row's bus at its centre.
 x1, x2, a, b, net = bands["tail1"]["low"][0]
 box("m3", x1 + 0.4, BUS - 1.0, x2 - 0.4, b)
 cuts("v2", x1 + 0.4, a, x2 - 0.4, b)
 x1, x2, a, b, net = bands["tail2"]["high"][0]
 box("m2", vss_rail, a, x1, b)
 via("m2", "m4", vss_rail, a, vss_rail + 1.0, b)
-box("m4", vss_rail, BUS - 1.0, vss_rail + 1.0, b)
+box("m4", vss_rail - 2.0, BUS - 1.0, vss_rail + 1.0, b)
 for x1, x2, a, b, net in bands["psource"]["high"]:
     via("m2", "m4", x1, a, x2, b)
-a, b = bands["psource"]["high"][0][2:4]
-for layer in ("m3", "m4"):
-    box(layer, -1.5, a, 1.5, top_y + BUS - 1.0)
+    for layer in ("m3", "m4"):
+        box(layer, x1 + 0.4, a, x2 - 0.4, top_y + BUS - 1.0)
 
 # TAIL DRAINS
 for row, side in (("tail2", "low"), ("tail3", "high")):
