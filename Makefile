@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout stimulus sim test pytest signoff clean
+.PHONY: all build layout layout-png stimulus sim test pytest signoff clean
 
 all: build
 
@@ -39,3 +39,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout:
 	$(KLAYOUT_PYTHON) layout/ricsel_driver.py
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \
+		-rd gds=build/layout/ricsel_driver.gds -rd png=doc/layout.png

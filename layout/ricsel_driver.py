@@ -391,9 +391,10 @@ for row, (lower, placed, y1, y2) in rows.items():
 x1, x2, a, b, net = bands["tail1"]["low"][0]
 box("m3", x1 + 0.4, BUS - 1.0, x2 - 0.4, b)
 cuts("v2", x1 + 0.4, a, x2 - 0.4, b)
-x1, x2, a, b, net = bands["tail2"]["high"][0]
-box("m2", vss_rail, a, x1, b)
-via("m2", "m4", vss_rail, a, vss_rail + 1.0, b)
+for row, side in (("tail2", "high"), ("tail3", "low")):
+    x1, x2, a, b, net = bands[row][side][0]
+    box("m2", vss_rail, a, x1, b)
+    via("m2", "m4", vss_rail, a, vss_rail + 1.0, b)
 box("m4", vss_rail - 2.0, BUS - 1.0, vss_rail + 1.0, b)
 for x1, x2, a, b, net in bands["psource"]["high"]:
     via("m2", "m4", x1, a, x2, b)
