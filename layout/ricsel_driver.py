@@ -8,7 +8,8 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 # DEVICES
 # name: PCell, total w (um), l (um), drawn fingers, drain, gate, source, as in circuit/ricsel_driver.sp.
-# LVS adds parallel widths and ignores ng, so a small device may be drawn in more fingers than its ng.
+# LVS adds parallel widths and ignores ng, so the drawn fingers may differ from the schematic's ng: the tail and its
+# diode are drawn at 20 um a finger to fit three rows, and small devices in short fingers to fit the side column.
 DEVICES = {
     "modref": ("nmosHV", 120, 2.0, 6, "modref_d", "imod", "vss"),
     "tail": ("nmosHV", 2060, 2.0, 103, "tail", "imod", "vss"),
@@ -51,8 +52,9 @@ CAPACITORS = {
 PORTS = ["sp", "sn", "out", "imod", "ibias", "pdl", "pdlb", "pdh", "pdhb", "vdda", "vddh", "vss"]
 
 # MAIN ROWS
-# From the bottom. Each entry is a device, a device's left or right half ("tail:L") or a dummy. The lower band of
-# every instance takes the role given for its row, so facing bands of neighbouring rows are joined by Metal3.
+# From the bottom. Each entry is a device, a part of one ("tail:2/6", the second of six nearly equal parts) or a
+# pair of dummy fingers. The lower band of every instance takes the role (source or drain) given for its row, so
+# facing bands of neighbouring rows are joined by Metal3.
 ROWS = [
     ("tail1", "S", ["dummy", "tail:1/6", "modref:1/3", "tail:2/6", "dummy"]),
     ("tail2", "D", ["dummy", "tail:3/6", "modref:2/3", "tail:4/6", "dummy"]),
@@ -204,19 +206,15 @@ for row, lower, entries in ROWS:
     dummy = (parts[1][1], parts[1][2] / parts[1][4] * 2, parts[1][3], 2) if entries[0] == "dummy" else None
     items = ([("dummy",) + dummy] if dummy else []) + parts + ([("dummy",) + dummy] if dummy else [])
     widths = [ng * (l + 0.38) + 0.3 for _, _, _, l, ng in items]
-    space = 0.8
+    space = 1.6 if row in ("pair", "cascode") else 0.8
     x = -(sum(widths) + space * (len(items) - 1)) / 2
-    if row in ("pair", "cascode"):
-        x = -(sum(widths) + 1.6 * (len(items) - 1)) / 2
-        space = 1.6
     placed = []
-    for (entry, kind, w, l, ng), width in zip(items, widths):
+    for entry, kind, w, l, ng in items:
         mos = Mos(kind, round(w, 3), l, ng, x, y)
         placed.append((entry, mos))
         x = mos.x2 + space
     rows[row] = (lower, placed, y, max(m.y2 for _, m in placed))
     y = rows[row][3]
-print("main rows", {r: (round(v[2], 2), round(v[3], 2)) for r, v in rows.items()})
 
 
 def nets(entry, role):
@@ -307,13 +305,13 @@ shift_x = tail_right + 5.5
 side_right = min(x_min, drain_left) - 2.5
 tap_x = side_right - 9.5
 rail_x = tap_x - 2.5
-widths = {net: 2.0 if net in ("vss", "vddh") else 0.3 for net in TRACKS}
+track_widths = {net: 2.0 if net in ("vss", "vddh") else 0.3 for net in TRACKS}
 after = {net: {"vcn": 1.2, "vcp": 2.6, "vcp_s": 1.2, "ibias": 2.6}.get(net, 0.3) for net in TRACKS}
-x = rail_x - 1.5 - sum(widths.values()) - sum(after[net] for net in TRACKS[:-1])
+x = rail_x - 1.5 - sum(track_widths.values()) - sum(after[net] for net in TRACKS[:-1])
 track_x = {}
 for net in TRACKS:
-    track_x[net] = (x, x + widths[net])
-    x += widths[net] + after[net]
+    track_x[net] = (x, x + track_widths[net])
+    x += track_widths[net] + after[net]
 track_y = {net: [] for net in TRACKS}
 used = []
 reserved = []
