@@ -34,12 +34,13 @@ clean:
 	rm -rf build
 
 # LAYOUT
-# The kit's PCells need KLayout's Python, which $PYTHON_EXE names on this machine.
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+# KLayout runs the script with the kit's technology folder, where the PCell library lives.
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
-	$(KLAYOUT_PYTHON) layout/ricsel_driver.py
+	$(KLAYOUT) -r layout/ricsel_driver.py
 
 layout-png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/render.py \
+	$(KLAYOUT) -r layout/render.py \
 		-rd gds=build/layout/ricsel_driver.gds -rd png=doc/layout.png

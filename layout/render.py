@@ -1,6 +1,5 @@
 import pya
 
-# Run as: klayout -zz -r layout/render.py -rd gds=... -rd png=...
 # The capacitors' Metal5 and TopMetal1 plates cover half the cell, so they are hidden to show the rows.
 HIDDEN = {(67, 0), (125, 0), (126, 0), (36, 0), (129, 0), (63, 0)}
 
