@@ -99,6 +99,16 @@ is kept small by the per-row diode fingers rather than by a stronger feed.
 | anode capacitance, VCSEL included | 1.072 pF | 1.111 pF | 1.70 pF extracted | `signoff sim signoff/ricsel.toml anode --corner tt -j 2`, 2026-12-20 |
 | wiring on the anode | 84 fF | | | extracted netlist of the same run |
 
+The wiring capacitance of the extracted netlist (`signoff run signoff/ricsel_driver.toml --only lock,drc,lvs,pex,faults
+-j 2`, 2026-12-20) shows the mirrored halves alike:
+
+| net pair | wiring |
+|---|---|
+| drain_n, drain_p | 56.6 fF, 57.1 fF |
+| sn, sp | 13.2 fF, 13.3 fF |
+| out, dummy | 84.0 fF, 39.4 fF (the anode also meets the PMOS cascode's drain band) |
+| tail | 298 fF |
+
 The extracted anode is lower than the schematic's because the extraction gives the drains their drawn junction
 areas. The whole-circuit configuration now simulates the extracted driver. The driver bench that the locked row
 driver_modulation names has not landed with this layout, so that row is not yet run from this configuration.
