@@ -4,7 +4,8 @@ The main driver, ricsel_driver, is drawn by one klayout.db script, layout/ricsel
 to write build/layout/ricsel_driver.gds. Every device is a PCell of the kit's SG13_dev library, placed one at a time
 from the size table at the top of the script. Wires and vias are straight rectangles written in the script. The
 drawing matches the driver schematic of the sizes named "Driver sizes: long hv modulation tail, wider steering pair,
-source gates decoupled to vddh", with its estimated wire loads removed.
+source gates decoupled to vddh", with its estimated wire loads removed. The later sizes with a degenerated lv tail,
+a cross pair on the inputs and feed-forward fingers are not drawn yet.
 
 ![ricsel_driver, capacitor plates hidden](layout.png)
 
