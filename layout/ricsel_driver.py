@@ -8,30 +8,39 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 # DEVICES
 # name: PCell, total w (um), l (um), drawn fingers, drain, gate, source, as in circuit/ricsel_driver.sp.
-# LVS adds parallel widths and ignores ng, so the drawn fingers may differ from the schematic's ng: the tail and its
-# diode are drawn at 20 um a finger to fit three rows, and small devices in short fingers to fit the side column.
+# LVS adds parallel widths and ignores ng, so the drawn fingers may differ from the schematic's ng: the footers are
+# drawn in fingers of 2.53 um, one under each tail or diode finger, and small devices in short fingers to fit the
+# side column. A finger's width is rounded to 10 nm.
 DEVICES = {
-    "modref": ("nmosHV", 120, 2.0, 6, "modref_d", "imod", "vss"),
-    "tail": ("nmosHV", 2060, 2.0, 103, "tail", "imod", "vss"),
-    "modpark": ("nmos", 2, 0.13, 1, "imod", "pdl", "vss"),
-    "switch_n": ("nmos", 240, 0.13, 24, "drain_n", "sn", "tail"),
-    "switch_p": ("nmos", 240, 0.13, 24, "drain_p", "sp", "tail"),
-    "casc_n": ("nmosHV", 200, 0.45, 20, "out", "vcn", "drain_n"),
-    "casc_p": ("nmosHV", 200, 0.45, 20, "dummy", "vcn", "drain_p"),
-    "vcn_source": ("pmosHV", 6.5, 0.6, 2, "vcn_s", "ibias", "vddh"),
-    "vcn_casc": ("pmosHV", 3.4, 0.4, 2, "vcn", "vcp", "vcn_s"),
-    "vcn_replica": ("nmosHV", 3, 0.45, 1, "vcn_r", "vcn_r", "vcn_f"),
-    "vcn_foot": ("nmosHV", 6, 0.45, 2, "vcn_f", "pdhb", "vss"),
-    "vcn_park": ("nmosHV", 2, 0.45, 1, "vdda", "pdh", "vcn"),
-    "source": ("pmosHV", 604.5, 0.6, 93, "vx", "ibias", "vddh"),
+    "modref": ("nmos", 50, 0.8, 5, "imod", "imod", "modref_s"),
+    "modref_foot": ("nmosHV", 12.66, 0.45, 5, "modref_s", "pdhb", "vss"),
+    "tail": ("nmos", 790, 0.8, 79, "tail", "imod", "tail_s"),
+    "tail_foot": ("nmosHV", 200, 0.45, 79, "tail_s", "pdhb", "vss"),
+    "modpark": ("nmos", 2, 0.13, 2, "imod", "pdl", "vss"),
+    "switch_n": ("nmos", 180, 0.13, 18, "drain_n", "sn", "tail"),
+    "switch_p": ("nmos", 180, 0.13, 18, "drain_p", "sp", "tail"),
+    "casc_n": ("nmosHV", 100, 0.45, 10, "out", "vcn", "drain_n"),
+    "casc_p": ("nmosHV", 100, 0.45, 10, "dummy", "vcn", "drain_p"),
+    "cross_p": ("nmos", 24, 0.13, 2, "sn", "sp", "cross"),
+    "cross_n": ("nmos", 24, 0.13, 2, "sp", "sn", "cross"),
+    "cross_tail": ("nmos", 300, 0.8, 30, "cross", "imod", "cross_s"),
+    "cross_foot": ("nmosHV", 75.9, 0.45, 30, "cross_s", "pdhb", "vss"),
+    "vcn_source": ("pmosHV", 6.5, 0.6, 4, "vcn_s", "ibias", "vddh"),
+    "vcn_casc": ("pmosHV", 5.1, 0.4, 4, "vcn", "vcp", "vcn_s"),
+    "vcn_replica": ("nmosHV", 1.5, 0.45, 1, "vcn_r", "vcn_r", "vcn_f"),
+    "vcn_foot": ("nmosHV", 6, 0.45, 6, "vcn_f", "pdhb", "vss"),
+    "vcn_park": ("nmosHV", 2, 0.45, 2, "vdda", "pdh", "vcn"),
+    "source": ("pmosHV", 507, 0.6, 78, "vx", "ibias", "vddh"),
     "source_ref": ("pmosHV", 26, 0.6, 4, "vx_ref", "ibias", "vddh"),
-    "casc_source": ("pmosHV", 316.2, 0.4, 93, "out", "vcp", "vx"),
-    "casc_ref": ("pmosHV", 13.6, 0.4, 4, "ref_drain", "vcp", "vx_ref"),
+    "ff_source": ("pmosHV", 78, 0.6, 12, "out", "ff_gate", "vddh"),
+    "casc_source": ("pmosHV", 397.8, 0.4, 78, "out", "vcp", "vx"),
+    "casc_ref": ("pmosHV", 20.4, 0.4, 4, "ref_drain", "vcp", "vx_ref"),
     "vgp_park": ("pmosHV", 4, 0.4, 2, "ibias", "pdhb", "vddh"),
-    "vcp_switch": ("pmosHV", 12, 0.4, 4, "vcp_s", "pdh", "vddh"),
-    "vcp_replica": ("pmosHV", 3.4, 0.4, 2, "vcp", "vcp", "vcp_t"),
-    "vcp_casc": ("nmosHV", 2, 0.45, 1, "vcp", "vcn", "vcp_d"),
-    "vcp_sink": ("nmosHV", 30, 2.0, 3, "vcp_d", "imod", "vss"),
+    "vcp_switch": ("pmosHV", 12, 0.4, 6, "vcp_s", "pdh", "vddh"),
+    "vcp_replica": ("pmosHV", 5.1, 0.4, 4, "vcp", "vcp", "vcp_t"),
+    "vcp_casc": ("nmosHV", 2, 0.45, 2, "vcp", "vcn", "vcp_d"),
+    "vcp_sink": ("nmos", 12.5, 0.8, 6, "vcp_d", "imod", "vcp_f"),
+    "vcp_foot": ("nmosHV", 3.16, 0.45, 3, "vcp_f", "pdhb", "vss"),
     "vcp_park": ("nmosHV", 1, 2.0, 1, "vdda", "pdh", "vcp"),
 }
 # name: w, l (um), first terminal, second terminal
@@ -40,7 +49,8 @@ RESISTORS = {
     "vcn_r": (1, 67, "vcn", "vcn_r"),
     "ref_shift": (2, 13.8, "ref_drain", "ibias"),
     "vcp_top": (1, 23, "vcp_s", "vcp_t"),
-    "modshift": (1, 8, "imod", "modref_d"),
+    "ff_r": (1, 5, "ff_gate", "ff_bias"),
+    "ff_feed": (1, 20, "ibias", "ff_bias"),
 }
 # name: w, l (um), top plate, bottom plate
 CAPACITORS = {
@@ -48,26 +58,29 @@ CAPACITORS = {
     "vcn_cap": (26, 26, "vcn", "vss"),
     "dummy_cap": (24, 24, "vddh", "dummy"),
     "source_cap": (26, 26, "ibias", "vddh"),
+    "ff_cap": (11, 11, "drain_p", "ff_gate"),
+    "ff_dec": (50, 50, "ff_bias", "vddh"),
 }
 PORTS = ["sp", "sn", "out", "imod", "ibias", "pdl", "pdlb", "pdh", "pdhb", "vdda", "vddh", "vss"]
 
 # MAIN ROWS
-# From the bottom. Each entry is a device, a part of one ("tail:2/6", the second of six nearly equal parts) or a
+# From the bottom. Each entry is a device, a part of one ("tail:2/2", the second of two nearly equal parts) or a
 # pair of dummy fingers. The lower band of every instance takes the role (source or drain) given for its row, so
-# facing bands of neighbouring rows are joined by Metal3.
+# facing bands of neighbouring rows are joined by Metal3. Each footer stands under the tail or diode part it feeds.
 ROWS = [
-    ("tail1", "S", ["dummy", "tail:1/6", "modref:1/3", "tail:2/6", "dummy"]),
-    ("tail2", "D", ["dummy", "tail:3/6", "modref:2/3", "tail:4/6", "dummy"]),
-    ("tail3", "S", ["dummy", "tail:5/6", "modref:3/3", "tail:6/6", "dummy"]),
-    ("pair", "S", ["switch_n", "switch_p"]),
+    ("footer", "S", ["dummy", "cross_foot:1/2", "tail_foot:1/2", "modref_foot", "tail_foot:2/2", "cross_foot:2/2",
+                     "dummy"]),
+    ("tail", "S", ["dummy", "cross_tail:1/2", "tail:1/2", "modref", "tail:2/2", "cross_tail:2/2", "dummy"]),
+    ("pair", "S", ["cross_n", "switch_n", "switch_p", "cross_p"]),
     ("cascode", "S", ["casc_n", "casc_p"]),
     ("pcascode", "D", ["dummy", "casc_source:1/2", "casc_ref", "casc_source:2/2", "dummy"]),
-    ("psource", "D", ["dummy", "source:1/2", "source_ref", "source:2/2", "dummy"]),
+    ("psource", "D", ["dummy", "ff_source:1/2", "source:1/2", "source_ref", "source:2/2", "ff_source:2/2", "dummy"]),
 ]
-SIDE = ["modpark", "vcn_foot", "vcp_sink", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park",
-        "vcp_replica", "vcn_casc", "vcn_source", "vcp_switch", "vgp_park"]
-TRACKS = ["vcn", "vcp", "vss", "vcn_f", "pdhb", "vcp_d", "imod", "pdl", "pdlb", "vcn_r", "vdda", "pdh", "vcp_t",
-          "vcn_s", "vcp_s", "ibias", "vddh"]
+UNDER = {"footer": "tail"}
+SIDE = ["modpark", "vcp_sink", "vcn_foot", "vcp_foot", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park"]
+WELLS = [["vcp_replica", "vcn_casc", "vcn_source"], ["vcp_switch", "vgp_park"]]
+TRACKS = ["vcn", "vcp", "vss", "vcn_f", "vcp_f", "pdhb", "vcp_d", "imod", "pdl", "pdlb", "vcn_r", "vdda", "pdh",
+          "vcp_t", "vcn_s", "vcp_s", "ibias", "vddh"]
 
 # LAYERS
 layout = db.Layout()
@@ -186,33 +199,56 @@ class Mos:
 
 # PLACEMENT OF THE MAIN ROWS
 BUS = 5.0  # supply bus height, 10 mA a layer at the kit's 2 mA/um
-GAP = {"tail1": 0, "tail2": 4.0, "tail3": 4.0, "pair": 4.0, "cascode": 4.0, "pcascode": 3.4, "psource": 2.2}
-y = BUS + 1.5
-rows = {}
-for row, lower, entries in ROWS:
-    y += GAP[row]
+GAP = {"footer": 0, "tail": 4.0, "pair": 4.0, "cascode": 4.0, "pcascode": 3.4, "psource": 2.2}
+
+
+def items_of(entries):
+    """(entry, PCell, total w, l, fingers) of every instance of a row, dummies included."""
     parts = []
     for entry in entries:
         name, _, part = entry.partition(":")
         if name == "dummy":
             continue
         kind, w, l, ng = DEVICES[name][:4]
+        finger = round(w / ng, 2)
+        own = ng
         if part:
             index, count = (int(n) for n in part.split("/"))
             own = ng // count + (1 if index <= ng % count else 0)
-            parts.append((entry, kind, w / ng * own, l, own))
-        else:
-            parts.append((entry, kind, w, l, ng))
-    dummy = (parts[1][1], parts[1][2] / parts[1][4] * 2, parts[1][3], 2) if entries[0] == "dummy" else None
-    items = ([("dummy",) + dummy] if dummy else []) + parts + ([("dummy",) + dummy] if dummy else [])
-    widths = [ng * (l + 0.38) + 0.3 for _, _, _, l, ng in items]
+        parts.append((entry, kind, round(finger * own, 3), l, own))
+    dummy = (parts[1][1], round(parts[1][2] / parts[1][4] * 2, 3), parts[1][3], 2) if entries[0] == "dummy" else None
+    return ([("dummy",) + dummy] if dummy else []) + parts + ([("dummy",) + dummy] if dummy else [])
+
+
+def width(item):
+    return item[4] * (item[3] + 0.38) + 0.3
+
+
+def starts(row, items):
+    """Left edges of a row's instances, centred on the axis."""
     space = 1.6 if row in ("pair", "cascode") else 0.8
-    x = -(sum(widths) + space * (len(items) - 1)) / 2
+    x = -(sum(width(item) for item in items) + space * (len(items) - 1)) / 2
+    edges = []
+    for item in items:
+        edges.append(x)
+        x += width(item) + space
+    return edges
+
+
+row_items = {row: items_of(entries) for row, _, entries in ROWS}
+y = BUS + 1.5
+rows = {}
+for row, lower, entries in ROWS:
+    y += GAP[row]
+    items = row_items[row]
+    edges = starts(row, items)
+    if row in UNDER:
+        above = row_items[UNDER[row]]
+        centres = [x + width(item) / 2 for x, item in zip(starts(UNDER[row], above), above)]
+        edges = [c - width(item) / 2 for c, item in zip(centres, items)]
     placed = []
-    for entry, kind, w, l, ng in items:
-        mos = Mos(kind, round(w, 3), l, ng, x, y)
-        placed.append((entry, mos))
-        x = mos.x2 + space
+    for (entry, kind, w, l, ng), x in zip(items, edges):
+        placed.append((entry, Mos(kind, w, l, ng, x, y)))
     rows[row] = (lower, placed, y, max(m.y2 for _, m in placed))
     y = rows[row][3]
 
@@ -270,43 +306,42 @@ for lower_row, upper_row in zip(order, order[1:]):
             box("m3", left, a1, right, b2)
             cuts("v2", left, a1, right, b1)
             cuts("v2", left, a2, right, b2)
-            sheets.setdefault((upper_row, net), []).append((left, right, a2, b2))
+            sheets.setdefault((upper_row, net), []).append((left, right, a1, b1, a2, b2))
 
-# Halves of a device split by its reference fingers are bridged on Metal4 over their upper row's band.
+# Halves of a device split by the diode or the reference are bridged on Metal4, the tail's sources over the footer
+# drains and the cross tail's over its own sources, so the two bridges do not meet.
+BRIDGES = {("psource", "vx"): "upper", ("tail", "tail_s"): "lower", ("tail", "cross_s"): "upper"}
 for (row, net), parts in sheets.items():
-    if (row, net) == ("psource", "vx"):
-        a, b = parts[0][2:4]
+    if (row, net) in BRIDGES:
+        index = 2 if BRIDGES[row, net] == "lower" else 4
+        a, b = parts[0][index:index + 2]
         box("m4", parts[0][0], a, parts[-1][1], b)
-        for left, right, a, b in parts:
-            cuts("v3", left, a, right, b)
+        for part in parts:
+            cuts("v3", part[0], a, part[1], b)
 
 # EDGES OF THE MAIN ROWS
 x_min = min(m.x1 for r in rows.values() for _, m in r[1])
 x_max = max(m.x2 for r in rows.values() for _, m in r[1])
 span = {row: (min(m.x1 for _, m in r[1]), max(m.x2 for _, m in r[1])) for row, r in rows.items()}
-tail1, tail2, tail3, pair, cascode, pcascode, psource = (rows[r] for r in order)
+footer, tail, pair, cascode, pcascode, psource = (rows[r] for r in order)
 
-# TAIL BLOCK RAILS
-# Left of the tail rows: the vss rail that feeds the source bus shared by the upper two rows, then the rail that
-# takes the left drains of the lower rows up. Right of them: the rail for the right drains, the gate rail and the
-# diode's level-shift resistor.
-tail_rows = ("tail1", "tail2", "tail3")
-tail_left = min(span[row][0] for row in tail_rows)
-tail_right = max(span[row][1] for row in tail_rows)
-vss_rail = tail_left - 2.5
-drain_left = tail_left - 4.5
-drain_right = tail_right + 1.5
-imod_rail = tail_right + 3.5
-shift_x = tail_right + 5.5
+
+def device(row, entry):
+    return [m for e, m in rows[row][1] if e == entry][0]
+
+
+def band(row, side, net):
+    return [b for b in bands[row][side] if b[4] == net]
+
 
 # CHANNEL AND SIDE COLUMN
 # From the right: the side column, its well and substrate taps, then the tracks, with room for the capacitors'
-# via stacks beside the vcn, vcp and ibias tracks. The two long resistors lie under the tracks.
-side_right = min(x_min, drain_left) - 2.5
+# via stacks beside the vcn and vcp tracks. The two long resistors lie under the tracks.
+side_right = x_min - 2.5
 tap_x = side_right - 9.5
 rail_x = tap_x - 2.5
 track_widths = {net: 2.0 if net in ("vss", "vddh") else 0.3 for net in TRACKS}
-after = {net: {"vcn": 1.2, "vcp": 2.6, "vcp_s": 1.2, "ibias": 2.6}.get(net, 0.3) for net in TRACKS}
+after = {net: {"vcn": 1.2, "vcp": 2.6}.get(net, 0.3) for net in TRACKS}
 x = rail_x - 1.5 - sum(track_widths.values()) - sum(after[net] for net in TRACKS[:-1])
 track_x = {}
 for net in TRACKS:
@@ -326,17 +361,45 @@ def stub(net, x1, y1, y2, layer="m3"):
     used.append((y1, y2))
 
 
+def resistor(name, x, y):
+    """A poly resistor with its body's lower left at x, y; returns its lower and upper heads."""
+    w, l = RESISTORS[name][:2]
+    cell = pcell("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y)
+    heads = sorted(shapes(cell, 8), key=lambda h: h[1])
+    return [(h[0] + x, h[1] + y, h[2] + x, h[3] + y) for h in (heads[0], heads[-1])]
+
+
+# FLOORPLAN OF THE RIGHT SIDE AND THE CAPACITORS
+# Four plates hang from the vddh bus along the top: vcp, the source gate, the dummy and the feed-forward bias.
+# The vcn plate stands on the vss bus over the tail, and the small feed-forward plate beside the steering pair.
+LEFT_Y = BUS + 2.6  # lower end of the resistors under the tracks
+top_y = max(psource[3] + 3.0, LEFT_Y + RESISTORS["vcn_r"][1] + 1.0)
+plate_top = top_y + BUS - 1.0
+vss_x = track_x["vss"][0]
+plates = {"vcp_cap": (vss_x + 0.2, plate_top - 64)}
+plates["source_cap"] = (plates["vcp_cap"][0] + 67.0, plate_top - 26)
+source_stack = plates["source_cap"][0] + 28.2
+plates["dummy_cap"] = (source_stack + 3.0, cascode[3] - 0.5)
+dummy_stack = plates["dummy_cap"][0] + 26.2
+cross_p = device("pair", "cross_p")
+plates["ff_cap"] = (cross_p.x2 + 4.5, pair[2] - 0.5)
+plates["ff_dec"] = (max(dummy_stack + 2.5, plates["ff_cap"][0] + 14.0), plate_top - 50)
+plates["vcn_cap"] = (plates["source_cap"][0], 0.7)
+gate_left = span["psource"][0] - 2.0  # feed-forward gate escapes
+gate_right = span["psource"][1] + 1.2
+ff_r_x = gate_right + 5.0
+ff_feed_x = ff_r_x + 4.0
+imod_x = x_max + 1.5
+x_right = max(imod_x + 3.0, plates["ff_dec"][0] + 51.5)
+x_left = track_x[TRACKS[0]][0] - 2.0
+
 # SUPPLY BUSES
-ref_x = x_max + 2.0
-ibias_x = ref_x + 2.0
-x_left, x_right = track_x[TRACKS[0]][0] - 2.0, max(shift_x + 1.0, ibias_x + 0.8) + 3.4
 for layer in ("m2", "m3", "m4"):
     box(layer, x_left, 0, x_right, BUS)
 cuts("v2", x_left, 0, x_right, BUS)
 cuts("v3", x_left, 0, x_right, BUS)
 pcell("ptap1", {"w": f"{round(x_right - x_left - 2, 2)}u", "l": "1u"}, x_left + 1, BUS - 1.5)
 cuts("v1", x_left + 1.2, BUS - 1.4, x_right - 1.2, BUS - 0.6)
-top_y = psource[3] + 3.0
 for layer in ("m2", "m3", "m4"):
     box(layer, x_left, top_y, x_right, top_y + BUS)
 cuts("v2", x_left, top_y, x_right, top_y + BUS)
@@ -351,15 +414,11 @@ track_y["vss"] += [0.0]
 track_y["vddh"] += [top_y]
 
 # SUBSTRATE TAPS BETWEEN NMOS ROWS
-for lower_row, upper_row in zip(order[:4], order[1:5]):
+for lower_row, upper_row in zip(order[:3], order[1:4]):
     y1 = rows[lower_row][3] + 1.0
     x1 = min(span[lower_row][0], span[upper_row][0])
     x2 = max(span[lower_row][1], span[upper_row][1])
     pcell("ptap1", {"w": f"{round(x2 - x1, 2)}u", "l": "1u"}, x1, y1)
-    if upper_row in ("tail2", "tail3"):
-        box("m1", vss_rail, y1 + 0.2, x1 + 1.0, y1 + 0.8)
-        via("m1", "m4", vss_rail, y1 + 0.2, vss_rail + 1.0, y1 + 0.8)
-        continue
     box("m1", x1 - 1.5, y1 + 0.2, x1 + 1.0, y1 + 0.8)
     cuts("v1", x1 - 1.5, y1 + 0.2, x1 - 0.7, y1 + 0.8)
     via("m2", "m3", x1 - 1.5, y1 + 0.2, x1 - 0.7, y1 + 0.8)
@@ -371,8 +430,10 @@ for row, (lower, placed, y1, y2) in rows.items():
     for entry, mos in placed:
         if entry != "dummy":
             continue
-        if row in tail_rows:
-            mos.shorted(y1 - 2.2 if row != "tail1" else BUS - 1.0)
+        if row == "footer":
+            mos.shorted(BUS - 1.0)
+        elif row == "tail":
+            mos.shorted(y1 - 2.2)
         elif row == "psource":
             mos.shorted(ntap_y + 0.5)
         else:
@@ -383,81 +444,82 @@ for row, (lower, placed, y1, y2) in rows.items():
             box("m3", a - 0.08, y2 - 0.8, b + 0.08, psource[3] - 0.3)
 
 # SOURCE BUSES
-# The lowest tail row's sources sit on the vss bus over their whole length, and so do the PMOS source's on the
-# vddh bus. The upper two tail rows share the bus between them, fed from the left. In every row the diode's or
-# the reference's own sources join that row's bus at its centre.
-x1, x2, a, b, net = bands["tail1"]["low"][0]
+# Every footer's source sits on the vss bus along the whole row, the diode's footer in the middle, so the tail's
+# source bus carries no current but the footers' own. The PMOS source sits on the vddh bus the same way.
+x1, x2, a, b, net = bands["footer"]["low"][0]
 box("m3", x1 + 0.4, BUS - 1.0, x2 - 0.4, b)
 cuts("v2", x1 + 0.4, a, x2 - 0.4, b)
-for row, side in (("tail2", "high"), ("tail3", "low")):
-    x1, x2, a, b, net = bands[row][side][0]
-    box("m2", vss_rail, a, x1, b)
-    via("m2", "m4", vss_rail, a, vss_rail + 1.0, b)
-box("m4", vss_rail - 2.0, BUS - 1.0, vss_rail + 1.0, b)
 for x1, x2, a, b, net in bands["psource"]["high"]:
     via("m2", "m4", x1, a, x2, b)
     for layer in ("m3", "m4"):
         box(layer, x1 + 0.4, a, x2 - 0.4, top_y + BUS - 1.0)
 
-# TAIL DRAINS
-for row, side in (("tail2", "low"), ("tail3", "high")):
-    left, right = bands[row][side][0], bands[row][side][-1]
-    box("m2", drain_left, left[2], left[0], left[3])
-    via("m2", "m3", drain_left, left[2], drain_left + 1.0, left[3])
-    box("m2", right[1], right[2], drain_right + 1.0, right[3])
-    via("m2", "m3", drain_right, right[2], drain_right + 1.0, right[3])
-low, high = bands["tail2"]["low"][0], bands["tail3"]["high"][0]
-box("m3", drain_left, low[2], drain_left + 1.0, high[3])
-box("m3", drain_right, low[2], drain_right + 1.0, high[3])
+# DIODE DRAIN
+# The diode's drain leaves on Metal4 along the tail's drain band to a rail right of the row, which comes down to
+# the gate.
+x1, x2, a, b, net = band("tail", "high", "imod")[0]
+via("m2", "m4", x1 + 0.3, a, x2 - 0.3, b)
+box("m4", x1 + 0.3, a, imod_x + 0.8, b)
+gate_y = tail[2] - 0.8
+last = [m for e, m in tail[1] if e != "dummy"][-1]
+box("m2", last.fingers[-1][0], gate_y, imod_x + 0.8, gate_y + 0.55)
+via("m2", "m4", imod_x, gate_y, imod_x + 0.8, gate_y + 0.55)
+box("m4", imod_x, gate_y, imod_x + 0.8, b)
 
-# DIODE DRAINS
-# The lower two diode drains meet between their rows; the upper one comes down on Metal4 over the diode, and the
-# level shift to the gates sits at the right end.
-x1, x2, a, b, net = [band for band in bands["tail3"]["high"] if band[4] == "modref_d"][0]
-via("m2", "m4", -0.6, a, 0.6, b)
-low = [band for band in bands["tail2"]["low"] if band[4] == "modref_d"][0]
-box("m4", -0.6, low[2], 0.6, b)
-cuts("v3", -0.6, low[2], 0.6, low[3])
-box("m4", -0.6, a, shift_x + 1.0, b)
-shift = RESISTORS["modshift"]
-cell = pcell("rppd", {"w": f"{shift[0]}u", "l": f"{shift[1]}u", "b": 0}, shift_x, b - 0.5 - shift[1])
-heads = sorted(shapes(cell, 8), key=lambda h: h[1])
-low_h, high_h = [(h[0] + shift_x, h[1] + b - 0.5 - shift[1], h[2] + shift_x, h[3] + b - 0.5 - shift[1])
-                 for h in (heads[0], heads[-1])]
-via("m1", "m4", high_h[0], high_h[1], high_h[2], high_h[3])
-box("m4", high_h[0], high_h[1], high_h[2], b)
-via("m1", "m3", low_h[0], low_h[1], low_h[2], low_h[3])
-box("m3", imod_rail, low_h[1], low_h[2], low_h[3])
-
-# TAIL GATES
-# Every tail row's gate reaches the rail at the right; the lowest also leaves left for the imod track.
-gate_ys = []
-for row in tail_rows:
-    last = [m for e, m in rows[row][1] if e != "dummy"][-1]
-    gate_y = rows[row][2] - 0.8
-    box("m2", last.fingers[-1][0], gate_y, imod_rail + 1.0, gate_y + 0.55)
-    cuts("v2", imod_rail, gate_y, imod_rail + 1.0, gate_y + 0.55)
-    gate_ys.append(gate_y)
-box("m3", imod_rail, gate_ys[0], imod_rail + 1.0, low_h[3])
+# CROSS PAIR
+# The cross tail's drains reach the cross pair's sources on Metal2 beside the steering pair and Metal3 down to the
+# tail row. Each cross device's drain crosses to the other side, one on Metal3 and one on Metal4.
+for x1, x2, a, b, net in band("pair", "low", "cross"):
+    left = x1 < 0
+    half = device("tail", "cross_tail:1/2" if left else "cross_tail:2/2")
+    cx = half.x2 - 2.8 if left else half.x1 + 2.0
+    box("m2", min(x1, cx), a, max(x2, cx + 0.8), b)
+    t1, t2, ta, tb, _ = [t for t in band("tail", "high", "cross") if (t[0] < 0) == left][0]
+    box("m3", cx, ta, cx + 0.8, b)
+    cuts("v2", cx, a, cx + 0.8, b)
+    cuts("v2", cx, ta, cx + 0.8, tb)
+# The two halves of the cross node meet on Metal2 through the middle of the tail row, between its bands.
+halves = device("tail", "cross_tail:1/2"), device("tail", "cross_tail:2/2")
+mid = halves[0].band["low"][1] + 0.9, halves[0].band["high"][0] - 0.9
+box("m2", halves[0].x1, mid[0], halves[1].x2, mid[1])
+for half in halves:
+    box("m2", half.x1, mid[0], half.x2, half.band["high"][1])
+switches = [m for e, m in pair[1]]
+pair_left, pair_right = switches[0], switches[-1]
+gate_a, gate_b = pair[2] - 0.8, pair[2] - 0.25
+sn_x = pair_left.x1 - 3.4
+sp_x = pair_right.x2 + 2.6
+x1, x2, a, b, net = band("pair", "high", "sp")[0]
+via("m2", "m3", x1, a, x2, b)
+box("m3", x1, pair[2] + 4.0, x2, b)
+box("m3", x1, pair[2] + 4.0, sp_x + 0.8, pair[2] + 4.6)
+box("m3", sp_x, gate_a, sp_x + 0.8, pair[2] + 4.6)
+x1, x2, a, b, net = band("pair", "high", "sn")[0]
+via("m2", "m4", x1, a, x2, b)
+box("m4", x1, pair[2] + 5.4, x2, b)
+box("m4", sn_x, pair[2] + 5.4, x2, pair[2] + 6.0)
+box("m4", sn_x, gate_a, sn_x + 0.8, pair[2] + 6.0)
+cuts("v3", sn_x, gate_a, sn_x + 0.8, gate_b)
 
 # HV AND WELL MARKERS
-for row in tail_rows + ("cascode",):
+for row in ("footer", "cascode"):
     box("tgo", span[row][0] - 0.6, rows[row][2] - 1.2, span[row][1] + 0.6, rows[row][3] + 0.52)
 box("tgo", span["psource"][0] - 1.0, pcascode[2] - 1.4, span["psource"][1] + 1.0, psource[3] + 0.52)
 box("nwell", span["psource"][0] - 1.7, pcascode[2] - 2.0, span["psource"][1] + 1.7, ntap_y + 1.5)
 
 # GATE ESCAPES OF THE MAIN ROWS
+# The PMOS source row's gates are drawn below with the feed-forward.
 for net, runs in escapes.items():
     for first, last in runs:
         a, b = first.y1 - 0.8, first.y1 - 0.25
+        if net in ("ibias", "ff_gate"):
+            continue
         if net == "sp":
             box("m2", last.fingers[-1][0], a, last.x2 + 2.0, b)
             via("m2", "m3", last.x2 + 1.2, a, last.x2 + 2.0, b)
             box("m3", last.x2 + 1.2, a, last.x2 + 4.0, b)
             box("m3pin", last.x2 + 3.0, a, last.x2 + 4.0, b)
             top.shapes(L["m3pin"]).insert(db.Text("sp", um(last.x2 + 3.5), um((a + b) / 2)))
-            continue
-        if net == "imod" and first.y1 != tail1[2]:
             continue
         box("m2", first.x1 - 1.2, a, first.fingers[0][1], b)
         via("m2", "m3", first.x1 - 1.2, a, first.x1 - 0.4, b)
@@ -471,9 +533,9 @@ for net, runs in escapes.items():
 
 # ANODE AND DUMMY
 # The cascodes' drains are mirrored; the anode rises straight into the PMOS cascode's drains.
-out_band = [band for band in bands["cascode"]["high"] if band[4] == "out"][0]
-dummy_band = [band for band in bands["cascode"]["high"] if band[4] == "dummy"][0]
-p_band = [band for band in bands["pcascode"]["low"] if band[4] == "out"]
+out_band = band("cascode", "high", "out")[0]
+dummy_band = band("cascode", "high", "dummy")[0]
+p_band = band("pcascode", "low", "out")
 left, right = out_band[0] + 0.4, out_band[1] - 0.4
 box("m3", left, out_band[2], right, p_band[0][3])
 cuts("v2", left, out_band[2], right, out_band[3])
@@ -487,52 +549,100 @@ box("m2", out_band[0] - 2.0, out_band[2], out_band[0], out_band[3])
 dummy_right = dummy_band[1] + 4.0
 box("m2", dummy_band[1], dummy_band[2], dummy_right + 2.0, dummy_band[3])
 via("m2", "m4", dummy_band[1] + 1.0, dummy_band[2], dummy_band[1] + 3.0, dummy_band[3])
+box("m4", dummy_band[1] + 1.0, dummy_band[2], dummy_band[1] + 3.0, plates["dummy_cap"][1] + 1.5)
+
+# FEED-FORWARD DRAINS
+# The feed-forward fingers at both ends of the source row reach the anode band of the PMOS cascode row.
+pa, pb = p_band[0][2:4]
+for x1, x2, a, b, net in band("psource", "low", "out"):
+    inner = p_band[0][0] if x1 < 0 else p_band[-1][1]
+    box("m2", min(x1 + 0.4, inner), pa, max(x2 - 0.4, inner), pb)
+    box("m3", x1 + 0.4, pa, x2 - 0.4, b)
+    cuts("v2", x1 + 0.4, pa, x2 - 0.4, pb)
+    cuts("v2", x1 + 0.4, a, x2 - 0.4, b)
+
+# PMOS SOURCE GATES
+# The source gate leaves through the gap beside the reference on a Metal4 line along the gate bar. The feed-forward
+# gates leave at the row ends and meet on Metal4 through the PMOS cascode row, between its bands.
+gate_a, gate_b = psource[2] - 0.8, psource[2] - 0.25
+vx_right = sheets[("psource", "vx")][0][1]
+ref_left = sheets[("psource", "vx_ref")][0][0]
+island = (vx_right + ref_left) / 2
+via("m2", "m4", island - 0.3, gate_a, island + 0.3, gate_b)
+ff_y = pb + 0.25
+shift = RESISTORS["ref_shift"]
+ref_rx = gate_left - 8.6
+ibias_line = (ref_rx, ff_feed_x + 1.0)
+box("m4", ibias_line[0], gate_a, ibias_line[1], gate_b)
+cuts("v3", ref_rx, gate_a, ref_rx + 0.8, gate_b)
+stub("ibias", ref_rx + 0.8, gate_a, gate_b)
+reserved.append((gate_a, gate_b))
+for mos, x in ((device("psource", "ff_source:1/2"), gate_left), (device("psource", "ff_source:2/2"), gate_right)):
+    box("m2", min(x, mos.fingers[0][0]), gate_a, max(x + 0.8, mos.fingers[-1][1]), gate_b)
+    via("m2", "m3", x, gate_a, x + 0.8, gate_b)
+    box("m3", x, ff_y, x + 0.8, gate_b)
+    via("m3", "m4", x, ff_y, x + 0.8, ff_y + 0.4)
+box("m4", gate_left, ff_y, ff_r_x + 1.0, ff_y + 0.4)
 
 # REFERENCE DRAIN
-x1, x2, a, b, net = [band for band in bands["pcascode"]["low"] if band[4] == "ref_drain"][0]
+# It leaves the reference cascode's drain downwards and runs left to the level shift beside the steering pair.
+x1, x2, a, b, net = band("pcascode", "low", "ref_drain")[0]
 ref_y = cascode[3] + 1.0
 box("m3", -0.5, ref_y, 0.5, b)
 cuts("v2", -0.5, a, 0.5, b)
-box("m4", -0.5, ref_y, ref_x + 1.0, ref_y + 0.8)
+ref_vx = ref_rx + 3.0
+box("m4", ref_vx, ref_y, 0.5, ref_y + 0.8)
 cuts("v3", -0.5, ref_y, 0.5, ref_y + 0.8)
+low_h, high_h = resistor("ref_shift", ref_rx, pair[2] + 4.5)
+via("m1", "m2", low_h[0], low_h[1], low_h[2], low_h[3])
+box("m2", low_h[0], low_h[1], ref_vx + 0.8, low_h[3])
+via("m2", "m4", ref_vx, low_h[1], ref_vx + 0.8, low_h[3])
+box("m4", ref_vx, low_h[1], ref_vx + 0.8, ref_y + 0.8)
+via("m1", "m4", high_h[0], high_h[1], high_h[2], high_h[3])
+box("m4", ref_rx, high_h[1], ref_rx + 0.8, gate_b)
 
 # RESISTORS ON THE RIGHT
+# The dummy's load beside its band, fed from vddh at the right edge; the feed-forward gate and bias resistors.
 dummy_r = RESISTORS["dummy"]
-r_x = dummy_right
-r_y = dummy_band[2] - 0.2
-cell = pcell("rppd", {"w": f"{dummy_r[0]}u", "l": f"{dummy_r[1]}u", "b": 0}, r_x, r_y - dummy_r[1])
-heads = sorted(shapes(cell, 8), key=lambda h: h[1])
-lower_head, upper_head = [(h[0] + r_x, h[1] + r_y - dummy_r[1], h[2] + r_x, h[3] + r_y - dummy_r[1])
-                          for h in (heads[0], heads[-1])]
+r_x, r_y = dummy_right, dummy_band[2] - 0.2
+lower_head, upper_head = resistor("dummy", r_x, r_y - dummy_r[1])
 box("m2", r_x, upper_head[1], upper_head[2], dummy_band[3])
 cuts("v1", upper_head[0], upper_head[1], upper_head[2], upper_head[3])
-box("m2", lower_head[0], lower_head[1], x_right, lower_head[3])
 cuts("v1", lower_head[0], lower_head[1], lower_head[2], lower_head[3])
 feed_x = x_right - 2.5
 box("m2", lower_head[0], lower_head[1] - 3.0, x_right, lower_head[3])
 via("m2", "m4", feed_x, lower_head[1] - 3.0, x_right, lower_head[3])
 box("m4", feed_x, lower_head[1] - 3.0, x_right, top_y + 1.0)
 
-shift = RESISTORS["ref_shift"]
-s_x, s_y = ref_x + 1.0 - shift[0] / 2 - 3.0, lower_head[1] - 6.0 - shift[1]
-cell = pcell("rppd", {"w": f"{shift[0]}u", "l": f"{shift[1]}u", "b": 0}, s_x, s_y)
-heads = sorted(shapes(cell, 8), key=lambda h: h[1])
-low_h, high_h = [(h[0] + s_x, h[1] + s_y, h[2] + s_x, h[3] + s_y) for h in (heads[0], heads[-1])]
-via("m1", "m2", low_h[0], low_h[1], low_h[2], low_h[3])
-box("m2", low_h[0], low_h[1], ref_x + 1.0, low_h[3])
-via("m2", "m4", ref_x, low_h[1], ref_x + 1.0, low_h[3])
-box("m4", ref_x, low_h[1], ref_x + 1.0, ref_y + 0.8)
-via("m1", "m3", high_h[0], high_h[1], high_h[2], high_h[3])
-box("m3", high_h[0], high_h[1], ibias_x + 0.8, high_h[3])
-gate = psource[2] - 0.8
-box("m3", ibias_x, high_h[1], ibias_x + 0.8, gate + 0.55)
-last = [m for e, m in psource[1] if e != "dummy"][-1]
-box("m2", last.fingers[-1][0], gate, ibias_x + 0.8, gate + 0.55)
-cuts("v2", ibias_x, gate, ibias_x + 0.8, gate + 0.55)
+ff_base = pair[2] + 4.5
+bias_stack = (ff_feed_x + 3.5, plates["ff_dec"][1] - 2.0)
+heads = {name: resistor(name, x, ff_base) for name, x in (("ff_r", ff_r_x), ("ff_feed", ff_feed_x))}
+for name, (low_h, high_h) in heads.items():
+    via("m1", "m4", low_h[0], low_h[1], low_h[2], low_h[3])
+    via("m1", "m4", high_h[0], high_h[1], high_h[2], high_h[3])
+low_h = heads["ff_r"][0]
+box("m4", ff_r_x, low_h[1], bias_stack[0] + 0.4, low_h[3])
+box("m4", bias_stack[0] - 0.4, bias_stack[1], bias_stack[0] + 0.4, low_h[3])
+box("m4", ff_r_x, heads["ff_r"][1][1], ff_r_x + 1.0, ff_y + 0.4)
+box("m4", ff_feed_x, heads["ff_feed"][1][1], ff_feed_x + 1.0, gate_b)
+# RESISTORS ON THE LEFT
+# Their heads reach the tracks on Metal2, under the devices' Metal3 wires.
+res_x = track_x["vss"][1] + 1.0
+for index, name in enumerate(("vcn_r", "vcp_top")):
+    w, l, first, second = RESISTORS[name]
+    x = res_x + index * 2.4
+    for head, net in zip(resistor(name, x, LEFT_Y), (first, second)):
+        x1, y1, x2, y2 = head
+        cuts("v1", x1, y1, x2, y2)
+        t1, t2 = track_x[net]
+        box("m2", min(x1, t1), y1, max(x2, t2), y2)
+        via("m2", "m4", t1, y1 - 0.15, t2, y2 + 0.15)
+        track_y[net] += [y1, y2]
+        reserved.append((y1 - 0.15, y2 + 0.15))
 
 # SIDE COLUMN
-# Small devices stack in one column; each terminal leaves on its own Metal3 wire to its track, so a device's place
-# avoids the heights where the main rows' gates and taps leave.
+# Small devices stack in one column, the PMOS ones in two wells; each terminal leaves on its own Metal3 wire to its
+# track, so a device's place avoids the heights where the main rows' gates and taps and the resistors' heads leave.
 windows = sorted((a - 0.4, b + 0.4) for a, b in reserved)
 
 
@@ -550,7 +660,7 @@ def fit(height, start):
 def side_device(name, y):
     kind, w, l, ng, drain, gate, source = DEVICES[name]
     width = ng * (l + 0.38) + 0.3
-    mos = Mos(kind, w, l, ng, side_right - width, y + 0.9)
+    mos = Mos(kind, round(round(w / ng, 2) * ng, 3), l, ng, side_right - width, y + 0.9)
     for role, side, net in (("S", "low", source), ("D", "high", drain)):
         a, b = mos.strap(role, side, extend=(1.0, 0))
         via("m2", "m3", mos.x1 - 1.0, a, mos.x1 - 0.2, b)
@@ -564,89 +674,97 @@ def side_device(name, y):
 
 def height(name):
     kind, w, l, ng = DEVICES[name][:4]
-    return round(w / ng, 3) + 0.9 + 0.45
+    return round(w / ng, 2) + 0.9 + 0.45
 
 
-pmos = [name for name in SIDE if DEVICES[name][0] == "pmosHV"]
-nmos = [name for name in SIDE if DEVICES[name][0] != "pmosHV"]
-group = sum(height(name) + 0.4 for name in pmos) + 2.0
-well_y = fit(group, BUS + 1.6)
-y = well_y + 1.0
 side = {}
-for name in pmos:
-    y = fit(height(name) + 0.4, y)
+wells = []
+for names in WELLS:
+    group = sum(height(name) + 0.4 for name in names) + 2.0
+    well_y = fit(group, BUS + 1.6)
+    y = well_y + 1.0
+    for name in names:
+        y = fit(height(name) + 0.4, y)
+        side[name] = side_device(name, y)
+        y += height(name) + 0.4
+        if DEVICES[name][6] == "vddh":
+            a, b = side[name].band["low"]
+            box("m2", tap_x, a, side[name].x1 - 1.0, b)
+            cuts("v1", tap_x + 0.1, a, tap_x + 0.9, b)
+    windows.append((well_y, well_y + group))
+    wells.append((well_y, well_y + group))
+    box("nwell", tap_x - 0.8, well_y, side_right + 1.0, well_y + group)
+    pcell("ntap1", {"w": "1u", "l": f"{round(group - 1.6, 2)}u"}, tap_x, well_y + 0.8)
+    box("tgo", tap_x - 0.6, well_y + 0.5, side_right + 0.8, well_y + group - 0.5)
+# The thin-oxide devices go lowest, so one thick-oxide marker covers all the others.
+lv_top = BUS + 1.6
+for name in SIDE:
+    thin = DEVICES[name][0] == "nmos"
+    y = fit(height(name) + 0.4, BUS + 1.6 if thin else lv_top)
     side[name] = side_device(name, y)
-    y += height(name) + 0.4
-    if DEVICES[name][6] == "vddh":
-        a, b = side[name].band["low"]
-        box("m2", tap_x, a, side[name].x1 - 1.0, b)
-        cuts("v1", tap_x + 0.1, a, tap_x + 0.9, b)
-windows.append((well_y, well_y + group))
-box("nwell", tap_x - 0.8, well_y, side_right + 1.0, well_y + group)
-pcell("ntap1", {"w": "1u", "l": f"{round(group - 1.6, 2)}u"}, tap_x, well_y + 0.8)
-box("tgo", tap_x - 0.6, well_y + 0.5, side_right + 0.8, well_y + group - 0.5)
-y = BUS + 1.6
-for name in nmos:
-    y = fit(height(name) + 0.6, y)
-    side[name] = side_device(name, y)
-    y += height(name) + 0.6
-hv = [side[name] for name in nmos if DEVICES[name][0] == "nmosHV"]
+    windows.append((y, y + height(name) + 0.4))
+    if thin:
+        lv_top = max(lv_top, y + height(name) + 0.4)
+y = max(m.y2 for m in side.values()) + 0.6
+hv = [side[name] for name in SIDE if DEVICES[name][0] == "nmosHV"]
 box("tgo", side_right - 8.0, min(m.y1 for m in hv) - 1.2, side_right + 0.8, max(m.y2 for m in hv) + 1.0)
-box("m1", rail_x, BUS - 1.0, rail_x + 0.8, y)
-top_side = y
+top_side = max([y] + [b for a, b in wells])
+box("m1", rail_x, BUS - 1.0, rail_x + 0.8, top_side)
 y = BUS + 1.6
 while y < top_side - 3.0:
-    if y > well_y + group + 1.0 or y + 3.0 < well_y - 1.0:
+    if all(y > b + 1.0 or y + 3.0 < a - 1.0 for a, b in wells):
         pcell("ptap1", {"w": "0.8u", "l": "3u"}, rail_x, y)
     y += 6.0
 
-# RESISTORS ON THE LEFT
-# Their heads reach the tracks on Metal2, under the devices' Metal3 wires.
-res_x = track_x["vss"][1] + 1.0
-for index, name in enumerate(("vcn_r", "vcp_top")):
-    w, l, first, second = RESISTORS[name]
-    x = res_x + index * 2.4
-    y0 = 10.0
-    while any(not (y0 + end + 0.45 < a - 0.3 or y0 + end - 0.45 > b + 0.3) for a, b in used for end in (0, l)):
-        y0 = round(y0 + 0.1, 2)
-    cell = pcell("rppd", {"w": f"{w}u", "l": f"{l}u", "b": 0}, x, y0)
-    heads = sorted(shapes(cell, 8), key=lambda h: h[1])
-    for head, net in zip((heads[0], heads[-1]), (first, second)):
-        x1, y1, x2, y2 = head[0] + x, head[1] + y0, head[2] + x, head[3] + y0
-        cuts("v1", x1, y1, x2, y2)
-        t1, t2 = track_x[net]
-        box("m2", min(x1, t1), y1, max(x2, t2), y2)
-        via("m2", "m4", t1, y1 - 0.15, t2, y2 + 0.15)
-        track_y[net] += [y1, y2]
-        used.append((y1, y2))
-
 # CAPACITORS
-# Each bottom plate lands on its own net's Metal4 under it (bus, track or dummy stack); each top plate reaches its
-# net's track or feed through a via stack beside the plate.
-vss_x, vddh_x = track_x["vss"][0], track_x["vddh"][0]
-dummy_stack = (dummy_band[1] + 1.0, dummy_band[2], dummy_band[1] + 3.0, dummy_band[3])
-places = {
-    "vcn_cap": (vss_x + 0.2, 1.0, (vss_x, 1.0, vss_x + 2.0, 27.0)),
-    "source_cap": (vddh_x + 0.2, 30.0, (vddh_x, 30.0, vddh_x + 2.0, 56.0)),
-    "vcp_cap": (vss_x + 0.2, top_y + BUS - 1.0 - CAPACITORS["vcp_cap"][1],
-                (vss_x + 0.2, top_y + 0.5, vss_x + 64, top_y + BUS - 1.0)),
-    "dummy_cap": (dummy_band[1] - 2.0, dummy_band[3] + 0.5 - CAPACITORS["dummy_cap"][1], dummy_stack),
+# Each bottom plate lands on its own net's Metal4 under it; each top plate reaches its net through a via stack
+# beside the plate.
+drain_p = sheets[("cascode", "drain_p")][0]
+drain_stack = ((drain_p[0] + drain_p[1]) / 2, (drain_p[3] + drain_p[4]) / 2)
+box("m4", drain_stack[0] - 0.6, drain_stack[1] - 0.6, drain_stack[0] + 0.6, drain_stack[1] + 0.6)
+cuts("v3", drain_stack[0] - 0.6, drain_stack[1] - 0.6, drain_stack[0] + 0.6, drain_stack[1] + 0.6)
+ff_x, ff_y0 = plates["ff_cap"]
+ff_branch = ff_x + 4.5
+ff_head = heads["ff_r"][1]
+box("m4", ff_branch, ff_head[1] - 0.3, ff_r_x + 1.0, ff_head[3] + 0.3)
+landings = {
+    "vcp_cap": (plates["vcp_cap"][0], top_y + 0.5, plates["vcp_cap"][0] + 64, plate_top),
+    "source_cap": (plates["source_cap"][0], top_y + 0.5, plates["source_cap"][0] + 26, plate_top),
+    "dummy_cap": (dummy_band[1] + 1.0, plates["dummy_cap"][1] + 0.3, dummy_band[1] + 3.0,
+                  plates["dummy_cap"][1] + 1.5),
+    "ff_dec": (plates["ff_dec"][0], top_y + 0.5, plates["ff_dec"][0] + 50, plate_top),
+    "vcn_cap": (plates["vcn_cap"][0] + 0.5, 1.0, plates["vcn_cap"][0] + 25.5, BUS - 0.5),
+    "ff_cap": (ff_branch, ff_head[1] - 0.3, ff_x + 10.5, ff_head[3] + 0.3),
 }
-track_y["vddh"] += [30.0, 56.0]
+# top plate: (x, y) of its via stack and the TM1 strap from the plate to it
+vcn_y = 8.0
+stacks = {
+    "vcp_cap": (sum(track_x["vcp"]) / 2, plates["vcp_cap"][1] + 32),
+    "vcn_cap": (sum(track_x["vcn"]) / 2, vcn_y),
+    "source_cap": (source_stack, (gate_a + gate_b) / 2),
+    "dummy_cap": (dummy_stack, plates["dummy_cap"][1] + 21.0),
+    "ff_dec": bias_stack,
+    "ff_cap": drain_stack,
+}
 for name, (w, l, top_net, bottom_net) in CAPACITORS.items():
-    x, y, landing = places[name]
+    x, y = plates[name]
     pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
-    cuts("v4", *landing)
-    if name == "dummy_cap":
-        cx, cy = feed_x + 1.25, dummy_band[2]
-        box("tm1", x + w - 1.0, cy - 1.05, cx, cy + 1.05)
-    else:
-        t1, t2 = track_x[top_net]
-        cx, cy = (t1 + t2) / 2, y + l / 2
+    cuts("v4", *landings[name])
+    cx, cy = stacks[name]
+    if name == "ff_dec":
+        box("tm1", cx - 1.05, cy - 1.05, cx + 1.05, y + 2.0)
+    elif name == "ff_cap":
+        box("tm1", x + 1.0, cy - 1.05, x + 3.1, y + l - 1.0)
+        box("tm1", cx - 1.05, cy - 1.05, x + 3.1, cy + 1.05)
+    elif name == "vcn_cap":
         box("tm1", cx, cy - 1.05, x + 1.0, cy + 1.05)
+    else:
+        box("tm1", min(cx, x + 1.0), cy - 1.05, max(cx, x + w - 1.0), cy + 1.05)
+    if name in ("vcp_cap", "vcn_cap"):
         track_y[top_net] += [cy - 1.0, cy + 1.0]
     pcell("via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
                         "vt1_columns": 2, "vt1_rows": 2}, cx, cy)
+box("m4", source_stack - 0.35, gate_a, source_stack + 0.35, gate_b)
 
 # TRACKS AND PINS
 for net, (t1, t2) in track_x.items():
