@@ -248,7 +248,10 @@ for row, lower, entries in ROWS:
         edges = [c - width(item) / 2 for c, item in zip(centres, items)]
     placed = []
     for (entry, kind, w, l, ng), x in zip(items, edges):
-        placed.append((entry, Mos(kind, w, l, ng, x, y)))
+        mos = Mos(kind, w, l, ng, x, y)
+        if row == "psource":  # narrower bands leave a Metal2 lane between them
+            mos.band = {"low": (y + 0.3, y + 2.3), "high": (mos.y2 - 2.3, mos.y2 - 0.3)}
+        placed.append((entry, mos))
     rows[row] = (lower, placed, y, max(m.y2 for _, m in placed))
     y = rows[row][3]
 
@@ -387,8 +390,8 @@ plates["ff_dec"] = (max(dummy_stack + 2.5, plates["ff_cap"][0] + 14.0), plate_to
 plates["vcn_cap"] = (plates["source_cap"][0], 0.7)
 gate_left = span["psource"][0] - 2.0  # feed-forward gate escapes
 gate_right = span["psource"][1] + 1.2
-ff_r_x = gate_right + 5.0
-ff_feed_x = ff_r_x + 4.0
+ff_feed_x = gate_right + 5.0
+ff_r_x = ff_feed_x + 4.0
 imod_x = x_max + 1.5
 x_right = max(imod_x + 3.0, plates["ff_dec"][0] + 51.5)
 x_left = track_x[TRACKS[0]][0] - 2.0
@@ -563,13 +566,13 @@ for x1, x2, a, b, net in band("psource", "low", "out"):
 
 # PMOS SOURCE GATES
 # The source gate leaves through the gap beside the reference on a Metal4 line along the gate bar. The feed-forward
-# gates leave at the row ends and meet on Metal4 through the PMOS cascode row, between its bands.
+# gates leave at the row ends and meet on Metal2 through the middle of the source row, away from the anode.
 gate_a, gate_b = psource[2] - 0.8, psource[2] - 0.25
 vx_right = sheets[("psource", "vx")][0][1]
 ref_left = sheets[("psource", "vx_ref")][0][0]
 island = (vx_right + ref_left) / 2
 via("m2", "m4", island - 0.3, gate_a, island + 0.3, gate_b)
-ff_y = pb + 0.25
+lane = psource[2] + 2.9, psource[2] + 3.6
 shift = RESISTORS["ref_shift"]
 ref_rx = gate_left - 8.6
 ibias_line = (ref_rx, ff_feed_x + 1.0)
@@ -580,9 +583,11 @@ reserved.append((gate_a, gate_b))
 for mos, x in ((device("psource", "ff_source:1/2"), gate_left), (device("psource", "ff_source:2/2"), gate_right)):
     box("m2", min(x, mos.fingers[0][0]), gate_a, max(x + 0.8, mos.fingers[-1][1]), gate_b)
     via("m2", "m3", x, gate_a, x + 0.8, gate_b)
-    box("m3", x, ff_y, x + 0.8, gate_b)
-    via("m3", "m4", x, ff_y, x + 0.8, ff_y + 0.4)
-box("m4", gate_left, ff_y, ff_r_x + 1.0, ff_y + 0.4)
+    box("m3", x, gate_a, x + 0.8, lane[1])
+    via("m2", "m3", x, lane[0], x + 0.8, lane[1])
+box("m2", gate_left, lane[0], gate_right + 0.8, lane[1])
+via("m3", "m4", gate_right, lane[0], gate_right + 0.8, lane[1])
+box("m4", gate_right, lane[0], ff_r_x + 1.0, lane[1])
 
 # REFERENCE DRAIN
 # It leaves the reference cascode's drain downwards and runs left to the level shift beside the steering pair.
@@ -615,15 +620,15 @@ via("m2", "m4", feed_x, lower_head[1] - 3.0, x_right, lower_head[3])
 box("m4", feed_x, lower_head[1] - 3.0, x_right, top_y + 1.0)
 
 ff_base = pair[2] + 4.5
-bias_stack = (ff_feed_x + 3.5, plates["ff_dec"][1] - 2.0)
+bias_stack = (ff_r_x + 3.5, plates["ff_dec"][1] - 2.0)
 heads = {name: resistor(name, x, ff_base) for name, x in (("ff_r", ff_r_x), ("ff_feed", ff_feed_x))}
 for name, (low_h, high_h) in heads.items():
     via("m1", "m4", low_h[0], low_h[1], low_h[2], low_h[3])
     via("m1", "m4", high_h[0], high_h[1], high_h[2], high_h[3])
-low_h = heads["ff_r"][0]
-box("m4", ff_r_x, low_h[1], bias_stack[0] + 0.4, low_h[3])
+low_h = heads["ff_feed"][0]
+box("m4", ff_feed_x, low_h[1], bias_stack[0] + 0.4, low_h[3])
 box("m4", bias_stack[0] - 0.4, bias_stack[1], bias_stack[0] + 0.4, low_h[3])
-box("m4", ff_r_x, heads["ff_r"][1][1], ff_r_x + 1.0, ff_y + 0.4)
+box("m4", ff_r_x, heads["ff_r"][1][1], ff_r_x + 1.0, lane[1])
 box("m4", ff_feed_x, heads["ff_feed"][1][1], ff_feed_x + 1.0, gate_b)
 # RESISTORS ON THE LEFT
 # Their heads reach the tracks on Metal2, under the devices' Metal3 wires.
