@@ -11,4 +11,5 @@ for node in view.each_layer():
     if (node.source_layer, node.source_datatype) in HIDDEN or node.source_datatype in (2, 25):
         node.visible = False
 view.zoom_fit()
-view.save_image(png, 800, 660)
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(png, 1000, int(1000 * box.height() / box.width()) + 60)

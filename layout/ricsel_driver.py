@@ -251,6 +251,8 @@ for row, lower, entries in ROWS:
         mos = Mos(kind, w, l, ng, x, y)
         if row == "psource":  # narrower bands leave a Metal2 lane between them
             mos.band = {"low": (y + 0.3, y + 2.3), "high": (mos.y2 - 2.3, mos.y2 - 0.3)}
+        if row == "footer":  # taller bands take two Via1 cuts a strip
+            mos.band = {"low": (y + 0.05, y + 0.915), "high": (mos.y2 - 0.915, mos.y2 - 0.05)}
         placed.append((entry, mos))
     rows[row] = (lower, placed, y, max(m.y2 for _, m in placed))
     y = rows[row][3]
