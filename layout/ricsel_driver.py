@@ -8,9 +8,9 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 # DEVICES
 # name: PCell, total w (um), l (um), drawn fingers, drain, gate, source, as in circuit/ricsel_driver.sp.
-# LVS adds parallel widths and ignores ng, so the drawn fingers may differ from the schematic's ng: the footers are
-# drawn in fingers of 2.53 um, one under each tail or diode finger, and small devices in short fingers to fit the
-# side column. A finger's width is rounded to 10 nm.
+# LVS adds parallel widths and ignores ng, but the extracted netlist is simulated finger by finger, so every device
+# that sets a bias keeps the schematic's finger width. The footers are drawn in fingers of 2.53 um, one under each
+# tail or diode finger, and the switches in shorter fingers. A finger's width is rounded to 10 nm.
 DEVICES = {
     "modref": ("nmos", 50, 0.8, 5, "imod", "imod", "modref_s"),
     "modref_foot": ("nmosHV", 12.66, 0.45, 5, "modref_s", "pdhb", "vss"),
@@ -25,10 +25,10 @@ DEVICES = {
     "cross_n": ("nmos", 24, 0.13, 2, "sp", "sn", "cross"),
     "cross_tail": ("nmos", 300, 0.8, 30, "cross", "imod", "cross_s"),
     "cross_foot": ("nmosHV", 75.9, 0.45, 30, "cross_s", "pdhb", "vss"),
-    "vcn_source": ("pmosHV", 6.5, 0.6, 4, "vcn_s", "ibias", "vddh"),
-    "vcn_casc": ("pmosHV", 5.1, 0.4, 4, "vcn", "vcp", "vcn_s"),
+    "vcn_source": ("pmosHV", 6.5, 0.6, 1, "vcn_s", "ibias", "vddh"),
+    "vcn_casc": ("pmosHV", 5.1, 0.4, 1, "vcn", "vcp", "vcn_s"),
     "vcn_replica": ("nmosHV", 1.5, 0.45, 1, "vcn_r", "vcn_r", "vcn_f"),
-    "vcn_foot": ("nmosHV", 6, 0.45, 6, "vcn_f", "pdhb", "vss"),
+    "vcn_foot": ("nmosHV", 6, 0.45, 2, "vcn_f", "pdhb", "vss"),
     "vcn_park": ("nmosHV", 2, 0.45, 2, "vdda", "pdh", "vcn"),
     "source": ("pmosHV", 507, 0.6, 78, "vx", "ibias", "vddh"),
     "source_ref": ("pmosHV", 26, 0.6, 4, "vx_ref", "ibias", "vddh"),
@@ -36,11 +36,11 @@ DEVICES = {
     "casc_source": ("pmosHV", 397.8, 0.4, 78, "out", "vcp", "vx"),
     "casc_ref": ("pmosHV", 20.4, 0.4, 4, "ref_drain", "vcp", "vx_ref"),
     "vgp_park": ("pmosHV", 4, 0.4, 2, "ibias", "pdhb", "vddh"),
-    "vcp_switch": ("pmosHV", 12, 0.4, 6, "vcp_s", "pdh", "vddh"),
-    "vcp_replica": ("pmosHV", 5.1, 0.4, 4, "vcp", "vcp", "vcp_t"),
-    "vcp_casc": ("nmosHV", 2, 0.45, 2, "vcp", "vcn", "vcp_d"),
-    "vcp_sink": ("nmos", 12.5, 0.8, 6, "vcp_d", "imod", "vcp_f"),
-    "vcp_foot": ("nmosHV", 3.16, 0.45, 3, "vcp_f", "pdhb", "vss"),
+    "vcp_switch": ("pmosHV", 12, 0.4, 2, "vcp_s", "pdh", "vddh"),
+    "vcp_replica": ("pmosHV", 5.1, 0.4, 1, "vcp", "vcp", "vcp_t"),
+    "vcp_casc": ("nmosHV", 2, 0.45, 1, "vcp", "vcn", "vcp_d"),
+    "vcp_sink": ("nmos", 12.5, 0.8, 2, "vcp_d", "imod", "vcp_f"),
+    "vcp_foot": ("nmosHV", 3.16, 0.45, 1, "vcp_f", "pdhb", "vss"),
     "vcp_park": ("nmosHV", 1, 2.0, 1, "vdda", "pdh", "vcp"),
 }
 # name: w, l (um), first terminal, second terminal
@@ -375,14 +375,16 @@ def resistor(name, x, y):
 
 
 # FLOORPLAN OF THE RIGHT SIDE AND THE CAPACITORS
-# Four plates hang from the vddh bus along the top: vcp, the source gate, the dummy and the feed-forward bias.
-# The vcn plate stands on the vss bus over the tail, and the small feed-forward plate beside the steering pair.
+# The vcp and feed-forward bias plates hang from the vddh bus along the top, the source gate's stands on the source
+# row's vddh sheet beside its gate line and the dummy's over the cascodes. The vcn plate stands on the vss bus over
+# the tail, and the small feed-forward plate beside the steering pair.
 LEFT_Y = BUS + 2.6  # lower end of the resistors under the tracks
-top_y = max(psource[3] + 3.0, LEFT_Y + RESISTORS["vcn_r"][1] + 1.0)
+SIDE_TOP = 88.5  # the side column's height, checked where it is placed
+top_y = max(psource[3] + 3.0, LEFT_Y + RESISTORS["vcn_r"][1] + 1.0, SIDE_TOP)
 plate_top = top_y + BUS - 1.0
 vss_x = track_x["vss"][0]
 plates = {"vcp_cap": (vss_x + 0.2, plate_top - 64)}
-plates["source_cap"] = (plates["vcp_cap"][0] + 67.0, plate_top - 26)
+plates["source_cap"] = (plates["vcp_cap"][0] + 67.0, psource[2] - 13.5)  # beside the source gate line
 source_stack = plates["source_cap"][0] + 28.2
 plates["dummy_cap"] = (source_stack + 3.0, cascode[3] - 0.5)
 dummy_stack = plates["dummy_cap"][0] + 26.2
@@ -648,19 +650,43 @@ for index, name in enumerate(("vcn_r", "vcp_top")):
         reserved.append((y1 - 0.15, y2 + 0.15))
 
 # SIDE COLUMN
-# Small devices stack in one column, the PMOS ones in two wells; each terminal leaves on its own Metal3 wire to its
-# track, so a device's place avoids the heights where the main rows' gates and taps and the resistors' heads leave.
-windows = sorted((a - 0.4, b + 0.4) for a, b in reserved)
+# Small devices stack in one column, the PMOS ones in wells of their own; each terminal leaves on a thin Metal3 wire
+# to its track, so a device may stand under the wires of the main rows as long as its own wires clear them.
+lines = list(reserved)
+bodies = []
 
 
-def free(y1, y2):
-    return all(y2 <= a or y1 >= b for a, b in windows)
+def geometry(name, y):
+    """Body and the heights of the three wires of a side device placed at y."""
+    kind, w, l, ng = DEVICES[name][:4]
+    finger = round(w / ng, 2)
+    y1 = y + 0.9
+    margin = 0.05 if finger < 2 else 0.3
+    height = min(3.0, max(0.29, (finger - 2 * margin - 0.7) / 2))
+    low, high = y1 + margin, y1 + finger - margin - height
+    wires = [(low, min(low + height, low + 0.5)), (high, min(high + height, high + 0.5)), (y1 - 0.8, y1 - 0.25)]
+    return (y, y + finger + 1.35), wires
 
 
-def fit(height, start):
+def clear(members, y, block):
+    """Whether a block of devices at offsets from y keeps its bodies and wires apart from the placed ones."""
+    if block and any(y + block[0] < c2 + 0.4 and y + block[1] > c1 - 0.4 for c1, c2 in bodies):
+        return False
+    for name, offset in members:
+        (b1, b2), wires = geometry(name, y + offset)
+        if any(b1 < c2 + 0.4 and b2 > c1 - 0.4 for c1, c2 in bodies):
+            return False
+        if any(w1 < l2 + 0.3 and w2 > l1 - 0.3 for w1, w2 in wires for l1, l2 in lines):
+            return False
+    return True
+
+
+def place(members, start, block=None):
     y = start
-    while not free(y, y + height):
-        y = round(y + 0.1, 2)
+    while not clear(members, y, block):
+        y = round(y + 0.05, 2)
+    for name, offset in members:
+        lines.extend(geometry(name, y + offset)[1])
     return y
 
 
@@ -668,8 +694,9 @@ def side_device(name, y):
     kind, w, l, ng, drain, gate, source = DEVICES[name]
     width = ng * (l + 0.38) + 0.3
     mos = Mos(kind, round(round(w / ng, 2) * ng, 3), l, ng, side_right - width, y + 0.9)
-    for role, side, net in (("S", "low", source), ("D", "high", drain)):
-        a, b = mos.strap(role, side, extend=(1.0, 0))
+    wires = geometry(name, y)[1]
+    for (role, side, net), (a, b) in zip((("S", "low", source), ("D", "high", drain)), wires):
+        mos.strap(role, side, extend=(1.0, 0))
         via("m2", "m3", mos.x1 - 1.0, a, mos.x1 - 0.2, b)
         stub(net, mos.x1 - 1.0, a, b)
     mos.gate()
@@ -680,26 +707,26 @@ def side_device(name, y):
 
 
 def height(name):
-    kind, w, l, ng = DEVICES[name][:4]
-    return round(w / ng, 2) + 0.9 + 0.45
+    return geometry(name, 0)[0][1]
 
 
 side = {}
 wells = []
 for names in WELLS:
-    group = sum(height(name) + 0.4 for name in names) + 2.0
-    well_y = fit(group, BUS + 1.6)
-    y = well_y + 1.0
+    offsets, y = [], 1.0
     for name in names:
-        y = fit(height(name) + 0.4, y)
-        side[name] = side_device(name, y)
+        offsets.append((name, y))
         y += height(name) + 0.4
+    group = y + 1.0
+    well_y = place(offsets, BUS + 1.6, (0.0, group))
+    bodies.append((well_y, well_y + group))
+    wells.append((well_y, well_y + group))
+    for name, offset in offsets:
+        side[name] = side_device(name, well_y + offset)
         if DEVICES[name][6] == "vddh":
             a, b = side[name].band["low"]
             box("m2", tap_x, a, side[name].x1 - 1.0, b)
             cuts("v1", tap_x + 0.1, a, tap_x + 0.9, b)
-    windows.append((well_y, well_y + group))
-    wells.append((well_y, well_y + group))
     box("nwell", tap_x - 0.8, well_y, side_right + 1.0, well_y + group)
     pcell("ntap1", {"w": "1u", "l": f"{round(group - 1.6, 2)}u"}, tap_x, well_y + 0.8)
     box("tgo", tap_x - 0.6, well_y + 0.5, side_right + 0.8, well_y + group - 0.5)
@@ -707,15 +734,15 @@ for names in WELLS:
 lv_top = BUS + 1.6
 for name in SIDE:
     thin = DEVICES[name][0] == "nmos"
-    y = fit(height(name) + 0.4, BUS + 1.6 if thin else lv_top)
+    y = place([(name, 0.0)], BUS + 1.6 if thin else lv_top)
     side[name] = side_device(name, y)
-    windows.append((y, y + height(name) + 0.4))
+    bodies.append((y, y + height(name)))
     if thin:
         lv_top = max(lv_top, y + height(name) + 0.4)
-y = max(m.y2 for m in side.values()) + 0.6
 hv = [side[name] for name in SIDE if DEVICES[name][0] == "nmosHV"]
 box("tgo", side_right - 8.0, min(m.y1 for m in hv) - 1.2, side_right + 0.8, max(m.y2 for m in hv) + 1.0)
-top_side = max([y] + [b for a, b in wells])
+top_side = max(b for a, b in bodies)
+assert top_side < top_y - 0.6, f"side column reaches {top_side:.2f}, raise SIDE_TOP"
 box("m1", rail_x, BUS - 1.0, rail_x + 0.8, top_side)
 y = BUS + 1.6
 while y < top_side - 3.0:
@@ -736,7 +763,8 @@ ff_head = heads["ff_r"][1]
 box("m4", ff_branch, ff_head[1] - 0.3, ff_r_x + 1.0, ff_head[3] + 0.3)
 landings = {
     "vcp_cap": (plates["vcp_cap"][0], top_y + 0.5, plates["vcp_cap"][0] + 64, plate_top),
-    "source_cap": (plates["source_cap"][0], top_y + 0.5, plates["source_cap"][0] + 26, plate_top),
+    "source_cap": (plates["source_cap"][0], bands["psource"]["high"][0][2] + 0.3, plates["source_cap"][0] + 26,
+                   plates["source_cap"][1] + 25.5),
     "dummy_cap": (dummy_band[1] + 1.0, plates["dummy_cap"][1] + 0.3, dummy_band[1] + 3.0,
                   plates["dummy_cap"][1] + 1.5),
     "ff_dec": (plates["ff_dec"][0], top_y + 0.5, plates["ff_dec"][0] + 50, plate_top),
