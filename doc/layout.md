@@ -3,15 +3,15 @@
 The main driver, ricsel_driver, is drawn by one klayout.db script, layout/ricsel_driver.py, which `make layout` runs
 to write build/layout/ricsel_driver.gds. Every device is a PCell of the kit's SG13_dev library, placed one at a time
 from the size table at the top of the script. Wires and vias are straight rectangles written in the script. The
-drawing matches the driver schematic of the sizes named "Driver sizes: long hv modulation tail, wider steering pair,
-source gates decoupled to vddh", with its estimated wire loads removed. The later sizes with a degenerated lv tail,
-a cross pair on the inputs and feed-forward fingers are not drawn yet.
+drawing matches the driver schematic of the sizes named "Driver sizes: tail 79 fingers under a 25 mV footer, for tail
+headroom at ss_hot and the modulation window" (commit 5be4ca9), with its estimated wire loads removed.
 
 ![ricsel_driver, capacitor plates hidden](layout.png)
 
-The cell is 154.4 um by 126.0 um, 19,452 um2 against the 0.02 mm2 budget of the architecture's Budgets section. The
-area is the figure ricsel_driver.area_um2 of `signoff run signoff/ricsel_driver.toml --only lock,drc,lvs,pex,lef -j 2`
-on 2026-12-20, which passed DRC with no error, matched LVS and wrote the extracted netlist.
+The cell is 191.4 um by 93.5 um, 17,893 um2 against the 0.02 mm2 budget of the architecture's Budgets section. The
+area is the figure ricsel_driver.area_um2 of `signoff run signoff/ricsel_driver.toml --only lock,drc,lvs,pex,faults
+-j 2` on 2026-12-21, which passed DRC with no error, matched LVS, wrote the extracted netlist and caught the planted
+fault.
 
 ## Floorplan
 
@@ -21,32 +21,38 @@ Metal3 over their whole overlap.
 
 | row | devices, left to right | fingers | finger width |
 |---|---|---|---|
-| tail 1 | dummy, tail, diode, tail, dummy | 2, 18, 2, 17, 2 | 20 um, l 2 um |
-| tail 2 | dummy, tail, diode, tail, dummy | 2, 17, 2, 17, 2 | 20 um |
-| tail 3 | dummy, tail, diode, tail, dummy | 2, 17, 2, 17, 2 | 20 um |
-| steering pair | switch_n, switch_p | 24, 24 | 10 um, l 0.13 um |
-| NMOS cascodes | casc_n (anode), casc_p (dummy) | 20, 20 | 10 um |
-| PMOS cascode | dummy, cascode, reference cascode, cascode, dummy | 2, 47, 4, 46, 2 | 3.4 um |
-| PMOS source | dummy, source, reference, source, dummy | 2, 47, 4, 46, 2 | 6.5 um |
+| footers | dummy, cross footer, tail footer, diode footer, tail footer, cross footer, dummy | 2, 15, 40, 5, 39, 15, 2 | 2.53 um, l 0.45 um, hv |
+| tail | dummy, cross tail, tail, diode, tail, cross tail, dummy | 2, 15, 40, 5, 39, 15, 2 | 10 um, l 0.8 um, lv |
+| steering pair | cross_n, switch_n, switch_p, cross_p | 2, 18, 18, 2 | 12, 10, 10, 12 um, l 0.13 um |
+| NMOS cascodes | casc_n (anode), casc_p (dummy) | 10, 10 | 10 um, l 0.45 um |
+| PMOS cascode | dummy, cascode, reference cascode, cascode, dummy | 2, 39, 4, 39, 2 | 5.1 um, l 0.4 um |
+| PMOS source | dummy, feed-forward, source, reference, source, feed-forward, dummy | 2, 6, 39, 4, 39, 6, 2 | 6.5 um, l 0.6 um |
 
-The tail and its diode are drawn at 20 um a finger, so the 103 tail fingers and 6 diode fingers (2060 um and 120 um
-at l = 2 um, as in the schematic's 206 and 12 fingers of 10 um) fit in three rows of the PMOS source's width. The
-bias devices stand in a column at the left, each terminal wired on Metal3 to a vertical Metal4 track of its net, and
-the two long bias resistors lie under the tracks. The four MIM capacitors sit on Metal5 and TopMetal1 over the devices, and each
-bottom plate lands on its own net's Metal4 (the vss and vddh buses and tracks, or the dummy node).
+The tail and its diode take one row of 10 um fingers, as in the schematic, with the cross pair's tail at both ends.
+Each footer stands under the part it feeds, one footer finger of 2.53 um under each tail or diode finger, so the
+diode's footer is 5 of the tail's 84 footer fingers and matches them finger for finger (the schematic gives the same
+widths in fingers of 10 um and 6.33 um). The cross pair stands beside the steering pair, each cross device next to the
+switch that shares its gate. The small devices stand in a column at the left, each terminal wired on a thin Metal3
+wire to a vertical Metal4 track of its net, and the two long bias resistors lie under the tracks. Every device that
+sets a bias there keeps the schematic's finger width, because the extracted netlist is simulated finger by finger. The
+six MIM capacitors sit on Metal5 and TopMetal1 over the devices, and each bottom plate lands on its own net's Metal4.
 
 ## Following the plan
 
-- The tail and its diode share rows of fingers, with the diode's two fingers in the middle of each row and dummies at
-  both ends. The PMOS source and its four reference fingers, and the PMOS cascode and its four reference fingers, are
-  drawn the same way.
-- The steering pair and the NMOS cascodes are mirrored about the pair's axis. The anode's cascode drains and the
-  dummy's have the same band and the same stub beside the row, so both see the same wiring up to the cascode row.
-- The anode rises straight from the anode-side cascode's drains into the PMOS cascode's drains on a Metal3 sheet
-  that crosses the 3.4 um gap between the two rows. The anode pin sits on that sheet.
+- The tail and its diode share one row of fingers, the diode's five in the middle and dummies at both ends. The diode's
+  footer sits in the middle of the same source bus as the tail's footers, and the cross tail's footers at its ends.
+- The PMOS source, its four reference fingers in the middle and the feed-forward fingers at both ends share one row
+  with dummies at both ends; the PMOS cascode and its reference cascode likewise.
+- The steering pair, the cross pair and the NMOS cascodes are mirrored about the pair's axis. The anode's cascode
+  drains and the dummy's have the same band and the same stub beside the row. The cross devices' drains cross to the
+  other side over the pair, one on Metal3 and one on Metal4, the same length each.
+- The anode rises straight from the anode-side cascode's drains into the PMOS cascode's drains on a Metal3 sheet that
+  crosses the 3.4 um gap between the two rows. The anode pin sits on that sheet. The feed-forward drains reach the
+  PMOS cascode's anode band at its ends.
+- The feed-forward gates meet on Metal2 through the middle of the PMOS source row, between its bands, so they do not
+  run beside the anode.
 - Every port of the subcircuit is labelled on metal in the top cell (pdlb, which the driver does not use, on a short
   track of its own).
-- The PMOS gates' decoupling (vcp and the source gate) has its bottom plates on vddh.
 
 ## Supplies and current density
 
@@ -55,61 +61,69 @@ wire that carries the anode, vddh or vss current holds 8 mA with margin.
 
 | wire | layers and width | holds | carries |
 |---|---|---|---|
-| vss bus | Metal2, Metal3, Metal4, 5 um each | 30 mA | tail 3.43 mA and bias |
-| vddh bus | Metal2, Metal3, Metal4, 5 um each | 30 mA | source 4.85 mA, dummy up to 3.3 mA |
-| anode sheet | Metal3, 16.1 um wide | 32 mA | up to 4.65 mA |
-| PMOS cascode drain band | Metal2, Metal3, Metal4, 1.05 um each | 6.3 mA | at most 2.5 mA on either side of the sheet |
+| vss bus | Metal2, Metal3, Metal4, 5 um each | 30 mA | tail 3.16 mA, cross tail 1.2 mA, diode and bias 0.3 mA |
+| vddh bus | Metal2, Metal3, Metal4, 5 um each | 30 mA | source, reference and feed-forward 4.85 mA, dummy up to 3.3 mA |
+| anode sheet | Metal3, 7.8 um wide | 15.6 mA | up to 4.65 mA |
+| PMOS cascode drain band | Metal2, Metal3, Metal4, 1.9 um each | 11.4 mA | at most 2.3 mA on either side of the sheet |
+| feed-forward drain | Metal2 1.9 um, Metal3 5.4 um | 3.8 mA | 0.38 mA a side, 0.3 mA more at the edge |
+| tail drains to the pair | Metal3, 6.2 um and 5.0 um | 12 mA, 10 mA | 1.6 mA each |
+| cross node | Metal2, 3 um | 6 mA | 1.2 mA |
 | dummy resistor feed | Metal4, 2.5 um | 5 mA | up to 3.3 mA |
-| vss rail of the upper tail rows | Metal4, 3 um, 24 cuts a layer | 6 mA, 9.6 mA | 2.4 mA |
 
 ## Source bus resistances
 
 The modulation tail is a mirror of its diode, so a difference between the diode's source potential and the tail
-fingers' mean source potential moves the modulation at gm/I, 13 to 20 per volt (the architecture's DC chain section),
-and the PMOS source's vddh feed does the same to the mean current. We computed the drops from the drawn geometry
-and the kit's typical sheet resistances: 0.088 ohm/sq for Metal2 to Metal5 and 9 ohm a Via1 to Via4 cut (the kit's
-interconnect technology description, typical corner; its Magic extraction rules give the same typical values and
+fingers' mean source potential moves the modulation at gm/I, 1.3 to 2% per millivolt (the architecture's DC chain
+section), and the PMOS source's vddh feed does the same to the mean current. We computed the drops from the drawn
+geometry and the kit's typical sheet resistances: 0.088 ohm/sq for Metal2 to Metal5 and 9 ohm a Via1 to Via4 cut (the
+kit's interconnect technology description, typical corner; its Magic extraction rules give the same typical values and
 0.103 ohm/sq and 20 ohm in their high corner). Capacitance-only extraction does not see any of this.
 
-Each tail row has two diode fingers at the centre of its own source bus, so a drop common to a row moves that row's
-diode and tail fingers alike. What is left is the drop along each bus, and the offset between the rows through the
-small difference of their finger ratios (35:2 in the lowest row, 34:2 in the others). A bus of lateral resistance R
-fed from one end, or from both, and loaded evenly by a current I sets its centre I R / 24 away from the mean of its
-length.
+The footers' sources sit on the vss bus along the whole footer row, the diode's footer at the centre, and each
+footer's drain joins its own tail or diode fingers straight above on a Metal3 sheet, so the tail's source node and the
+diode's carry no current sideways. What is left is the drop along the vss bus under the row, taken with the pin at the
+bus's left end, which is the worse case, and the Via1 cuts of the footers' strips: a strip between two fingers carries
+both, and the diode's five-finger footer has more strips at its ends, so its mean strip drop is lower.
 
-| path | drawn | R | I | error |
+| path | drawn | R | I | error at the diode against the tail's mean |
 |---|---|---|---|---|
-| tail row 1 sources on the vss bus | 90.6 um long; Metal2 8 um, Metal3 9.8 um, Metal4 5 um | 0.350 ohm | 1.23 mA | 18 uV |
-| tail rows 2 and 3, shared bus | 88.2 um long; Metal2 6 um, Metal3 10.6 um | 0.467 ohm | 2.40 mA | 47 uV |
-| feed of that bus from the vss bus | Metal2 stubs, 24 Via2 and 24 Via3, Metal4 rail 3 um by 54 um | 2.29 ohm | 2.40 mA | 5.5 mV common to rows 2 and 3 |
-| tail row 1 diode off the tail's centroid | 1.29 um along the bus | | 0.62 mA | 3 uV |
-| PMOS source on the vddh bus | 97.6 um long; Metal2 7.6 um, Metal3 and Metal4 10.9 um | 0.292 ohm | 4.85 mA | 59 uV |
-| dummy current along the vddh bus | reference 0.52 um off the source's centroid | | up to 3.3 mA | 5 uV |
+| vss bus under the footer row | 134 um long; Metal2 5.9 um, Metal3 7.4 um, Metal4 5 um | 0.64 ohm | 4.56 mA | 62 uV, tail sources low |
+| footer strips, Via1 | 2 cuts a strip, 40 uA a finger | 4.5 ohm a strip | | 65 uV, tail sources high |
+| tail row strips, Via1 | 6 cuts a strip | 1.5 ohm a strip | | 10 uV, tail sources high |
+| all three | | | | 12 uV, tail sources high |
+| PMOS source on the vddh bus | 97 um long; Metal2 7 um, Metal3 and Metal4 25.6 um | 0.15 ohm | 4.85 mA, dummy 0 or 3.3 mA | 31 uV, source fingers low, either dummy current |
 
-Summed over the rows, the drops along the tail buses give 0.05 to 0.07% of modulation, and the 5.5 mV offset of the
-upper rows gives 0.05 to 0.08% through the finger ratios, 0.10 to 0.15% in all. That is 0.022 ohm effective on the
-3.43 mA tail, against the 0.1 ohm (0.5% of modulation) that the architecture allows. The PMOS source's 59 uV is 0.03
-to 0.05% of the source current at a gm/I of 5 to 8 per volt. The lowest tail row and the PMOS source sit on their
-buses along their whole length; the upper tail rows share the bus between them, fed from the left, and their offset
-is kept small by the per-row diode fingers rather than by a stronger feed.
+The three tail terms sum to 12 uV, 0.02% of modulation or 0.004 ohm effective on the 3.16 mA tail, against the
+0.1 ohm (0.5% of modulation) that the architecture allows. Should the strip terms not cancel the bus term as computed,
+their magnitudes add to 0.14 mV, 0.18 to 0.27% of modulation or 0.043 ohm. The PMOS source's 31 uV is 0.02% of the
+source current at a gm/I of 5 to 8 per volt. The cross tail's current enters the bus at the row's ends; its part that
+crosses the row to the pin tilts the bus evenly, which the diode at the centre of the tail's fingers does not see.
 
 ## Extracted results
 
 | figure | extracted | schematic | limit | run |
 |---|---|---|---|---|
-| anode capacitance, VCSEL included | 1.072 pF | 1.111 pF | 1.70 pF extracted | `signoff sim signoff/ricsel.toml anode --corner tt -j 2`, 2026-12-20 |
-| wiring on the anode | 84 fF | | | extracted netlist of the same run |
+| anode capacitance, VCSEL included, tt | 1.092 pF | 1.106 pF | 1.70 pF extracted | `signoff sim signoff/ricsel.toml anode --corner tt -j 2`, 2026-12-21 |
+| anode capacitance, VCSEL included, ss_hot | 1.175 pF | 1.205 pF | 1.70 pF extracted | the same with `--corner ss_hot`, 2026-12-21 |
+| wiring on the anode | 115 fF | | | extracted netlist of the signoff run above |
 
-The wiring capacitance of the extracted netlist (`signoff run signoff/ricsel_driver.toml --only lock,drc,lvs,pex,faults
--j 2`, 2026-12-20) shows the mirrored halves alike:
+The schematic figures come from the same bench with the driver's schematic in place of its layout. The extracted anode
+is lower than the schematic's because the extraction gives the drains their drawn junction areas.
+
+The wiring capacitance of the extracted netlist shows the mirrored halves alike:
 
 | net pair | wiring |
 |---|---|
-| drain_n, drain_p | 56.6 fF, 57.1 fF |
-| sn, sp | 13.2 fF, 13.3 fF |
-| out, dummy | 84.0 fF, 39.4 fF (the anode also meets the PMOS cascode's drain band) |
-| tail | 298 fF |
+| drain_n, drain_p | 38.6 fF, 42.4 fF (drain_p also reaches the feed-forward capacitor) |
+| sn, sp | 19.7 fF, 19.8 fF |
+| out, dummy | 115 fF, 59.5 fF (the anode also meets the PMOS cascode's drain band and the feed-forward drains) |
+| tail | 144 fF |
 
-The extracted anode is lower than the schematic's because the extraction gives the drains their drawn junction
-areas. The whole-circuit configuration now simulates the extracted driver. The driver bench that the locked row
-driver_modulation names has not landed with this layout, so that row is not yet run from this configuration.
+The driver bench of the locked row driver_modulation, which lives with the driver's schematic, gave on the extracted
+driver and on its schematic (`signoff sim` of the driver configuration with the bench, `-j 2`, 2026-12-21):
+
+| corner | modulation, extracted | modulation, schematic | one level, extracted and schematic | rise, fall extracted | rise, fall schematic |
+|---|---|---|---|---|---|
+| tt | 3.235 mA | 3.237 mA | 4.647 mA, 4.646 mA | 95 ps, 65 ps | 86 ps, 62 ps |
+| ss_hot | 3.090 mA | 3.092 mA | 4.572 mA, 4.571 mA | 102 ps, 71 ps | 92 ps, 68 ps |
+| ff_hot | 3.365 mA | 3.368 mA | 4.698 mA, 4.697 mA | 97 ps, 71 ps | 89 ps, 68 ps |
