@@ -353,8 +353,7 @@ for net in TRACKS:
     track_x[net] = (x, x + track_widths[net])
     x += track_widths[net] + after[net]
 track_y = {net: [] for net in TRACKS}
-used = []
-reserved = []
+reserved = []  # heights of the wires that cross the channel to the tracks
 
 
 def stub(net, x1, y1, y2, layer="m3"):
@@ -363,7 +362,6 @@ def stub(net, x1, y1, y2, layer="m3"):
     box(layer, min(x1, t1), y1, max(x1, t2), y2)
     via(layer, "m4", t1, y1, t2, y2)
     track_y[net] += [y1, y2]
-    used.append((y1, y2))
 
 
 def resistor(name, x, y):
@@ -577,7 +575,6 @@ ref_left = sheets[("psource", "vx_ref")][0][0]
 island = (vx_right + ref_left) / 2
 via("m2", "m4", island - 0.3, gate_a, island + 0.3, gate_b)
 lane = psource[2] + 2.9, psource[2] + 3.6
-shift = RESISTORS["ref_shift"]
 ref_rx = gate_left - 8.6
 ibias_line = (ref_rx, ff_feed_x + 1.0)
 box("m4", ibias_line[0], gate_a, ibias_line[1], gate_b)
@@ -634,6 +631,7 @@ box("m4", ff_feed_x, low_h[1], bias_stack[0] + 0.4, low_h[3])
 box("m4", bias_stack[0] - 0.4, bias_stack[1], bias_stack[0] + 0.4, low_h[3])
 box("m4", ff_r_x, heads["ff_r"][1][1], ff_r_x + 1.0, lane[1])
 box("m4", ff_feed_x, heads["ff_feed"][1][1], ff_feed_x + 1.0, gate_b)
+
 # RESISTORS ON THE LEFT
 # Their heads reach the tracks on Metal2, under the devices' Metal3 wires.
 res_x = track_x["vss"][1] + 1.0
