@@ -4,7 +4,9 @@ The main driver, ricsel_driver, is drawn by one klayout.db script, layout/ricsel
 to write build/layout/ricsel_driver.gds. Every device is a PCell of the kit's SG13_dev library, placed one at a time
 from the size table at the top of the script. Wires and vias are straight rectangles written in the script. The
 drawing matches the driver schematic of the sizes named "Driver sizes: tail 79 fingers under a 25 mV footer, for tail
-headroom at ss_hot and the modulation window" (commit 5be4ca9), with its estimated wire loads removed.
+headroom at ss_hot and the modulation window" (commit 5be4ca9), with its estimated wire loads removed. The later
+sizes that give the feed-forward bias a diode of its own in place of its feed resistor and 3.7 pF plate, with 81
+source fingers and a tail of 78 fingers of 9.9 um, are not drawn yet.
 
 ![ricsel_driver, capacitor plates hidden](layout.png)
 
