@@ -3,9 +3,9 @@
 * MODULATION TAIL
 * The lv tail moves 6% per 150 mV of drain at 0.8 um and still 3 to 5% at several um, and its 25 mV footer
 * degenerates it a little. The prbs bench reads its headroom through an lv probe of this length.
-xmodref imod imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA diode, 5 of 79 fingers
+xmodref imod imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA diode, the tail 15.44 times wider
 xmodref_foot modref_s pdhb vss vss sg13_hv_nmos w=12.66u l=0.45u ng=2 $ tail footer density
-xtail tail imod tail_s vss sg13_lv_nmos w=790u l=0.8u ng=79 $ 3.16 mA, the feed-forward adds to the modulation
+xtail tail imod tail_s vss sg13_lv_nmos w=772.2u l=0.8u ng=78 $ 3.09 mA, the feed-forward adds to the modulation
 xtail_foot tail_s pdhb vss vss sg13_hv_nmos w=200u l=0.45u ng=20 $ 25 mV, degenerates the tail
 xmodpark imod pdl vss vss sg13_lv_nmos w=2u l=0.13u $ park switch, no current
 
@@ -35,9 +35,9 @@ xvcn_park vdda pdh vcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ park switch, no curr
 xvcn_cap vcn vss cap_cmim w=26u l=26u $ 1 pF
 
 * PMOS SOURCE
-xsource vx ibias vddh vddh sg13_hv_pmos w=507u l=0.6u ng=78 $ 3.9 mA at VDS 0.3 V, triode edge
+xsource vx ibias vddh vddh sg13_hv_pmos w=526.5u l=0.6u ng=81 $ 4.05 mA at VDS 0.3 V, triode edge
 xsource_ref vx_ref ibias vddh vddh sg13_hv_pmos w=26u l=0.6u ng=4 $ 200 uA, 4 source fingers
-xcasc_source out vcp vx vddh sg13_hv_pmos w=397.8u l=0.4u ng=78 $ saturated at the one level at ss_hot
+xcasc_source out vcp vx vddh sg13_hv_pmos w=413.1u l=0.4u ng=81 $ saturated at the one level at ss_hot
 xcasc_ref ref_drain vcp vx_ref vddh sg13_hv_pmos w=20.4u l=0.4u ng=4 $ 4 cascode fingers
 xref_shift ref_drain ibias vss rppd w=2u l=13.8u b=0 $ lifts the reference cascode drain to the anode level
 xvgp_park ibias pdhb vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ small, its gate edge kicks the source gate
@@ -47,11 +47,18 @@ xsource_cap ibias vddh cap_cmim w=26u l=26u $ 1 pF, holds VGS while vddh moves
 * Twelve source fingers whose gates are AC-coupled to drain_p push current into the anode when drain_p falls,
 * which is when the anode side turns off and its cascode trails. drain_p rises slowly at the other edge, so the
 * falling edge sees little of it. Their DC is part of the 4.65 mA.
-xff_source out ff_gate vddh vddh sg13_hv_pmos w=78u l=0.6u ng=12 $ 0.75 mA DC, about 0.6 mA more at the rising edge
+xff_source out ff_gate vddh vddh sg13_hv_pmos w=78u l=0.6u ng=12 $ 0.6 mA DC, about 0.6 mA more at the rising edge
 xff_cap drain_p ff_gate cap_cmim w=11u l=11u $ 0.18 pF, gate step about 0.2 V
 xff_r ff_gate ff_bias vss rppd w=1u l=5u b=0 $ 1.3 kohm, 0.4 ns with the gate
-xff_feed ibias ff_bias vss rppd w=1u l=20u b=0 $ DC from the source gate, 20 ns with xff_dec
-xff_dec ff_bias vddh cap_cmim w=50u l=50u $ 3.7 pF, holds ff_bias over the pattern
+
+* FEED-FORWARD BIAS
+* A diode of its own at 200 uA keeps ff_bias low-impedance, so the coupled charge of each edge neither stays on it
+* nor reaches the source gate, and it settles with the tail at wake-up.
+xff_ref ff_bias ff_bias vddh vddh sg13_hv_pmos w=26u l=0.6u ng=4 $ 200 uA, source finger density
+xff_shield ff_bias vdda ff_sink_d vss sg13_hv_nmos w=10u l=0.45u ng=1 $ holds the lv drain below vdda
+xff_sink ff_sink_d imod ff_sink_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA, tail density
+xff_sink_foot ff_sink_s pdhb vss vss sg13_hv_nmos w=12.66u l=0.45u ng=2 $ tail footer density
+xff_park ff_bias pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 $ parks with the source gate
 
 * CASCODE GATE VCP
 * The source VDS is the drop across xvcp_top at the replica current.

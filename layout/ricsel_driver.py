@@ -14,8 +14,11 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 DEVICES = {
     "modref": ("nmos", 50, 0.8, 5, "imod", "imod", "modref_s"),
     "modref_foot": ("nmosHV", 12.66, 0.45, 5, "modref_s", "pdhb", "vss"),
-    "tail": ("nmos", 790, 0.8, 79, "tail", "imod", "tail_s"),
-    "tail_foot": ("nmosHV", 200, 0.45, 79, "tail_s", "pdhb", "vss"),
+    "tail": ("nmos", 772.2, 0.8, 78, "tail", "imod", "tail_s"),
+    "tail_foot": ("nmosHV", 200, 0.45, 78, "tail_s", "pdhb", "vss"),
+    "ff_sink": ("nmos", 50, 0.8, 5, "ff_sink_d", "imod", "ff_sink_s"),
+    "ff_sink_foot": ("nmosHV", 12.66, 0.45, 5, "ff_sink_s", "pdhb", "vss"),
+    "ff_shield": ("nmosHV", 10, 0.45, 1, "ff_bias", "vdda", "ff_sink_d"),
     "modpark": ("nmos", 2, 0.13, 2, "imod", "pdl", "vss"),
     "switch_n": ("nmos", 180, 0.13, 18, "drain_n", "sn", "tail"),
     "switch_p": ("nmos", 180, 0.13, 18, "drain_p", "sp", "tail"),
@@ -30,10 +33,12 @@ DEVICES = {
     "vcn_replica": ("nmosHV", 1.5, 0.45, 1, "vcn_r", "vcn_r", "vcn_f"),
     "vcn_foot": ("nmosHV", 6, 0.45, 2, "vcn_f", "pdhb", "vss"),
     "vcn_park": ("nmosHV", 2, 0.45, 2, "vdda", "pdh", "vcn"),
-    "source": ("pmosHV", 507, 0.6, 78, "vx", "ibias", "vddh"),
+    "source": ("pmosHV", 526.5, 0.6, 81, "vx", "ibias", "vddh"),
     "source_ref": ("pmosHV", 26, 0.6, 4, "vx_ref", "ibias", "vddh"),
     "ff_source": ("pmosHV", 78, 0.6, 12, "out", "ff_gate", "vddh"),
-    "casc_source": ("pmosHV", 397.8, 0.4, 78, "out", "vcp", "vx"),
+    "ff_ref": ("pmosHV", 26, 0.6, 4, "ff_bias", "ff_bias", "vddh"),
+    "ff_park": ("pmosHV", 2, 0.4, 1, "ff_bias", "pdhb", "vddh"),
+    "casc_source": ("pmosHV", 413.1, 0.4, 81, "out", "vcp", "vx"),
     "casc_ref": ("pmosHV", 20.4, 0.4, 4, "ref_drain", "vcp", "vx_ref"),
     "vgp_park": ("pmosHV", 4, 0.4, 2, "ibias", "pdhb", "vddh"),
     "vcp_switch": ("pmosHV", 12, 0.4, 2, "vcp_s", "pdh", "vddh"),
@@ -50,7 +55,6 @@ RESISTORS = {
     "ref_shift": (2, 13.8, "ref_drain", "ibias"),
     "vcp_top": (1, 23, "vcp_s", "vcp_t"),
     "ff_r": (1, 5, "ff_gate", "ff_bias"),
-    "ff_feed": (1, 20, "ibias", "ff_bias"),
 }
 # name: w, l (um), top plate, bottom plate
 CAPACITORS = {
@@ -59,7 +63,6 @@ CAPACITORS = {
     "dummy_cap": (24, 24, "vddh", "dummy"),
     "source_cap": (26, 26, "ibias", "vddh"),
     "ff_cap": (11, 11, "drain_p", "ff_gate"),
-    "ff_dec": (50, 50, "ff_bias", "vddh"),
 }
 PORTS = ["sp", "sn", "out", "imod", "ibias", "pdl", "pdlb", "pdh", "pdhb", "vdda", "vddh", "vss"]
 
@@ -68,19 +71,23 @@ PORTS = ["sp", "sn", "out", "imod", "ibias", "pdl", "pdlb", "pdh", "pdhb", "vdda
 # pair of dummy fingers. The lower band of every instance takes the role (source or drain) given for its row, so
 # facing bands of neighbouring rows are joined by Metal3. Each footer stands under the tail or diode part it feeds.
 ROWS = [
-    ("footer", "S", ["dummy", "cross_foot:1/2", "tail_foot:1/2", "modref_foot", "tail_foot:2/2", "cross_foot:2/2",
-                     "dummy"]),
-    ("tail", "S", ["dummy", "cross_tail:1/2", "tail:1/2", "modref", "tail:2/2", "cross_tail:2/2", "dummy"]),
+    ("footer", "S", ["dummy", "cross_foot:1/2", "tail_foot:1/2", "ff_sink_foot", "modref_foot", "tail_foot:2/2",
+                     "cross_foot:2/2", "dummy"]),
+    ("tail", "S", ["dummy", "cross_tail:1/2", "tail:1/2", "ff_sink", "modref", "tail:2/2", "cross_tail:2/2",
+                   "dummy"]),
     ("pair", "S", ["cross_n", "switch_n", "switch_p", "cross_p"]),
     ("cascode", "S", ["casc_n", "casc_p"]),
     ("pcascode", "D", ["dummy", "casc_source:1/2", "casc_ref", "casc_source:2/2", "dummy"]),
-    ("psource", "D", ["dummy", "ff_source:1/2", "source:1/2", "source_ref", "source:2/2", "ff_source:2/2", "dummy"]),
+    ("psource", "D", ["dummy", "ff_source:1/2", "ff_ref:1/2", "source:1/2", "source_ref", "source:2/2", "ff_ref:2/2",
+                      "ff_source:2/2", "dummy"]),
 ]
+# Uneven halves put the diode on the centroid of the tail's fingers, with the feed-forward sink beside it.
+HALVES = {"tail": (37, 41), "tail_foot": (37, 41)}
 UNDER = {"footer": "tail"}
 SIDE = ["modpark", "vcp_sink", "vcn_foot", "vcp_foot", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park"]
-WELLS = [["vcp_replica", "vcn_casc", "vcn_source"], ["vcp_switch", "vgp_park"]]
+WELLS = [["vcp_replica", "vcn_casc", "vcn_source"], ["vcp_switch", "vgp_park", "ff_park"]]
 TRACKS = ["vcn", "vcp", "vss", "vcn_f", "vcp_f", "pdhb", "vcp_d", "imod", "pdl", "pdlb", "vcn_r", "vdda", "pdh",
-          "vcp_t", "vcn_s", "vcp_s", "ibias", "vddh"]
+          "vcp_t", "vcn_s", "vcp_s", "ff_bias", "ibias", "vddh"]
 
 # LAYERS
 layout = db.Layout()
@@ -214,7 +221,7 @@ def items_of(entries):
         own = ng
         if part:
             index, count = (int(n) for n in part.split("/"))
-            own = ng // count + (1 if index <= ng % count else 0)
+            own = HALVES[name][index - 1] if name in HALVES else ng // count + (1 if index <= ng % count else 0)
         parts.append((entry, kind, round(finger * own, 3), l, own))
     dummy = (parts[1][1], round(parts[1][2] / parts[1][4] * 2, 3), parts[1][3], 2) if entries[0] == "dummy" else None
     return ([("dummy",) + dummy] if dummy else []) + parts + ([("dummy",) + dummy] if dummy else [])
@@ -373,11 +380,11 @@ def resistor(name, x, y):
 
 
 # FLOORPLAN OF THE RIGHT SIDE AND THE CAPACITORS
-# The vcp and feed-forward bias plates hang from the vddh bus along the top, the source gate's stands on the source
-# row's vddh sheet beside its gate line and the dummy's over the cascodes. The vcn plate stands on the vss bus over
+# The vcp plate hangs from the vddh bus along the top, the source gate's stands on the source row's vddh sheet beside
+# its gate line and the dummy's over the cascodes. The vcn plate stands on the vss bus over
 # the tail, and the small feed-forward plate beside the steering pair.
 LEFT_Y = BUS + 2.6  # lower end of the resistors under the tracks
-SIDE_TOP = 88.5  # the side column's height, checked where it is placed
+SIDE_TOP = 95.0  # the side column's height, checked where it is placed
 top_y = max(psource[3] + 3.0, LEFT_Y + RESISTORS["vcn_r"][1] + 1.0, SIDE_TOP)
 plate_top = top_y + BUS - 1.0
 vss_x = track_x["vss"][0]
@@ -388,14 +395,12 @@ plates["dummy_cap"] = (source_stack + 3.0, cascode[3] - 0.5)
 dummy_stack = plates["dummy_cap"][0] + 26.2
 cross_p = device("pair", "cross_p")
 plates["ff_cap"] = (cross_p.x2 + 4.5, pair[2] - 0.5)
-plates["ff_dec"] = (max(dummy_stack + 2.5, plates["ff_cap"][0] + 14.0), plate_top - 50)
 plates["vcn_cap"] = (plates["source_cap"][0], 0.7)
 gate_left = span["psource"][0] - 2.0  # feed-forward gate escapes
 gate_right = span["psource"][1] + 1.2
-ff_feed_x = gate_right + 5.0
-ff_r_x = ff_feed_x + 4.0
+ff_r_x = gate_right + 9.0
 imod_x = x_max + 1.5
-x_right = max(imod_x + 3.0, plates["ff_dec"][0] + 51.5)
+x_right = max(imod_x + 3.0, ff_r_x + 7.0, dummy_stack + 2.5)
 x_left = track_x[TRACKS[0]][0] - 2.0
 
 # SUPPLY BUSES
@@ -454,10 +459,23 @@ for row, (lower, placed, y1, y2) in rows.items():
 x1, x2, a, b, net = bands["footer"]["low"][0]
 box("m3", x1 + 0.4, BUS - 1.0, x2 - 0.4, b)
 cuts("v2", x1 + 0.4, a, x2 - 0.4, b)
+# Its Metal3 and Metal4 sheet up to the bus is slit into columns under the kit's 30 um width, each slit clear of the
+# plates' landings and the dummy plate's via stack.
+keep = [(plates["source_cap"][0] - 0.5, plates["source_cap"][0] + 26.5), (dummy_stack - 2.0, dummy_stack + 2.0)]
 for x1, x2, a, b, net in bands["psource"]["high"]:
     via("m2", "m4", x1, a, x2, b)
-    for layer in ("m3", "m4"):
-        box(layer, x1 + 0.4, a, x2 - 0.4, top_y + BUS - 1.0)
+    columns, start = [], x1 + 0.4
+    while x2 - 0.4 - start > 28.0:
+        end = start + 28.0
+        for k1, k2 in keep:
+            if k1 < end + 1.5 and end < k2:
+                end = k1 - 1.5
+        columns.append((start, end))
+        start = end + 1.5
+    columns.append((start, x2 - 0.4))
+    for left, right in columns:
+        for layer in ("m3", "m4"):
+            box(layer, left, b, right, top_y + BUS - 1.0)
 
 # DIODE DRAIN
 # The diode's drain leaves on Metal4 along the tail's drain band to a rail right of the row, which comes down to
@@ -470,6 +488,41 @@ last = [m for e, m in tail[1] if e != "dummy"][-1]
 box("m2", last.fingers[-1][0], gate_y, imod_x + 0.8, gate_y + 0.55)
 via("m2", "m4", imod_x, gate_y, imod_x + 0.8, gate_y + 0.55)
 box("m4", imod_x, gate_y, imod_x + 0.8, b)
+
+# LEFT TAIL DRAINS
+# The left half of the tail ends under the steering pair's edge, beside the sink, so a Metal3 sheet of its own joins
+# its drain band to the pair's tail band there, clear of the sn pin.
+x1, x2, a, b, net = [t for t in band("tail", "high", "tail") if t[0] < 0][0]
+p1, p2, pa, pb, net = band("pair", "low", "tail")[0]
+left, right = p1 - 2.7, x2 + 0.65
+box("m3", left, a, right, pb)
+cuts("v2", left, a, x2 - 0.4, b)
+cuts("v2", p1 + 0.2, pa, right, pb)
+
+# FEED-FORWARD SINK AND SHIELD
+# The sink's drain leaves on Metal4 along the tail's drain band to the left, away from the diode's drain, and rises
+# into the shield's source. The shield stands over the tail row's left end, its drain and gate wired to their tracks.
+shield_y = tail[3] + 3.5
+kind, w, l, ng, drain, gate, source = DEVICES["ff_shield"]
+shield = Mos(kind, w, l, ng, x_min + 0.5, shield_y)
+x1, x2, a, b, net = band("tail", "high", "ff_sink_d")[0]
+sink_y = a + 0.8, b - 0.8
+via("m2", "m4", x1 + 0.3, a, x2 - 0.3, b)
+box("m4", shield.x1, sink_y[0], x2 - 0.3, sink_y[1])
+a, b = shield.strap("S", "low", extend=(0.3, 0))
+via("m2", "m4", shield.x1 - 0.3, a, shield.x1 + 0.5, b)
+box("m4", shield.x1 - 0.3, sink_y[0], shield.x1 + 0.5, b)
+a, b = shield.strap("D", "high", extend=(1.8, 0))
+via("m2", "m3", shield.x1 - 1.8, a, shield.x1 - 1.0, a + 0.8)
+stub(drain, shield.x1 - 1.8, a, a + 0.8)
+reserved.append((a, a + 0.8))
+shield.gate()
+a, b = shield.y1 - 0.8, shield.y1 - 0.25
+box("m2", shield.x1 - 1.8, a, shield.fingers[0][1], b)
+via("m2", "m3", shield.x1 - 1.8, a, shield.x1 - 1.0, b)
+stub(gate, shield.x1 - 1.8, a, b)
+reserved.append((a, b))
+box("tgo", shield.x1 - 2.4, shield.y1 - 1.2, shield.x2 + 0.8, shield.y2 + 0.8)
 
 # CROSS PAIR
 # The cross tail's drains reach the cross pair's sources on Metal2 beside the steering pair and Metal3 down to the
@@ -513,11 +566,11 @@ box("tgo", span["psource"][0] - 1.0, pcascode[2] - 1.4, span["psource"][1] + 1.0
 box("nwell", span["psource"][0] - 1.7, pcascode[2] - 2.0, span["psource"][1] + 1.7, ntap_y + 1.5)
 
 # GATE ESCAPES OF THE MAIN ROWS
-# The PMOS source row's gates are drawn below with the feed-forward.
+# The PMOS source row's gates are drawn below with the feed-forward and its bias.
 for net, runs in escapes.items():
     for first, last in runs:
         a, b = first.y1 - 0.8, first.y1 - 0.25
-        if net in ("ibias", "ff_gate"):
+        if net in ("ibias", "ff_gate", "ff_bias"):
             continue
         if net == "sp":
             box("m2", last.fingers[-1][0], a, last.x2 + 2.0, b)
@@ -574,9 +627,10 @@ vx_right = sheets[("psource", "vx")][0][1]
 ref_left = sheets[("psource", "vx_ref")][0][0]
 island = (vx_right + ref_left) / 2
 via("m2", "m4", island - 0.3, gate_a, island + 0.3, gate_b)
-lane = psource[2] + 2.9, psource[2] + 3.6
+lane = psource[2] + 3.4, psource[2] + 3.95
+bias_lane = psource[2] + 2.55, psource[2] + 3.0
 ref_rx = gate_left - 8.6
-ibias_line = (ref_rx, ff_feed_x + 1.0)
+ibias_line = (ref_rx, island + 0.3)
 box("m4", ibias_line[0], gate_a, ibias_line[1], gate_b)
 cuts("v3", ref_rx, gate_a, ref_rx + 0.8, gate_b)
 stub("ibias", ref_rx + 0.8, gate_a, gate_b)
@@ -589,6 +643,23 @@ for mos, x in ((device("psource", "ff_source:1/2"), gate_left), (device("psource
 box("m2", gate_left, lane[0], gate_right + 0.8, lane[1])
 via("m3", "m4", gate_right, lane[0], gate_right + 0.8, lane[1])
 box("m4", gate_right, lane[0], ff_r_x + 1.0, lane[1])
+
+# FEED-FORWARD BIAS
+# Each half of the diode joins its gate to its drain on Metal3. The halves meet on a Metal2 lane below the gate
+# lane, which reaches the bias track at the left and the gate resistor at the right.
+for entry in ("ff_ref:1/2", "ff_ref:2/2"):
+    mos = device("psource", entry)
+    x1, x2 = mos.fingers[0][0], mos.fingers[-1][1]
+    a, b = mos.band["low"]
+    box("m3", x1, gate_a, x2, bias_lane[1])
+    for y1, y2 in ((gate_a, gate_b), (a, b), bias_lane):
+        cuts("v2", x1, y1, x2, y2)
+bias_x = ff_r_x + 2.2
+box("m2", gate_left - 2.5, bias_lane[0], bias_x + 0.8, bias_lane[1])
+via("m2", "m3", gate_left - 2.5, bias_lane[0], gate_left - 1.7, bias_lane[1])
+stub("ff_bias", gate_left - 2.5, *bias_lane)
+reserved.append(bias_lane)
+via("m2", "m4", bias_x, bias_lane[0], bias_x + 0.8, bias_lane[1])
 
 # REFERENCE DRAIN
 # It leaves the reference cascode's drain downwards and runs left to the level shift beside the steering pair.
@@ -621,16 +692,14 @@ via("m2", "m4", feed_x, lower_head[1] - 3.0, x_right, lower_head[3])
 box("m4", feed_x, lower_head[1] - 3.0, x_right, top_y + 1.0)
 
 ff_base = pair[2] + 4.5
-bias_stack = (ff_r_x + 3.5, plates["ff_dec"][1] - 2.0)
-heads = {name: resistor(name, x, ff_base) for name, x in (("ff_r", ff_r_x), ("ff_feed", ff_feed_x))}
+heads = {"ff_r": resistor("ff_r", ff_r_x, ff_base)}
 for name, (low_h, high_h) in heads.items():
     via("m1", "m4", low_h[0], low_h[1], low_h[2], low_h[3])
     via("m1", "m4", high_h[0], high_h[1], high_h[2], high_h[3])
-low_h = heads["ff_feed"][0]
-box("m4", ff_feed_x, low_h[1], bias_stack[0] + 0.4, low_h[3])
-box("m4", bias_stack[0] - 0.4, bias_stack[1], bias_stack[0] + 0.4, low_h[3])
 box("m4", ff_r_x, heads["ff_r"][1][1], ff_r_x + 1.0, lane[1])
-box("m4", ff_feed_x, heads["ff_feed"][1][1], ff_feed_x + 1.0, gate_b)
+low_h = heads["ff_r"][0]
+box("m4", ff_r_x, low_h[1], bias_x + 0.8, low_h[3])
+box("m4", bias_x, low_h[1], bias_x + 0.8, bias_lane[1])
 
 # RESISTORS ON THE LEFT
 # Their heads reach the tracks on Metal2, under the devices' Metal3 wires.
@@ -765,7 +834,6 @@ landings = {
                    plates["source_cap"][1] + 25.5),
     "dummy_cap": (dummy_band[1] + 1.0, plates["dummy_cap"][1] + 0.3, dummy_band[1] + 3.0,
                   plates["dummy_cap"][1] + 1.5),
-    "ff_dec": (plates["ff_dec"][0], top_y + 0.5, plates["ff_dec"][0] + 50, plate_top),
     "vcn_cap": (plates["vcn_cap"][0] + 0.5, 1.0, plates["vcn_cap"][0] + 25.5, BUS - 0.5),
     "ff_cap": (ff_branch, ff_head[1] - 0.3, ff_x + 10.5, ff_head[3] + 0.3),
 }
@@ -776,7 +844,6 @@ stacks = {
     "vcn_cap": (sum(track_x["vcn"]) / 2, vcn_y),
     "source_cap": (source_stack, (gate_a + gate_b) / 2),
     "dummy_cap": (dummy_stack, plates["dummy_cap"][1] + 21.0),
-    "ff_dec": bias_stack,
     "ff_cap": drain_stack,
 }
 for name, (w, l, top_net, bottom_net) in CAPACITORS.items():
@@ -784,9 +851,7 @@ for name, (w, l, top_net, bottom_net) in CAPACITORS.items():
     pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
     cuts("v4", *landings[name])
     cx, cy = stacks[name]
-    if name == "ff_dec":
-        box("tm1", cx - 1.05, cy - 1.05, cx + 1.05, y + 2.0)
-    elif name == "ff_cap":
+    if name == "ff_cap":
         box("tm1", x + 1.0, cy - 1.05, x + 3.1, y + l - 1.0)
         box("tm1", cx - 1.05, cy - 1.05, x + 3.1, cy + 1.05)
     elif name == "vcn_cap":
