@@ -42,19 +42,19 @@ The feed-forward diode stands at the PMOS source's density in two halves of two 
 feed-forward fingers it sets and the source, symmetric about the reference. Its gate joins its drain on Metal3 in
 each half, and the halves meet on a Metal2 lane through the middle of the source row, which runs on to the bias track
 at the left and to the feed-forward gate resistor at the right. The shield, a single 10 um finger for which the side
-column had no room, stands over the left end of the tail row; the sink's drain reaches its source on Metal4 along the tail's drain band, away from the
-diode's drain, which leaves to the right.
+column had no room, stands over the left end of the tail row. The sink's drain reaches the shield's source on Metal4
+along the tail's drain band, away from the diode's drain, which leaves to the right.
 
 The small devices stand in a column at the left, each terminal wired on a thin Metal3 wire to a vertical Metal4 track
 of its net, and the two long bias resistors lie under the tracks. The feed-forward park switch shares a well there
 with the other PMOS park switch. Every device that sets a bias there keeps the schematic's finger width, because the
 extracted netlist is simulated finger by finger. The five MIM capacitors sit on Metal5 and TopMetal1 over the devices,
 and each bottom plate lands on its own net's Metal4. The area of the feed-forward bias plate that the final sizes
-dropped is left empty at the top right, and the cell is no wider for the longer rows.
+dropped is left empty at the top right; the longer rows made the cell 0.8 um wider.
 
 ## Following the plan
 
-- The tail and its diode share one row of fingers, the diode's five in the middle with the sink's five beside them and
+- The tail and its diode share one row of fingers, the diode's five near the middle with the sink's five beside them and
   dummies at both ends. The diode's and the sink's footers sit in the middle of the same source bus as the tail's
   footers, and the cross tail's footers at its ends.
 - The PMOS source, its four reference fingers in the middle, the feed-forward diode's halves and the feed-forward
@@ -143,5 +143,15 @@ The wiring capacitance of the extracted netlist shows the mirrored halves alike:
 | out, dummy | 115 fF, 58.6 fF (the anode also meets the PMOS cascode's drain band and the feed-forward drains) |
 | tail | 146 fF |
 
-The driver bench of the locked row driver_modulation, which lives with the driver's schematic, was last run on the
-drawing of the earlier sizes (commit 5be4ca9); it has not been run on this drawing.
+The driver bench of the locked row driver_modulation, which lives with the driver's schematic (commit ffcb780), gave
+on the extracted driver and on its schematic (`signoff sim` of the driver configuration with that bench, `--corner
+tt,ss_hot,ff_hot -j 2`, and the same with `--schematic`, 2026-12-21):
+
+| corner | modulation, extracted | modulation, schematic | one level, extracted and schematic | rise, fall extracted | rise, fall schematic |
+|---|---|---|---|---|---|
+| tt | 3.222 mA | 3.219 mA | 4.642 mA, 4.638 mA | 100 ps, 68 ps | 90 ps, 64 ps |
+| ss_hot | 3.105 mA | 3.104 mA | 4.489 mA, 4.486 mA | 110 ps, 75 ps | 99 ps, 73 ps |
+| ff_hot | 3.344 mA | 3.341 mA | 4.697 mA, 4.692 mA | 101 ps, 73 ps | 91 ps, 69 ps |
+
+The drawing adds 9 to 11 ps to the rising edge and 2 to 4 ps to the falling one, as the drawing of the earlier sizes
+did.
