@@ -9,8 +9,8 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # DEVICES
 # name: PCell, total w (um), l (um), drawn fingers, drain, gate, source, as in circuit/ricsel_driver.sp.
 # LVS adds parallel widths and ignores ng, but the extracted netlist is simulated finger by finger, so every device
-# that sets a bias keeps the schematic's finger width. The footers are drawn in fingers of 2.53 um, one under each
-# tail or diode finger, and the switches in shorter fingers. A finger's width is rounded to 10 nm.
+# that sets a bias keeps the schematic's finger width. The footers are drawn in fingers of 2.53 to 2.56 um, one under
+# each tail, sink or diode finger, and the switches in shorter fingers. A finger's width is rounded to 10 nm.
 DEVICES = {
     "modref": ("nmos", 50, 0.8, 5, "imod", "imod", "modref_s"),
     "modref_foot": ("nmosHV", 12.66, 0.45, 5, "modref_s", "pdhb", "vss"),
