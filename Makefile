@@ -2,19 +2,31 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build stimulus sim test pytest signoff crossings mismatch clean
+.PHONY: all build layout layout-png stimulus sim test pytest signoff crossings mismatch clean
 
 all: build
 
 # BUILD
 # The stimulus files are committed; a build writes them afresh and fails if the committed ones are stale.
-build:
+build: layout
 	$(PYTHON) -m ricsel.prbs build/stimulus
 	diff -r build/stimulus benches/stimulus
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 stimulus:
 	$(PYTHON) -m ricsel.prbs benches/stimulus
+
+# LAYOUT
+# KLayout runs the script with the kit's technology folder, where the PCell library lives.
+PDK_ROOT ?= /opt/pdk
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/ricsel_driver.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/render.py \
+		-rd gds=build/layout/ricsel_driver.gds -rd png=doc/layout.png
 
 # MAIN JOB
 sim: build
