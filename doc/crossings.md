@@ -78,3 +78,21 @@ The ripple bench is not among the shortest benches, but we ran it once at the cr
 | sf_cold_vdda_low_vddh_high | 112.8 uA | 60.2 uA |
 
 The driver of 2afffae misses the 100 uA of the row supply_ripple at every crossing, and at tt, ss_cold and ss_hot too (the note "VCSEL levels follow vddh ripple" has the cause).
+
+## The final driver at the crossings that missed
+
+The driver was changed once more after these runs (tail 80 fingers, source 80 fingers, the feed-forward fingers' bias
+decoupled to vddh with 3.7 pF). We ran the wakeup and ripple benches again at the crossings where the rail start-up
+was not measured and at the one with the most ripple, on the schematic, on 2026-12-21
+(`signoff sim crossings/ricsel_crossings.toml wakeup ripple --corner ss_cold_fast_passives,sf_hot_vdda_low_vddh_high,sf_cold_vdda_low_vddh_high,ss_hot_fast_passives -j 3`).
+The other benches and crossings were not run again on this driver.
+
+| crossing | wake, data high | rail start-up, data low | zero level held | level movement under ripple |
+|---|---|---|---|---|
+| ss_cold_fast_passives | 70.7 ns | 77.7 ns | 1.435 mA | 90.1 uA |
+| sf_hot_vdda_low_vddh_high | 65.9 ns | 75.9 ns | 1.392 mA | 76.0 uA |
+| sf_cold_vdda_low_vddh_high | 53.7 ns | 63.1 ns | 1.432 mA | 72.7 uA |
+| ss_hot_fast_passives | 70.9 ns | 79.6 ns | 1.355 mA | 96.5 uA |
+
+The rail start-up is now measured and within 200 ns at all four, and the levels move less than 100 uA there.
+
