@@ -180,7 +180,7 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
      - Cascodes 100 um instead of 200 um, and the original's feed-forward: twelve PMOS source fingers whose gates
        are coupled to the dummy-side switch drain add about 0.6 mA to the anode for about 0.4 ns at the rising edge,
        and their 0.6 mA of DC is counted in the 4.65 mA source. Rise and fall now meet 105 ps on the schematic. The
-       rise still exceeds the fall by 17 to 27 ps and the duty-cycle distortion is -14 to -22 ps, since the tail
+       rise still exceeds the fall by 16 to 25 ps and the duty-cycle distortion is -14 to -22 ps, since the tail
        node dips at each crossing (the note "Driver: rising edge trails and the rising crossings lead").
      - The driver bench's cascode current 20% to 2% time at tt (in that note). prbs prints dcd_ps, held by the rows
        duty_cycle_distortion and its wide-input twin at 10 ps, which stand pending. The locked edge rows run on
