@@ -22,9 +22,9 @@ xdut inp inn pd iref out vdda vddh 0 ricsel
 .control
 set wr_singlescale
 set wr_vecnames
-* match judges levels and the mean, not edges, so a 50 ps step serves; it read the same figures as 20 ps to 0.01%
-* at tt and halves the run.
-tran 1p $&stop_time 0 50p
+* match judges levels and the mean, not edges, so a 100 ps step serves. With it and the 120 ns wait, modulation and
+* mean moved by at most 0.13% at tt and ss_hot against a 50 ps step and a 200 ns wait, in half the time.
+tran 1p $&stop_time 0 100p
 let ivcsel = i(v.xvcsel.vjunction)
 wrdata match_wave.txt ivcsel
 quit

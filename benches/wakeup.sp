@@ -30,7 +30,8 @@ xvcsel_low out_low vcsel
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 420n 0 0.2n
+* 330 ns leaves a wake-up at the 200 ns limit its 100 ns of still current before the end.
+tran 10p 330n 0 0.2n
 let ihigh = i(v.xvcsel_high.vjunction)
 let ilow = i(v.xvcsel_low.vjunction)
 wrdata wakeup_wave.txt ihigh ilow

@@ -7,8 +7,9 @@ EDGE = 30e-12
 START = 1e-9  # first bit begins here; the level before it is the first bit's
 RELEASE = 2e-9  # the benches release pd here
 # The whole-circuit benches start asleep, since an operating point taken awake can leave the level shifter between
-# its states. Data waits at its first level for the wake-up limit of 200 ns after the release.
-AWAKE = RELEASE + 200e-9
+# its states. Data waits at its first level for 120 ns after the release, half as long again as the slowest wake-up
+# measured (77 ns with data low at ss_hot), since the extracted driver makes every simulated nanosecond dear.
+AWAKE = RELEASE + 120e-9
 
 
 def prbs7(length=127, state=0x7F):

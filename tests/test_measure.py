@@ -232,7 +232,7 @@ def test_garbled_stimulus_fails(tmp_path):
 def test_command_prints_figures(tmp_path, capsys):
     prbs.main([str(tmp_path)])
     time, current, _, _ = waveforms.single_pole(BITS)
-    shift = 212.24e-9 - (prbs.START + 8 * prbs.BIT_PERIOD)
+    shift = 132.24e-9 - (prbs.START + 8 * prbs.BIT_PERIOD)
     waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current)
     assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc")]) == 0
     out = capsys.readouterr().out
@@ -243,7 +243,7 @@ def test_command_prints_figures(tmp_path, capsys):
 def test_command_reads_the_dummy_drop(tmp_path, capsys):
     prbs.main([str(tmp_path)])
     time, current, _, _ = waveforms.single_pole(BITS)
-    shift = 212.24e-9 - (prbs.START + 8 * prbs.BIT_PERIOD)
+    shift = 132.24e-9 - (prbs.START + 8 * prbs.BIT_PERIOD)
     waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current, dummy_drop=_dummy(0.01)[1])
     assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc"), "--off-switch"]) == 0
     out = capsys.readouterr().out
@@ -334,7 +334,7 @@ def test_flat_current_fails():
 def test_ripple_command_prints_the_larger(tmp_path, capsys, one_period):
     prbs.main([str(tmp_path)])
     time, current, _, first = _with_steps(one_period, 30e-6, 80e-6)
-    shift = 212.24e-9 - first
+    shift = 132.24e-9 - first
     waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current)
     assert measure.main(["ripple", str(tmp_path / "wave.txt"), str(tmp_path / "ripple.inc")]) == 0
     out = capsys.readouterr().out
