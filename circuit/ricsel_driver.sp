@@ -3,9 +3,9 @@
 * MODULATION TAIL
 * The lv tail moves 6% per 150 mV of drain at 0.8 um and still 3 to 5% at several um, and its 25 mV footer
 * degenerates it a little. The prbs bench reads its headroom through an lv probe of this length.
-xmodref imod imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA diode, the tail 15.44 times wider
+xmodref imod imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA diode, the tail 15.84 times wider
 xmodref_foot modref_s pdhb vss vss sg13_hv_nmos w=12.66u l=0.45u ng=2 $ tail footer density
-xtail tail imod tail_s vss sg13_lv_nmos w=772.2u l=0.8u ng=78 $ 3.09 mA, the feed-forward adds to the modulation
+xtail tail imod tail_s vss sg13_lv_nmos w=792u l=0.8u ng=80 $ 3.17 mA, the feed-forward adds to the modulation
 xtail_foot tail_s pdhb vss vss sg13_hv_nmos w=200u l=0.45u ng=20 $ 25 mV, degenerates the tail
 xmodpark imod pdl vss vss sg13_lv_nmos w=2u l=0.13u $ park switch, no current
 
@@ -35,9 +35,9 @@ xvcn_park vdda pdh vcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ park switch, no curr
 xvcn_cap vcn vss cap_cmim w=26u l=26u $ 1 pF
 
 * PMOS SOURCE
-xsource vx ibias vddh vddh sg13_hv_pmos w=526.5u l=0.6u ng=81 $ 4.05 mA at VDS 0.3 V, triode edge
+xsource vx ibias vddh vddh sg13_hv_pmos w=520u l=0.6u ng=80 $ 4.0 mA at VDS 0.3 V, triode edge
 xsource_ref vx_ref ibias vddh vddh sg13_hv_pmos w=26u l=0.6u ng=4 $ 200 uA, 4 source fingers
-xcasc_source out vcp vx vddh sg13_hv_pmos w=413.1u l=0.4u ng=81 $ saturated at the one level at ss_hot
+xcasc_source out vcp vx vddh sg13_hv_pmos w=408u l=0.4u ng=80 $ saturated at the one level at ss_hot
 xcasc_ref ref_drain vcp vx_ref vddh sg13_hv_pmos w=20.4u l=0.4u ng=4 $ 4 cascode fingers
 xref_shift ref_drain ibias vss rppd w=2u l=13.8u b=0 $ lifts the reference cascode drain to the anode level
 xvgp_park ibias pdhb vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ small, its gate edge kicks the source gate
@@ -46,7 +46,9 @@ xsource_cap ibias vddh cap_cmim w=26u l=26u $ 1 pF, holds VGS while vddh moves
 * FEED-FORWARD
 * Twelve source fingers whose gates are AC-coupled to drain_p push current into the anode when drain_p falls,
 * which is when the anode side turns off and its cascode trails. drain_p rises slowly at the other edge, so the
-* falling edge sees little of it. Their DC is part of the 4.65 mA.
+* falling edge sees little of it. Their DC is part of the source current. Source and fingers give 4.6 mA, 50 uA
+* under 4.65 mA, so that a zero held for long, as in the wake-up with data low, settles within 10% of 1.35 mA at
+* ss_cold, where it settles highest.
 xff_source out ff_gate vddh vddh sg13_hv_pmos w=78u l=0.6u ng=12 $ 0.6 mA DC, about 0.6 mA more at the rising edge
 xff_cap drain_p ff_gate cap_cmim w=11u l=11u $ 0.18 pF, gate step about 0.2 V
 xff_r ff_gate ff_bias vss rppd w=1u l=5u b=0 $ 1.3 kohm, 0.4 ns with the gate
@@ -59,6 +61,7 @@ xff_shield ff_bias vdda ff_sink_d vss sg13_hv_nmos w=10u l=0.45u ng=1 $ holds th
 xff_sink ff_sink_d imod ff_sink_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA, tail density
 xff_sink_foot ff_sink_s pdhb vss vss sg13_hv_nmos w=12.66u l=0.45u ng=2 $ tail footer density
 xff_park ff_bias pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 $ parks with the source gate
+xff_dec ff_bias vddh cap_cmim w=50u l=50u $ 3.7 pF, holds the fingers' VGS while vddh moves
 
 * CASCODE GATE VCP
 * The source VDS is the drop across xvcp_top at the replica current.

@@ -9,13 +9,13 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # DEVICES
 # name: PCell, total w (um), l (um), drawn fingers, drain, gate, source, as in circuit/ricsel_driver.sp.
 # LVS adds parallel widths and ignores ng, but the extracted netlist is simulated finger by finger, so every device
-# that sets a bias keeps the schematic's finger width. The footers are drawn in fingers of 2.53 to 2.56 um, one under
+# that sets a bias keeps the schematic's finger width. The footers are drawn in fingers of 2.50 to 2.53 um, one under
 # each tail, sink or diode finger, and the switches in shorter fingers. A finger's width is rounded to 10 nm.
 DEVICES = {
     "modref": ("nmos", 50, 0.8, 5, "imod", "imod", "modref_s"),
     "modref_foot": ("nmosHV", 12.66, 0.45, 5, "modref_s", "pdhb", "vss"),
-    "tail": ("nmos", 772.2, 0.8, 78, "tail", "imod", "tail_s"),
-    "tail_foot": ("nmosHV", 200, 0.45, 78, "tail_s", "pdhb", "vss"),
+    "tail": ("nmos", 792, 0.8, 80, "tail", "imod", "tail_s"),
+    "tail_foot": ("nmosHV", 200, 0.45, 80, "tail_s", "pdhb", "vss"),
     "ff_sink": ("nmos", 50, 0.8, 5, "ff_sink_d", "imod", "ff_sink_s"),
     "ff_sink_foot": ("nmosHV", 12.66, 0.45, 5, "ff_sink_s", "pdhb", "vss"),
     "ff_shield": ("nmosHV", 10, 0.45, 1, "ff_bias", "vdda", "ff_sink_d"),
@@ -33,12 +33,12 @@ DEVICES = {
     "vcn_replica": ("nmosHV", 1.5, 0.45, 1, "vcn_r", "vcn_r", "vcn_f"),
     "vcn_foot": ("nmosHV", 6, 0.45, 2, "vcn_f", "pdhb", "vss"),
     "vcn_park": ("nmosHV", 2, 0.45, 2, "vdda", "pdh", "vcn"),
-    "source": ("pmosHV", 526.5, 0.6, 81, "vx", "ibias", "vddh"),
+    "source": ("pmosHV", 520, 0.6, 80, "vx", "ibias", "vddh"),
     "source_ref": ("pmosHV", 26, 0.6, 4, "vx_ref", "ibias", "vddh"),
     "ff_source": ("pmosHV", 78, 0.6, 12, "out", "ff_gate", "vddh"),
     "ff_ref": ("pmosHV", 26, 0.6, 4, "ff_bias", "ff_bias", "vddh"),
     "ff_park": ("pmosHV", 2, 0.4, 1, "ff_bias", "pdhb", "vddh"),
-    "casc_source": ("pmosHV", 413.1, 0.4, 81, "out", "vcp", "vx"),
+    "casc_source": ("pmosHV", 408, 0.4, 80, "out", "vcp", "vx"),
     "casc_ref": ("pmosHV", 20.4, 0.4, 4, "ref_drain", "vcp", "vx_ref"),
     "vgp_park": ("pmosHV", 4, 0.4, 2, "ibias", "pdhb", "vddh"),
     "vcp_switch": ("pmosHV", 12, 0.4, 2, "vcp_s", "pdh", "vddh"),
@@ -63,6 +63,7 @@ CAPACITORS = {
     "dummy_cap": (24, 24, "vddh", "dummy"),
     "source_cap": (26, 26, "ibias", "vddh"),
     "ff_cap": (11, 11, "drain_p", "ff_gate"),
+    "ff_dec": (50, 50, "ff_bias", "vddh"),
 }
 PORTS = ["sp", "sn", "out", "imod", "ibias", "pdl", "pdlb", "pdh", "pdhb", "vdda", "vddh", "vss"]
 
@@ -82,7 +83,7 @@ ROWS = [
                       "ff_source:2/2", "dummy"]),
 ]
 # Uneven halves put the diode on the centroid of the tail's fingers, with the feed-forward sink beside it.
-HALVES = {"tail": (37, 41), "tail_foot": (37, 41)}
+HALVES = {"tail": (38, 42), "tail_foot": (38, 42)}
 UNDER = {"footer": "tail"}
 SIDE = ["modpark", "vcp_sink", "vcn_foot", "vcp_foot", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park"]
 WELLS = [["vcp_replica", "vcn_casc", "vcn_source"], ["vcp_switch", "vgp_park", "ff_park"]]
@@ -382,7 +383,8 @@ def resistor(name, x, y):
 # FLOORPLAN OF THE RIGHT SIDE AND THE CAPACITORS
 # The vcp plate hangs from the vddh bus along the top, the source gate's stands on the source row's vddh sheet beside
 # its gate line and the dummy's over the cascodes. The vcn plate stands on the vss bus over
-# the tail, and the small feed-forward plate beside the steering pair.
+# the tail, and the small feed-forward plate beside the steering pair. The feed-forward bias plate hangs from the
+# vddh bus right of the dummy's, over the source row's right half, its top plate reached from the bias rail below.
 LEFT_Y = BUS + 2.6  # lower end of the resistors under the tracks
 SIDE_TOP = 95.0  # the side column's height, checked where it is placed
 top_y = max(psource[3] + 3.0, LEFT_Y + RESISTORS["vcn_r"][1] + 1.0, SIDE_TOP)
@@ -396,6 +398,7 @@ dummy_stack = plates["dummy_cap"][0] + 26.2
 cross_p = device("pair", "cross_p")
 plates["ff_cap"] = (cross_p.x2 + 4.5, pair[2] - 0.5)
 plates["vcn_cap"] = (plates["source_cap"][0], 0.7)
+plates["ff_dec"] = (dummy_stack + 3.0, plate_top - 50)  # over the source row's right half
 gate_left = span["psource"][0] - 2.0  # feed-forward gate escapes
 gate_right = span["psource"][1] + 1.2
 ff_r_x = gate_right + 9.0
@@ -810,12 +813,15 @@ hv = [side[name] for name in SIDE if DEVICES[name][0] == "nmosHV"]
 box("tgo", side_right - 8.0, min(m.y1 for m in hv) - 1.2, side_right + 0.8, max(m.y2 for m in hv) + 1.0)
 top_side = max(b for a, b in bodies)
 assert top_side < top_y - 0.6, f"side column reaches {top_side:.2f}, raise SIDE_TOP"
-box("m1", rail_x, BUS - 1.0, rail_x + 0.8, top_side)
-y = BUS + 1.6
-while y < top_side - 3.0:
+# The last tap may reach past the column's top, so a device at the top is never left 20 um from one.
+y, rail_top = BUS + 1.6, top_side
+while y < top_side - 1.0:
     if all(y > b + 1.0 or y + 3.0 < a - 1.0 for a, b in wells):
         pcell("ptap1", {"w": "0.8u", "l": "3u"}, rail_x, y)
+        rail_top = max(rail_top, y + 3.0)
     y += 6.0
+assert rail_top < top_y - 0.6, f"side taps reach {rail_top:.2f}"
+box("m1", rail_x, BUS - 1.0, rail_x + 0.8, rail_top)
 
 # CAPACITORS
 # Each bottom plate lands on its own net's Metal4 under it; each top plate reaches its net through a via stack
@@ -836,6 +842,7 @@ landings = {
                   plates["dummy_cap"][1] + 1.5),
     "vcn_cap": (plates["vcn_cap"][0] + 0.5, 1.0, plates["vcn_cap"][0] + 25.5, BUS - 0.5),
     "ff_cap": (ff_branch, ff_head[1] - 0.3, ff_x + 10.5, ff_head[3] + 0.3),
+    "ff_dec": (plates["ff_dec"][0], top_y + 0.5, plates["ff_dec"][0] + 50, plate_top),
 }
 # top plate: (x, y) of its via stack and the TM1 strap from the plate to it
 vcn_y = 8.0
@@ -845,13 +852,16 @@ stacks = {
     "source_cap": (source_stack, (gate_a + gate_b) / 2),
     "dummy_cap": (dummy_stack, plates["dummy_cap"][1] + 21.0),
     "ff_cap": drain_stack,
+    "ff_dec": (bias_x + 0.4, plates["ff_dec"][1] - 2.5),
 }
 for name, (w, l, top_net, bottom_net) in CAPACITORS.items():
     x, y = plates[name]
     pcell("cmim", {"w": f"{w}u", "l": f"{l}u"}, x, y)
     cuts("v4", *landings[name])
     cx, cy = stacks[name]
-    if name == "ff_cap":
+    if name == "ff_dec":
+        box("tm1", cx - 1.05, cy - 1.05, cx + 1.05, y + 2.0)
+    elif name == "ff_cap":
         box("tm1", x + 1.0, cy - 1.05, x + 3.1, y + l - 1.0)
         box("tm1", cx - 1.05, cy - 1.05, x + 3.1, cy + 1.05)
     elif name == "vcn_cap":
