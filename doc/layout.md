@@ -3,17 +3,18 @@
 The main driver, ricsel_driver, is drawn by one klayout.db script, layout/ricsel_driver.py, which `make layout` runs
 to write build/layout/ricsel_driver.gds. Every device is a PCell of the kit's SG13_dev library, placed one at a time
 from the size table at the top of the script. Wires and vias are straight rectangles written in the script. The
-drawing matches the driver schematic of the final sizes, named "Driver sizes: tail fingers 9.9 um (772.2 um in 78), so
-the prbs tail probe can copy one finger exactly" (commit ffcb780), with its estimated wire loads removed. Those sizes
-give the feed-forward bias a diode of its own, fed by a sink that mirrors the tail's diode, in place of its feed
-resistor and 3.7 pF plate.
+drawing matches the driver schematic of the final sizes, named "Driver: tail 80 fingers, source 80 fingers,
+feed-forward bias decoupled to vddh" (commit f05b819 on main), with its estimated wire loads removed. Those sizes give
+the tail 80 fingers of 9.9 um, the PMOS source and its cascode 80 fingers each, and the feed-forward bias a diode of
+its own, fed by a sink that mirrors the tail's diode, with a 3.7 pF plate from that bias to vddh.
 
 ![ricsel_driver, capacitor plates hidden](layout.png)
 
-The cell is 192.2 um by 100.0 um, 19,216 um2 against the 0.02 mm2 budget of the architecture's Budgets section. The
+The cell is 194.5 um by 100.0 um, 19,452 um2 against the 0.02 mm2 budget of the architecture's Budgets section. The
 area is the figure ricsel_driver.area_um2 of `signoff run signoff/ricsel_driver.toml --only lock,drc,lvs,pex,faults
--j 2` on 2026-12-21, which passed DRC with no error, matched LVS, wrote the extracted netlist and caught the planted
-fault. The cell grew 6.5 um in height for the side column, which now holds the feed-forward park switch too.
+-j 3` on 2026-12-21, which passed DRC with no error, matched LVS (46 devices and 12 ports), wrote the extracted netlist
+and caught the planted fault. The two tail fingers more made the cell 2.4 um wider than the drawing of the earlier
+sizes, and the feed-forward bias plate took room over the source row without widening it.
 
 ## Floorplan
 
@@ -23,18 +24,18 @@ Metal3 over their whole overlap.
 
 | row | devices, left to right | fingers | finger width |
 |---|---|---|---|
-| footers | dummy, cross footer, tail footer, sink footer, diode footer, tail footer, cross footer, dummy | 2, 15, 37, 5, 5, 41, 15, 2 | 2.56 um under the tail, 2.53 um under the others, l 0.45 um, hv |
-| tail | dummy, cross tail, tail, feed-forward sink, diode, tail, cross tail, dummy | 2, 15, 37, 5, 5, 41, 15, 2 | 9.9 um for the tail and its dummies, 10 um for the others, l 0.8 um, lv |
+| footers | dummy, cross footer, tail footer, sink footer, diode footer, tail footer, cross footer, dummy | 2, 15, 38, 5, 5, 42, 15, 2 | 2.5 um under the tail, 2.53 um under the others, l 0.45 um, hv |
+| tail | dummy, cross tail, tail, feed-forward sink, diode, tail, cross tail, dummy | 2, 15, 38, 5, 5, 42, 15, 2 | 9.9 um for the tail and its dummies, 10 um for the others, l 0.8 um, lv |
 | steering pair | cross_n, switch_n, switch_p, cross_p | 2, 18, 18, 2 | 12, 10, 10, 12 um, l 0.13 um |
 | NMOS cascodes | casc_n (anode), casc_p (dummy) | 10, 10 | 10 um, l 0.45 um |
-| PMOS cascode | dummy, cascode, reference cascode, cascode, dummy | 2, 41, 4, 40, 2 | 5.1 um, l 0.4 um |
-| PMOS source | dummy, feed-forward, feed-forward diode, source, reference, source, feed-forward diode, feed-forward, dummy | 2, 6, 2, 41, 4, 40, 2, 6, 2 | 6.5 um, l 0.6 um |
+| PMOS cascode | dummy, cascode, reference cascode, cascode, dummy | 2, 40, 4, 40, 2 | 5.1 um, l 0.4 um |
+| PMOS source | dummy, feed-forward, feed-forward diode, source, reference, source, feed-forward diode, feed-forward, dummy | 2, 6, 2, 40, 4, 40, 2, 6, 2 | 6.5 um, l 0.6 um |
 
 The tail, its diode and the feed-forward sink take one row of fingers in the schematic's widths, with the cross pair's
-tail at both ends. The sink is a copy of the diode and stands beside it, to its left. The tail is split 37 and 41
+tail at both ends. The sink is a copy of the diode and stands beside it, to its left. The tail is split 38 and 42
 fingers so that the diode's centre lies within a quarter finger of the centroid of the tail's fingers. Each footer
 stands under the part it feeds, one footer finger under each tail, sink or diode finger. The tail's footer is 200 um
-in 78 fingers of 2.56 um and the diode's and the sink's are 12.66 um in 5 fingers of 2.53 um, the widths the schematic
+in 80 fingers of 2.5 um and the diode's and the sink's are 12.66 um in 5 fingers of 2.53 um, the widths the schematic
 gives in other fingers. The cross pair stands beside the steering pair, each cross device next to the switch that
 shares its gate.
 
@@ -48,9 +49,11 @@ along the tail's drain band, away from the diode's drain, which leaves to the ri
 The small devices stand in a column at the left, each terminal wired on a thin Metal3 wire to a vertical Metal4 track
 of its net, and the two long bias resistors lie under the tracks. The feed-forward park switch shares a well there
 with the other PMOS park switch. Every device that sets a bias there keeps the schematic's finger width, because the
-extracted netlist is simulated finger by finger. The five MIM capacitors sit on Metal5 and TopMetal1 over the devices,
-and each bottom plate lands on its own net's Metal4. The area of the feed-forward bias plate that the final sizes
-dropped is left empty at the top right; the longer rows made the cell 0.8 um wider.
+extracted netlist is simulated finger by finger. The six MIM capacitors sit on Metal5 and TopMetal1 over the devices,
+and each bottom plate lands on its own net's Metal4. The feed-forward bias plate, 50 um square, hangs from the vddh
+bus at the top right, right of the dummy's plate and over the right half of the PMOS rows, in the place the earlier
+drawings kept for it. Its bottom plate lands on the vddh bus; its top plate reaches the feed-forward bias rail on
+Metal4 right of the source row through a via stack just below the plate.
 
 ## Following the plan
 
@@ -79,13 +82,13 @@ wire that carries the anode, vddh or vss current holds 8 mA with margin.
 
 | wire | layers and width | holds | carries |
 |---|---|---|---|
-| vss bus | Metal2, Metal3, Metal4, 5 um each | 30 mA | tail 3.09 mA, cross tail 1.2 mA, diode, sink and bias 0.5 mA |
-| vddh bus | Metal2, Metal3, Metal4, 5 um each | 30 mA | source, reference, feed-forward and its diode 5.05 mA, dummy up to 3.3 mA |
+| vss bus | Metal2, Metal3, Metal4, 5 um each | 30 mA | tail 3.17 mA, cross tail 1.2 mA, diode, sink and bias 0.5 mA |
+| vddh bus | Metal2, Metal3, Metal4, 5 um each | 30 mA | source, reference, feed-forward and its diode 5.0 mA, dummy up to 3.3 mA |
 | anode sheet | Metal3, 7.8 um wide | 15.6 mA | up to 4.65 mA |
 | PMOS cascode drain band | Metal2, Metal3, Metal4, 1.9 um each | 11.4 mA | at most 2.3 mA on either side of the sheet |
 | feed-forward drain | Metal2 1.9 um, Metal3 5.4 um | 3.8 mA | 0.3 mA a side, 0.3 mA more at the edge |
-| tail drains to the pair | Metal3, 3.9 um left and 4.4 um right; 12 Via2 cuts on the pair's band at the left | 7.7 mA, 8.9 mA; 4.8 mA | 1.47 mA, 1.63 mA |
-| PMOS source sheet to the vddh bus | Metal3 and Metal4, five columns 5.7 to 28 um wide | over 11 mA each | 5.05 mA in all |
+| tail drains to the pair | Metal3, 3.9 um left and 4.4 um right; 12 Via2 cuts on the pair's band at the left | 7.7 mA, 8.9 mA; 4.8 mA | 1.51 mA, 1.66 mA |
+| PMOS source sheet to the vddh bus | Metal3 and Metal4, five columns 6.4 to 28 um wide | over 12 mA each | 5.0 mA in all |
 | cross node | Metal2, 3 um | 6 mA | 1.2 mA |
 | dummy resistor feed | Metal4, 2.5 um | 5 mA | up to 3.3 mA |
 
@@ -112,6 +115,10 @@ both, and the diode's five-finger footer has more strips at its ends, so its mea
 | all three | | | | 9 uV, tail sources low |
 | PMOS source on the vddh bus | 106 um long; Metal2 7 um, Metal3 and Metal4 32 um in five columns | 0.13 ohm | 5.05 mA, dummy 0 or 3.3 mA | 24 to 28 uV, source fingers low, either dummy current |
 
+We computed these drops on the drawing of the earlier sizes, 78 tail fingers and 81 source fingers. The final sizes
+lengthen the footer row by 2.4 um and add 2.6% to the tail's current, and take one finger and 1% of the current from
+the PMOS source, so each term moves by a few percent and no conclusion below changes.
+
 The three tail terms sum to 9 uV, 0.01 to 0.02% of modulation or 0.003 ohm effective on the 3.09 mA tail, against the
 0.1 ohm (0.5% of modulation) that the architecture allows. Should the strip terms not cancel the bus term as computed,
 their magnitudes add to 0.14 mV, 0.19 to 0.29% of modulation or 0.046 ohm. The PMOS source's 28 uV at most is 0.02%
@@ -127,9 +134,9 @@ current at a gm/I of 5 to 8 per volt. Both are small against the spread of the f
 
 | figure | extracted | schematic | limit | run |
 |---|---|---|---|---|
-| anode capacitance, VCSEL included, tt | 1.091 pF | 1.110 pF | 1.70 pF extracted | `signoff sim signoff/ricsel.toml anode --corner tt,ss_hot -j 2`, 2026-12-21, and the same with `--schematic` |
-| anode capacitance, VCSEL included, ss_hot | 1.177 pF | 1.212 pF | 1.70 pF extracted | the same runs |
-| wiring on the anode | 115 fF | | | extracted netlist of the signoff run above |
+| anode capacitance, VCSEL included, tt | 1.096 pF | 1.109 pF | 1.70 pF extracted | `signoff sim signoff/ricsel.toml anode --corner tt,ss_hot -j 2`, 2026-12-21, and the same with `--schematic` |
+| anode capacitance, VCSEL included, ss_hot | 1.181 pF | 1.209 pF | 1.70 pF extracted | the same runs |
+| wiring on the anode | 120 fF | | | extracted netlist of the signoff run above |
 
 The schematic figures come from the same bench with the driver's schematic in place of its layout. The extracted anode
 is lower than the schematic's because the extraction gives the drains their drawn junction areas.
@@ -140,11 +147,12 @@ The wiring capacitance of the extracted netlist shows the mirrored halves alike:
 |---|---|
 | drain_n, drain_p | 38.5 fF, 42.4 fF (drain_p also reaches the feed-forward capacitor) |
 | sn, sp | 19.5 fF, 19.7 fF |
-| out, dummy | 115 fF, 58.6 fF (the anode also meets the PMOS cascode's drain band and the feed-forward drains) |
-| tail | 146 fF |
+| out, dummy | 120 fF, 59.6 fF (the anode also meets the PMOS cascode's drain band and the feed-forward drains) |
+| tail | 147 fF |
 
 The driver bench of the locked row driver_modulation, which lives with the driver's schematic (commit ffcb780), gave
-on the extracted driver and on its schematic (`signoff sim` of the driver configuration with that bench, `--corner
+on the extracted driver of those earlier sizes, 78 tail fingers and 81 source fingers, without the feed-forward bias
+plate, and not yet rerun on this drawing, and on its schematic (`signoff sim` of the driver configuration with that bench, `--corner
 tt,ss_hot,ff_hot -j 2`, and the same with `--schematic`, 2026-12-21):
 
 | corner | modulation, extracted | modulation, schematic | one level, extracted and schematic | rise, fall extracted | rise, fall schematic |
