@@ -150,16 +150,16 @@ The wiring capacitance of the extracted netlist shows the mirrored halves alike:
 | out, dummy | 120 fF, 59.6 fF (the anode also meets the PMOS cascode's drain band and the feed-forward drains) |
 | tail | 147 fF |
 
-The driver bench of the locked row driver_modulation, which lives with the driver's schematic (commit ffcb780), gave
-on the extracted driver of those earlier sizes, 78 tail fingers and 81 source fingers, without the feed-forward bias
-plate, and not yet rerun on this drawing, and on its schematic (`signoff sim` of the driver configuration with that bench, `--corner
-tt,ss_hot,ff_hot -j 2`, and the same with `--schematic`, 2026-12-21):
+The driver bench of the locked row driver_modulation, which lives with the driver's schematic on main (commit
+430bf70), gave on the extracted driver and on its schematic (`signoff sim signoff/ricsel_driver.toml driver --corner
+tt,ss_hot,ff_hot -j 3`, and the same with `--schematic`, 2026-12-21, each from a copy of this branch with that bench
+added):
 
 | corner | modulation, extracted | modulation, schematic | one level, extracted and schematic | rise, fall extracted | rise, fall schematic |
 |---|---|---|---|---|---|
-| tt | 3.222 mA | 3.219 mA | 4.642 mA, 4.638 mA | 100 ps, 68 ps | 90 ps, 64 ps |
-| ss_hot | 3.105 mA | 3.104 mA | 4.489 mA, 4.486 mA | 110 ps, 75 ps | 99 ps, 73 ps |
-| ff_hot | 3.344 mA | 3.341 mA | 4.697 mA, 4.692 mA | 101 ps, 73 ps | 91 ps, 69 ps |
+| tt | 3.221 mA | 3.223 mA | 4.569 mA, 4.568 mA | 97 ps, 66 ps | 88 ps, 62 ps |
+| ss_hot | 3.081 mA | 3.082 mA | 4.410 mA, 4.407 mA | 105 ps, 72 ps | 94 ps, 69 ps |
+| ff_hot | 3.352 mA | 3.355 mA | 4.627 mA, 4.625 mA | 99 ps, 72 ps | 90 ps, 68 ps |
 
-The drawing adds 9 to 11 ps to the rising edge and 2 to 4 ps to the falling one, as the drawing of the earlier sizes
+The drawing adds 9 to 10 ps to the rising edge and 3 to 4 ps to the falling one, as the drawings of the earlier sizes
 did.
