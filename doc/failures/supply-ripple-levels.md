@@ -21,4 +21,9 @@ At ss_hot, with the earlier 0.25 pF of bias decoupling and the driver of f5502c9
 
 ## Open
 
-The driver of commit 2afffae misses the row again, by up to 161 uA at ss_hot. At tt vddh alone moves its levels 108.7 uA and vdda alone 88.7 uA. Its feed-forward bias ff_bias, a PMOS gate on vddh, is now a diode fed from an lv sink under a shield whose gate is vdda, and no longer carries 3.7 pF to vddh. A trial with that 3.7 pF put back from ff_bias to vddh gave 71.9 uA at tt. The driver is not in this branch's files, so the row stands missed on this branch's circuit.
+The driver of commit 2afffae missed the row again, by up to 161 uA at ss_hot. At tt vddh alone moves its levels 108.7 uA and vdda alone 88.7 uA. Its feed-forward bias ff_bias, a PMOS gate on vddh, is now a diode fed from an lv sink under a shield whose gate is vdda, and no longer carries 3.7 pF to vddh. A trial with that 3.7 pF put back from ff_bias to vddh gave 71.9 uA at tt. The final driver carries that 3.7 pF (commit f05b819). On the schematic on 2026-12-21
+(`signoff sim signoff/ricsel.toml ripple --corner tt,ss_cold,ss_hot,ff_hot`) the levels move 71.4 uA at tt,
+98.1 uA at ss_cold, 105.7 uA at ss_hot and 59.0 uA at ff_hot, the one level each time. ss_hot still misses the
+100 uA, and the row stands pending with its three attempts. The one level is the source's current at vddh 3.135 V,
+where its VDS at the edge of triode leaves it the least rejection, and the lv tail and the cross pair now follow
+vdda more than the first driver did.
