@@ -25,5 +25,6 @@ The driver of commit 2afffae missed the row again, by up to 161 uA at ss_hot. At
 (`signoff sim signoff/ricsel.toml ripple --corner tt,ss_cold,ss_hot,ff_hot`) the levels move 71.4 uA at tt,
 98.1 uA at ss_cold, 105.7 uA at ss_hot and 59.0 uA at ff_hot, the one level each time. ss_hot still misses the
 100 uA, and the row stands pending with its three attempts. The one level is the source's current at vddh 3.135 V,
-where its VDS at the edge of triode leaves it the least rejection, and the lv tail and the cross pair now follow
-vdda more than the first driver did.
+where its VDS at the edge of triode leaves it the least rejection. vdda ripple also reaches the levels more than
+with the first driver (88.7 against 26 uA alone, driver 2afffae at tt and f5502c9 at ss_hot), and where in the driver
+it enters has not been traced.
