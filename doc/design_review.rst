@@ -183,8 +183,10 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
        rise still exceeds the fall by 16 to 25 ps and the duty-cycle distortion is -14 to -22 ps, since the tail
        node dips at each crossing (the note "Driver: rising edge trails and the rising crossings lead").
      - The driver bench's cascode current 20% to 2% time at tt (in that note). prbs prints dcd_ps, held by the rows
-       duty_cycle_distortion and its wide-input twin at 10 ps, which stand pending. The locked edge rows run on
-       the extracted driver in CI.
+       duty_cycle_distortion and its wide-input twin at 10 ps, which stand pending. The locked edge rows and the
+       rows rise_time_budget and fall_time_budget (120 ps) run on the extracted driver in CI; the CI run of
+       2026-12-21 gave 105.2 ps rise and 78.7 ps fall at worst, a gap of up to 29.7 ps and -26.6 ps of duty-cycle
+       distortion.
    * - C3
      - A keep-alive of a few percent leaves a trail of C over gm at its own current, longer than the anode's time
        constant, so it closes little of the gap; closing it that way costs a 6.3 mA source.
@@ -201,8 +203,9 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
        sample 13 to 14% off at the worst corner.
      - Source within 2% over corners, modulation within 5%, extraction 0.5%, leaving 3.7% for 2.1 sigma, so the
        source chain's sigma is at most 1.0%.
-     - mean_current_mismatch at every corner (30 samples), in CI. ``make mismatch`` runs match at 300 samples at
-       ss_hot and ff_hot outside CI; the mismatch note records it.
+     - mean_current_mismatch at every corner (30 samples), in CI: 2.830 mA at worst in the run of 2026-12-21.
+       ``make mismatch`` runs match at 300 samples at ss_hot and ff_hot outside CI; the note "Mismatch at 300
+       samples" records its one run.
    * - C6
      - The loads run below saturation at the top of the swing (-244 mV of VDS less Vdsat at ss_hot), and nothing
        showed that they still act as inductors there.

@@ -25,7 +25,59 @@ edge (the original's feed-forward).
 
 ## Results
 
-RESULTS
+All figures come from one run of `make test` on a clean clone (`bash .ci/run`) on 2026-12-21, at commit f39200d.
+The main driver is simulated from its drawn layout, extracted for capacitance only; the input buffer, pre-amplifier,
+rail and bias are schematics with the kit's junction areas and estimated wire loads. "Worst" is the worst value
+over the corners tt, ss_cold, ss_hot and ff_hot, and the next column names where it fell. The run took 46 minutes,
+40 of them in the whole-circuit benches, against the 30 minutes that a CI run aims at. Open rows have their reasons
+and attempts in signoff/pending, which CI prints.
+
+Rows of the specification (locked):
+
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| pattern errors, PRBS7, typical | 0 bits | 0 | tt | driver extracted | met |
+| pattern errors, PRBS7, every corner | 0 bits | 0 | all | driver extracted | met |
+| modulation current | 2.97 to 3.63 mA | 3.170 mA | ss_cold | driver extracted | met |
+| mean VCSEL current | 2.7 to 3.3 mA | 2.897 mA | ss_hot | driver extracted | met |
+| rise time, 20-80% | at most 140 ps | 105.2 ps | ss_hot | driver extracted | met |
+| fall time, 80-20% | at most 140 ps | 78.7 ps | ff_hot | driver extracted | met |
+| wake-up, data high | at most 200 ns | 67.1 ns | ss_hot | driver extracted | met |
+| rail start-up, data low | at most 200 ns | 79.3 ns | ss_hot | driver extracted | met |
+| power-down current | at most 2 uA | 0.025 uA | ff_hot | driver extracted | met |
+| active power | at most 60 mW | 35.3 mW | tt | driver extracted | met |
+| rail loop phase margin | at least 45 deg | 69.2 deg | ff_hot | schematic (no driver in the bench) | met |
+| modulation sigma over 30 mismatch samples (stretch) | at most 3% | 1.00% | tt | driver extracted | met |
+| model agreement | at most 5% | not built | | | open |
+| driver alone, modulation | 2.97 to 3.63 mA | 3.028 mA | ss_cold | driver extracted | met |
+
+The drawn driver passes the kit's DRC with no error and matches its schematic in LVS. It takes 194.5 um by
+100.0 um, 19,452 um2 against the 0.02 mm2 budget (the layout note).
+
+Rows of the project's own:
+
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| pattern errors at 800 mVppd | 0 bits | 0 | all | driver extracted | met |
+| modulation current at 800 mVppd | 2.97 to 3.63 mA | 3.418 mA | ff_hot | driver extracted | met |
+| modulation within 5%, 400 mVppd | 3.135 to 3.465 mA | 3.170 mA | ss_cold | driver extracted | met |
+| modulation within 5%, 800 mVppd | 3.135 to 3.465 mA | 3.418 mA | ff_hot | driver extracted | met |
+| rise time, edge budget | at most 120 ps | 105.2 ps | ss_hot | driver extracted | met |
+| fall time, edge budget | at most 120 ps | 78.7 ps | ff_hot | driver extracted | met |
+| duty-cycle distortion, 400 mVppd | within 10 ps | -26.6 ps | ss_hot | driver extracted | open |
+| duty-cycle distortion, 800 mVppd | within 10 ps | -27.8 ps | ss_hot | driver extracted | open |
+| anode capacitance, VCSEL included | at most 1.70 pF | 1.181 pF | ss_hot | driver extracted | met |
+| mean current of each of 30 mismatch samples, each corner | 2.7 to 3.3 mA | 2.830 mA | ss_hot | driver extracted | met |
+| supply ripple, movement of the settled levels | at most 100 uA | 105.6 uA | ss_hot | driver extracted | open |
+| load impedance rise at the top of the swing | above 0 dB | 0.31 dB | ss_cold | driver extracted | met |
+| pre-amplifier load VDS less Vdsat | at least 50 mV | -239 mV | ss_hot | driver extracted | open |
+| modulation tail VDS less Vdsat | at least 50 mV | 82 mV | ss_hot | driver extracted | met |
+| replica output less pre-amplifier common mode | within 15 mV | 0.003 mV | ff_hot | schematic (no driver in the bench) | met |
+
+The prbs bench also prints the off switch's share of the tail, 0.51 to 0.73% at 400 mVppd and 2.19% at ff_hot,
+against the 0.5% of the plan's budget, and the rise exceeds the fall by 21.6 to 29.7 ps against its 15 ps. Both
+stand in signoff/pending. Two planted faults are caught: the rail replica's load drawn with two fingers (by
+replica_tracking) and a via left out on the anode in the layout script (by LVS).
 
 ## Ports
 
