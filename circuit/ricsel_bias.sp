@@ -36,7 +36,7 @@ xngatekick ngate kickoff ngatekick ngatekick sg13_hv_pmos w=16u l=0.4u ng=2 $ pa
 xpcasckickon pcasckick pdhb vss vss sg13_hv_nmos w=1u l=2u ng=1          $ about 150 uA
 xpcasckick pcasc delayed pcasckick vss sg13_hv_nmos w=2u l=0.45u ng=1    $ tapers with the delay
 xpgatekickon pgatekick pdhb vss vss sg13_hv_nmos w=1.25u l=1u ng=1       $ about 250 uA
-xpgatekick pgate delayed pgatekick vss sg13_hv_nmos w=2u l=0.45u ng=1 $ passes the 200 uA kick
+xpgatekick pgate delayed pgatekick vss sg13_hv_nmos w=2u l=0.45u ng=1 $ passes the 250 uA kick
 
 * PMOS MASTER
 xmaster pgate pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8               $ 100 uA, overdrive 0.4 V

@@ -220,7 +220,9 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
      - The source's gate and cascode gate are decoupled to vddh, and so are the bias tree's and the rail
        amplifier's PMOS gates.
      - The ripple bench (PRBS7, 50 mV at 37 MHz on vddh and 30 mV at 23 MHz on vdda) prints the movement of the
-       settled levels, held by supply_ripple to 100 uA at every corner. Runs in CI.
+       settled levels, held by supply_ripple to 100 uA at every corner. Runs in CI. The run of 2026-12-21 gave 63.6
+       to 80.3 uA at tt and ff_hot and 100.5 and 105.6 uA at ss_cold and ss_hot, so the row stands pending with its
+       three attempts.
 
 Minor:
 
