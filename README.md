@@ -74,8 +74,8 @@ Rows of the project's own:
 | modulation tail VDS less Vdsat | at least 50 mV | 82 mV | ss_hot | driver extracted | met |
 | replica output less pre-amplifier common mode | within 15 mV | 0.003 mV | ff_hot | schematic (no driver in the bench) | met |
 
-The prbs bench also prints the off switch's share of the tail, 0.51 to 0.73% at 400 mVppd and 2.19% at ff_hot,
-against the 0.5% of the plan's budget, and the rise exceeds the fall by 21.6 to 29.7 ps against its 15 ps. Both
+The prbs bench also prints the off switch's share of the tail at 400 mVppd, 0.51 to 0.73% at tt, ss_cold and
+ss_hot and 2.19% at ff_hot, against the 0.5% of the plan's budget, and the rise exceeds the fall by 21.6 to 29.7 ps against its 15 ps. Both
 stand in signoff/pending. Two planted faults are caught: the rail replica's load drawn with two fingers (by
 replica_tracking) and a via left out on the anode in the layout script (by LVS).
 
@@ -100,8 +100,8 @@ make sim      # the prbs bench at the typical corner, printing its figures
 bash .ci/run  # installs what the tests use, then builds, runs pytest and signoff run on every configuration
 ```
 
-`make sim CORNER=ss_cold` runs the same bench at another corner. `make test` is the test command that CI runs. Three
-longer jobs stay outside CI and keep their results in doc/:
+`make sim CORNER=ss_cold` runs the same bench at another corner. `make test` is the test command that CI runs.
+Three more jobs keep their records in doc/, and the last two are long and stay outside CI:
 
 | command | what it runs | record |
 |---|---|---|
