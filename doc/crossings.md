@@ -96,3 +96,24 @@ The other benches and crossings were not run again on this driver.
 
 The rail start-up is now measured and within 200 ns at all four, and the levels move less than 100 uA there.
 
+We also ran prbs with the final driver drawn and extracted at the crossings, on 2026-12-21
+(`signoff sim crossings/ricsel_crossings.toml prbs --corner <all nine> --at swing=0.2,0.4 -j 8`). Eight crossings
+finished; the run was stopped before sf_cold_vdda_low_vddh_high finished, so that one was not run on this driver. With 400 / 800 mVppd at the pins:
+
+| crossing | pattern errors | modulation | mean | rise | fall | duty-cycle distortion | off switch |
+|---|---|---|---|---|---|---|---|
+| ff_hot_low_supplies | 0 / 0 | 3.188 / 3.298 mA | 2.946 / 2.935 mA | 104.5 / 99.8 ps | 80.6 / 75.8 ps | -19.4 / -21.7 ps | 2.00 / 0.96% |
+| ff_hot_slow_passives | 0 / 0 | 3.491 / 3.547 mA | 3.001 / 2.991 mA | 97.2 / 95.2 ps | 73.1 / 70.7 ps | -21.2 / -22.8 ps | 0.95 / 0.69% |
+| fs_hot_vdda_high_vddh_low | 0 / 0 | 3.309 / 3.376 mA | 2.923 / 2.911 mA | 102.8 / 99.3 ps | 77.8 / 74.5 ps | -21.3 / -23.1 ps | 1.13 / 0.72% |
+| fs_hot_vdda_low_vddh_high | 0 / 0 | 3.298 / 3.365 mA | 2.983 / 2.972 mA | 100.9 / 97.6 ps | 76.0 / 72.4 ps | -21.6 / -23.4 ps | 1.13 / 0.73% |
+| sf_hot_vdda_high_vddh_low | 0 / 0 | 3.263 / 3.311 mA | 2.958 / 2.946 mA | 102.3 / 99.7 ps | 75.8 / 73.0 ps | -23.7 / -25.2 ps | 0.83 / 0.64% |
+| sf_hot_vdda_low_vddh_high | 0 / 0 | 3.233 / 3.282 mA | 2.992 / 2.980 mA | 100.9 / 98.0 ps | 75.1 / 71.4 ps | -23.9 / -25.5 ps | 0.87 / 0.66% |
+| ss_cold_fast_passives | 0 / 0 | 3.076 / 3.106 mA | 2.974 / 2.963 mA | 93.9 / 93.2 ps | 66.3 / 66.9 ps | -24.2 / -25.1 ps | 0.44 / 0.43% |
+| ss_hot_fast_passives | 0 / 0 | 3.075 / 3.130 mA | 2.900 / 2.888 mA | 105.9 / 102.2 ps | 78.4 / 74.8 ps | -23.9 / -25.9 ps | 0.94 / 0.65% |
+
+Every pattern is error-free and the modulation stays inside the specification's 2.97 to 3.63 mA, but the passives
+move it out of the 5% that the plan allows: 3.075 mA with slow transistors and fast passives, and 3.547 mA with fast
+transistors and slow passives. No resistor sits in the tail's mirror, so we suspect the feed-forward, whose 1.3 kohm
+rppd return sets how much of its edge current still flows at a settled level. That is not yet shown, and the case
+stands in signoff/pending.
+
