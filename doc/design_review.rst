@@ -172,8 +172,9 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
        the modulation between the corners. The budget's off share of 0.5% and tail flatness of 3% are not reached
        (signoff/pending, rows off_switch_share and tail_flatness).
      - prbs prints off_switch_pct. Rows modulation_within_five_percent and its wide-input twin hold 3.135 to
-       3.465 mA at every corner. Runs in CI. The crossings note (Crossings, Results) holds the crossings, which were
-       run once outside CI.
+       3.465 mA at every corner. Runs in CI. The crossings note (Crossings) holds the crossings, run outside CI. With
+       the final driver extracted the modulation leaves 5% at the passives crossings (3.075 and 3.547 mA) while
+       staying inside the specification's 10%, and that case stands in signoff/pending.
    * - C2
      - Rise was slower than fall (112 and 74 ps at tt) and the rising crossings came 11 to 22 ps early, because
        the anode-side cascode's current trails its switch at turn-off.

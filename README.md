@@ -76,7 +76,8 @@ Rows of the project's own:
 
 The prbs bench also prints the off switch's share of the tail at 400 mVppd, 0.51 to 0.73% at tt, ss_cold and
 ss_hot and 2.19% at ff_hot, against the 0.5% of the plan's budget, and the rise exceeds the fall by 21.6 to 29.7 ps against its 15 ps. Both
-stand in signoff/pending. Two planted faults are caught: the rail replica's load drawn with two fingers (by
+stand in signoff/pending, and so does the modulation at the passives crossings (3.075 and 3.547 mA, outside 5%
+and inside 10%), which the crossings note records. Two planted faults are caught: the rail replica's load drawn with two fingers (by
 replica_tracking) and a via left out on the anode in the layout script (by LVS).
 
 ## Ports
