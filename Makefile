@@ -38,9 +38,17 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed whole when all have ended.
 signoff:
 	@echo "Pending items (signoff/pending):"; cat signoff/pending
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's ranges, outside CI.

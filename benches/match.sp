@@ -22,9 +22,9 @@ xdut inp inn pd iref out vdda vddh 0 ricsel
 .control
 set wr_singlescale
 set wr_vecnames
-* match judges levels and the mean, not edges, so a 100 ps step serves. With it and the 120 ns wait, modulation and
-* mean moved by at most 0.13% at tt and ss_hot against a 50 ps step and a 200 ns wait, in half the time.
-tran 1p $&stop_time 0 100p
+* match judges levels and the mean, not edges, so the largest step is left to the truncation error. Against a 100 ps
+* step, modulation moved by 0.12% at tt and 0.08% at ss_hot and the mean by 0.01%, in about half the time.
+tran 1p $&stop_time 0 2n
 let ivcsel = i(v.xvcsel.vjunction)
 wrdata match_wave.txt ivcsel
 quit

@@ -42,7 +42,9 @@ xtail_probe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=9.9u l=0.8u ng=
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&stop_time 0 20p
+* The largest step is left to the truncation error, so the 120 ns wait costs few points. Against a 20 ps step at tt
+* the extracted run moved modulation by 0.08%, fall by 0.6 ps and the rest by less, in under half the time.
+tran 1p $&stop_time 0 1n
 let ivcsel = i(v.xvcsel.vjunction)
 let dummy_drop = v(vddh)-v(xdut.xdriver.dummy)
 wrdata prbs_wave.txt ivcsel dummy_drop

@@ -23,7 +23,9 @@ xdut inp inn pd iref out vdda vddh 0 ricsel
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&stop_time 0 20p
+* As prbs, the largest step is left to the truncation error. Against a 20 ps step at tt the ripple figure moved
+* by 0.5 uA.
+tran 1p $&stop_time 0 1n
 let ivcsel = i(v.xvcsel.vjunction)
 wrdata ripple_wave.txt ivcsel
 quit

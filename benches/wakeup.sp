@@ -30,8 +30,9 @@ xvcsel_low out_low vcsel
 .control
 set wr_singlescale
 set wr_vecnames
-* 330 ns leaves a wake-up at the 200 ns limit its 100 ns of still current before the end.
-tran 10p 330n 0 0.2n
+* 330 ns leaves a wake-up at the 200 ns limit its 100 ns of still current before the end. Against a 0.2 ns step,
+* a 1 ns step moved both wake times by 0.03 ns at tt in 60% of the time.
+tran 10p 330n 0 1n
 let ihigh = i(v.xvcsel_high.vjunction)
 let ilow = i(v.xvcsel_low.vjunction)
 wrdata wakeup_wave.txt ihigh ilow
