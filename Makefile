@@ -2,19 +2,24 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout layout-png stimulus sim test pytest signoff crossings mismatch clean
+.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch eye clean
 
 all: build
 
 # BUILD
 # The stimulus files are committed; a build writes them afresh and fails if the committed ones are stale.
-build: layout
+build: layout model
 	$(PYTHON) -m ricsel.prbs build/stimulus
 	diff -r build/stimulus benches/stimulus
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 stimulus:
 	$(PYTHON) -m ricsel.prbs benches/stimulus
+
+# MODEL
+model:
+	mkdir -p build/model
+	openvaf model/ricsel.va -o build/model/ricsel.osdi
 
 # LAYOUT
 # KLayout runs the script with the kit's technology folder, where the PCell library lives.

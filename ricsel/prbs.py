@@ -24,6 +24,18 @@ def prbs7(length=127, state=0x7F):
     return bits
 
 
+def prbs15(length=32767, state=0x7FFF):
+    """Bits of x^15 + x^14 + 1 from a Fibonacci register, oldest first."""
+    if not 0 < state < 1 << 15:
+        raise ValueError("a PRBS15 register needs a nonzero 15-bit state")
+    bits = []
+    for _ in range(length):
+        feedback = ((state >> 14) ^ (state >> 13)) & 1
+        bits.append(state >> 14 & 1)
+        state = (state << 1 | feedback) & 0x7FFF
+    return bits
+
+
 def runs(bits):
     """(value, first index, length) of each run of equal bits."""
     found, start = [], 0
