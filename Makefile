@@ -87,5 +87,14 @@ mismatch-%: build
 	cp build/mismatch/$*/spec/values.csv doc/mismatch/$*.csv || status=1; \
 	exit $$status
 
+# EYE
+# The model alone on a whole PRBS15 and on the wake-up bench at tt, outside CI. Its parameters come from the model
+# bench at tt, which also runs the whole circuit on the match pattern. The two pictures are written to doc/.
+EYE_FIT := build/eye/fit
+
+eye: build
+	signoff sim signoff/ricsel.toml model --corner tt --out $(EYE_FIT)
+	$(PYTHON) -m ricsel.eye $(EYE_FIT)/spec/model/tt build/eye/model doc
+
 clean:
 	rm -rf build

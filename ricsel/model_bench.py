@@ -16,8 +16,9 @@ MATCH = ROOT / "benches/match.sp"
 PARTS = ROOT / "benches/parts.inc"
 TOP = ROOT / "circuit/ricsel.sp"
 SWEEP = 1.5  # data level, each way, of the DC sweeps; the pattern swings it by 1
+RELEASE = 2e-9
 WAKE_STOP = 160e-9  # after release
-SETTLED = 0.95
+SETTLED = 0.95  # share of its way at which a wake-up stage is fitted
 ANODE_HZ = 1e9
 MODEL_NAME = "ricsel_fit"
 
@@ -107,17 +108,16 @@ def table(folder, file, names):
 
 # BIAS
 
-def stage_tau(time, value):
-    """Time constant of each of the model's two equal sections for a stage, so that the stage covers 95% of its way
-    when the block does. The wake-up is judged at 5% of its final value, and the blocks rise late and then fast."""
-    return fit.rise_time(time, value, RELEASE, SETTLED) / fit.sections_time(SETTLED)
-
-
-RELEASE = 2e-9
 BIAS_LOADS = {  # output, load: each current runs into a resistor that holds its pin near its diode's level
     "ibuf": "rbuf ibuf_load 0 5k", "ipre": "rpre ipre_load 0 5k", "irail": "rrail irail_load 0 5k",
     "imod": "rmod imod_load 0 3k", "ibias": "rbias vddh ibias_load 5k",
 }
+
+
+def stage_tau(time, value):
+    """Time constant of each of the model's two equal sections for a stage, so that the stage covers 95% of its way
+    when the block does. The wake-up is judged at 5% of its final value, and the blocks rise late and then fast."""
+    return fit.rise_time(time, value, RELEASE, SETTLED) / fit.sections_time(SETTLED)
 
 
 def released(low, high, edge=100e-12):

@@ -111,3 +111,9 @@ def test_prbs15_is_maximal():
     assert max(length for bit, _, length in runs if bit == 0) == 14
     with pytest.raises(ValueError):
         prbs.prbs15(state=0)
+
+
+def test_folded_flat_current_has_no_eye():
+    time = numpy.arange(0, 50e-9, 1e-12)
+    with pytest.raises(model_bench.BenchError):
+        eye.folded(time, numpy.full(len(time), 3e-3), prbs.BIT_PERIOD, 1e-9, 127)

@@ -109,14 +109,16 @@ Three more jobs keep their records in doc/, and the last two are long and stay o
 | `make layout` | draws the driver into build/layout/ricsel_driver.gds (every build does this) | the layout note |
 | `make crossings JOBS=2` | each block's shortest bench at nine crossings of the specification's ranges | the crossings note, doc/crossings |
 | `make -j 2 mismatch JOBS=2` | match at 300 fixed-seed samples at ss_hot and at ff_hot | the mismatch note, doc/mismatch |
+| `make eye` | the Verilog-A model, fitted at tt, on a whole PRBS15 and on the wake-up bench | the model note, doc/eye.png and doc/wakeup.png |
 
 ## Tools
 
 - `signoff` is the project's sign-off and is required. Its last line is the verdict, and only SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI
   prints.
-- ngspice and KLayout with the SG13G2 kit under `$PDK_ROOT` (the machine brings all three), Python 3 with NumPy and
-  pytest, patch and make.
+- ngspice, KLayout and OpenVAF with the SG13G2 kit under `$PDK_ROOT` (the machine brings all four), Python 3 with
+  NumPy and pytest, patch and make.
+- `make eye` also needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
 
 ## Layout of the project
 
@@ -125,8 +127,9 @@ Three more jobs keep their records in doc/, and the last two are long and stay o
 | circuit | one SPICE subcircuit a block, and the top ricsel that wires them |
 | layout | the klayout.db script that draws ricsel_driver, and the one that renders its picture |
 | benches | the ngspice decks that signoff runs, their shared source and load, and the generated stimulus |
-| ricsel | Python: the PRBS stimulus generator and the waveform measures |
+| model | the Verilog-A model of the macro |
+| ricsel | Python: the PRBS stimulus generator, the waveform measures, the model's fit-and-compare bench and its pictures |
 | signoff | the two configurations (the whole macro, and the drawn driver alone), their locked limits and the pending list |
 | crossings | the configuration of the crossings, which CI does not run |
 | tests | pytest tests of the Python and of the bench's tail probe, whose waveforms tests/waveforms.py makes, and the planted faults in tests/faults |
-| doc | the design review, the layout, crossings and mismatch notes, and the notes on design failures |
+| doc | the design review, the layout, crossings, mismatch and model notes, and the notes on design failures |
