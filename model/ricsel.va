@@ -31,14 +31,16 @@ module ricsel(inp, inn, pd, iref, out, vdda, vddh, vss);
     parameter real source_tau = 5e-9 from [0:inf);         // PMOS source gate behind the bias
     parameter real tail_tau = 5e-9 from [0:inf);           // tail mirror gate behind the bias
     parameter real rail_tau = 5e-9 from [0:inf);           // vrail behind the bias
+    parameter real rail_threshold = 0.9 from [0:1);        // share of vrail's way at which sp and sn come up
     parameter real reference_resistance = 12e3 from (0:inf);  // iref pin while awake
 
     // Parking is far faster than waking, since the park switches pull every gate at once.
     parameter real park_speed = 100 from (1:inf);
     parameter real threshold = 0.5 from (0:1);             // pd threshold as a share of vdda
     parameter real compliance = 0.1 from (0:inf);          // V across the switch and source at full current
+    parameter real rail_width = 0.02 from (0:inf);         // share of vrail's way over which sp and sn rise
 
-    real awake, speed, pins, buffered, steered, anode_share, dummy_share, conducting;
+    real awake, speed, pins, buffered, steered, anode_share, dummy_share, opened, conducting;
     real gnode;
 
     analog begin
@@ -80,11 +82,12 @@ module ricsel(inp, inn, pd, iref, out, vdda, vddh, vss);
 
         // STEERING PAIR
         // Until vrail is up the pre-amplifier holds sp and sn low, neither switch conducts, and the anode sees
-        // the source alone, so the tail is scaled by the rail's progress.
+        // the source alone. sp and sn rise late in vrail's way and then fast, so the tail opens at a threshold.
         steered = V(steer, vss);
         anode_share = 0.5 * (1 - tanh((steered - steer_offset) / steer_voltage));
         dummy_share = 1 - anode_share;
-        conducting = tail_current * V(tail, vss) * V(rail, vss);
+        opened = (1 + tanh((V(rail, vss) - rail_threshold) / rail_width)) / (1 + tanh((1 - rail_threshold) / rail_width));
+        conducting = tail_current * V(tail, vss) * opened;
         I(out, vss) <+ conducting * anode_share * tanh(max(V(out, vss), 0) / compliance);
         I(vddh, vss) <+ conducting * dummy_share;
 

@@ -121,6 +121,21 @@ def rise_time(time, value, release, share=TIME_CONSTANT):
     return float(times[index - 1] + fraction * (times[index] - times[index - 1]) - release)
 
 
+def progress(time, value, release, after):
+    """Share of its way from its level at release to its final level that the value has covered at release + after,
+    the final level taken as rise_time takes it."""
+    time, value = _checked(time, value)
+    if numpy.any(numpy.diff(time) <= 0):
+        raise FitError("time does not rise")
+    if not time[0] <= release < release + after <= time[-1]:
+        raise FitError("the instant is outside the run")
+    start = float(numpy.interp(release, time, value))
+    final = float(numpy.mean(value[time >= time[-1] - SETTLED_SHARE * (time[-1] - release)]))
+    if final == start:
+        raise FitError("the value does not move after the release")
+    return (float(numpy.interp(release + after, time, value)) - start) / (final - start)
+
+
 def sections_time(share, sections=2):
     """Time, in time constants, at which a chain of equal first-order sections covers the share of a step."""
     if not 0 < share < 1 or sections < 1:

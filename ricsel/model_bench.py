@@ -292,14 +292,17 @@ def driver_wake(folder, header, netlist, currents, levels):
 
 def rail_wake(folder, header, netlist, currents):
     """The rail released with its load, the pre-amplifier's gate resistors and loads, and the input stage that sets
-    its replica's input, data held low: the rail's own time constant."""
+    its replica's input, data held low: the rail's own time constant, and how far vrail has come when the
+    pre-amplifier's output common mode, which the steering pair needs, is half way up."""
     body = "\n".join([
         *wiring({"xbias", "xdriver"}), released_supplies({name: currents[name] for name in ("ibuf", "ipre", "irail")}),
-        ".param swing=0.2", "vdata data 0 -1", "xsource data inp inn input_source", ".save v(vrail)"])
-    control = "\n".join([f"tran 10p {RELEASE + WAKE_STOP / 2:g} 0 0.2n", "let rail = v(vrail)", "wrdata rail_wake.txt rail"])
+        ".param swing=0.2", "vdata data 0 -1", "xsource data inp inn input_source", ".save v(vrail) v(sp) v(sn)"])
+    control = "\n".join([f"tran 10p {RELEASE + WAKE_STOP / 2:g} 0 0.2n", "let rail = v(vrail)",
+                         "let common = (v(sp)+v(sn))/2", "wrdata rail_wake.txt rail common"])
     run = simulate(folder, "rail_wake", block_deck("RICSEL model fit: rail released with its load", header, netlist, body, control))
-    time, wave = table(run, "rail_wake.txt", ["rail"])
-    return stage_tau(time, wave["rail"])
+    time, wave = table(run, "rail_wake.txt", ["rail", "common"])
+    common = fit.rise_time(time, wave["common"], RELEASE, 0.5)
+    return stage_tau(time, wave["rail"]), fit.progress(time, wave["rail"], RELEASE, common)
 
 
 # FIT AND COMPARE
@@ -311,8 +314,8 @@ def fitted(folder, header, netlist):
     values["anode_capacitance"] = anode(folder, header, netlist, currents, levels)
     values["forward_current"], values["forward_tau"] = driver_step(folder, header, netlist, currents, levels)
     source_rise, tail_rise = driver_wake(folder, header, netlist, currents, levels)
-    values |= {"bias_tau": bias_tau, "source_tau": source_rise, "tail_tau": tail_rise,
-               "rail_tau": rail_wake(folder, header, netlist, currents)}
+    values |= {"bias_tau": bias_tau, "source_tau": source_rise, "tail_tau": tail_rise}
+    values["rail_tau"], values["rail_threshold"] = rail_wake(folder, header, netlist, currents)
     values["reference_resistance"] = reference
     return values
 
@@ -333,7 +336,8 @@ PRINTED = {  # name, scale
     "steer_voltage": ("steer_mv", 1e3), "steer_offset": ("steer_offset_mv", 1e3), "anode_capacitance": ("anode_ff", 1e15),
     "forward_current": ("forward_ma", 1e3), "forward_tau": ("forward_tau_ps", 1e12),
     "bias_tau": ("bias_tau_ns", 1e9), "source_tau": ("source_tau_ns", 1e9), "tail_tau": ("tail_tau_ns", 1e9),
-    "rail_tau": ("rail_tau_ns", 1e9), "reference_resistance": ("reference_kohm", 1e-3),
+    "rail_tau": ("rail_tau_ns", 1e9), "rail_threshold": ("rail_threshold_pct", 100),
+    "reference_resistance": ("reference_kohm", 1e-3),
 }
 
 

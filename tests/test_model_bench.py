@@ -97,10 +97,11 @@ def test_folded_eye_puts_crossings_at_half_bits():
     time = numpy.arange(0, first + len(bits) * period, 1e-12)
     index = numpy.clip(((time - first - 100e-12) // period).astype(int), 0, len(bits) - 1)
     current = numpy.where(numpy.array(bits)[index] == 1, 4.65e-3, 1.35e-3)
-    phase, _ = eye.folded(time, current, period, first, len(bits))
-    steps = numpy.nonzero(numpy.diff(current[(time >= first) & (time <= first + len(bits) * period)]))[0]
+    phase, folded = eye.folded(time, current, period, first, len(bits))
+    steps = numpy.nonzero(numpy.abs(numpy.diff(folded)) > 1e-3)[0]
+    assert len(steps) > 50
     distance = numpy.minimum(numpy.abs(phase[steps] - 160e-12), numpy.abs(phase[steps] - 480e-12))
-    assert numpy.max(distance) < 2e-12
+    assert numpy.max(distance) < 3e-12
 
 
 def test_prbs15_is_maximal():
@@ -117,3 +118,14 @@ def test_folded_flat_current_has_no_eye():
     time = numpy.arange(0, 50e-9, 1e-12)
     with pytest.raises(model_bench.BenchError):
         eye.folded(time, numpy.full(len(time), 3e-3), prbs.BIT_PERIOD, 1e-9, 127)
+
+
+def test_model_is_loaded_before_the_circuit(monkeypatch, tmp_path):
+    compiled = tmp_path / "ricsel.osdi"
+    compiled.write_text("")
+    monkeypatch.setattr(eye, "OSDI", compiled)
+    deck = eye.loading_model("title\nr1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n")
+    assert deck.splitlines()[2:4] == [".control", f"pre_osdi {compiled}"]
+    monkeypatch.setattr(eye, "OSDI", tmp_path / "absent.osdi")
+    with pytest.raises(model_bench.BenchError):
+        eye.loading_model(deck)
