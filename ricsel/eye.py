@@ -9,7 +9,7 @@ import textwrap
 import numpy
 
 from ricsel import model_bench, prbs
-from ricsel.measure import DESIGN_ONE, DESIGN_ZERO, MeasureError, crossings, read_table, wake
+from ricsel.measure import DESIGN_ONE, DESIGN_ZERO, MeasureError, crossings, read_table, stray_charge, wake
 
 WAKEUP = model_bench.ROOT / "benches/wakeup.sp"
 OSDI = model_bench.ROOT / "build/model/ricsel.osdi"
@@ -120,8 +120,9 @@ def main(argv=None):
         release = release_time(WAKEUP)
         run = model_bench.simulate(arguments.work, "wakeup", loading_model(model_bench.pattern_deck(header, card, WAKEUP)))
         time, columns = read_table(run / "wakeup_wave.txt", ["ihigh", "ilow"])
-        figures = {"wake_ns": wake(time, columns["ihigh"], release, DESIGN_ONE)[0] * 1e9,
-                   "wake_low_ns": wake(time, columns["ilow"], release, DESIGN_ZERO)[0] * 1e9}
+        settle, final = wake(time, columns["ilow"], release, DESIGN_ZERO)
+        figures = {"wake_ns": wake(time, columns["ihigh"], release, DESIGN_ONE)[0] * 1e9, "wake_low_ns": settle * 1e9,
+                   "stray_charge_pc": stray_charge(time, columns["ilow"], release, final) * 1e12}
     except (OSError, ValueError, MeasureError, model_bench.BenchError) as error:
         print(f"ricsel.eye: {error}", file=sys.stderr)
         return 1

@@ -20,19 +20,23 @@ The differential voltages are those of the circuit's nets: vb stands for bp less
 | input stage | tau_b dvb/dt + vb = a B tanh((v(inp) - v(inn)) / Kb) |
 | pre-amplifier | tau_p dvs/dt + vs = a P tanh(vb / Kp) |
 | steering pair | anode share sa = (1 - tanh((vs - Voff) / Vst)) / 2, dummy share sd = 1 - sa |
-| tail | Itail nt nr sa out of the anode, Itail nt nr sd from vddh through the dummy |
+| rail gate | g = (1 + tanh((nr - r0) / 0.02)) / (1 + tanh((1 - r0) / 0.02)), so g is 1 once nr has settled |
+| tail | Itail nt g sa out of the anode, Itail nt g sd from vddh through the dummy |
 | feed-forward | tau_f dy/dt + y = sd, and If ns (sd - y) into the anode |
 | PMOS source | Isrc ns into the anode |
-| anode | the driver's own capacitance Ca; the VCSEL's 850 fF and forward drop stay in the bench |
+| anode | the driver's own capacitance Ca, with the VCSEL's 850 fF and forward drop left in the bench |
 | reference pin | nb v(iref) / Rref |
 | wake-up | each stage x is two equal sections of time constant tau_x; nb follows a, and ns, nt and nr follow nb |
 
 The tail and the source fold their current back smoothly as their own voltage (the anode, or vddh less the anode)
 falls below 0.1 V, so that no node is pushed through a rail while the macro wakes or sleeps. Parking is made 100
-times faster than waking, since the park switches pull every gate at once; this factor is not fitted.
+times faster than waking, since the park switches pull every gate at once. That factor is not fitted.
 
-With data low at release, nr holds the tail off until vrail is up, because the pre-amplifier holds sp and sn low
-and neither switch conducts. The anode then carries the source current alone, the one level, as the transistors do.
+With data low at release, the gate g holds the tail off until vrail is up, because the pre-amplifier holds sp and
+sn low and neither switch conducts. The anode then carries the source current alone, the one level, as the
+transistors do. In the rail's release transient the pre-amplifier's output common mode stays near its parked level
+and then rises within about a nanosecond, late in vrail's way, so the gate is a threshold r0 on the rail stage's
+progress and not a scale. Its width, 2% of the way, is not fitted.
 
 ## Parameters
 
@@ -55,6 +59,7 @@ the bias block reaches the model.
 | forward_current, forward_tau | If, tau_f | the driver awake, steered from the pre-amplifier's one level to its zero level and back in 4 ns runs | exponential fit to the decay after each edge |
 | source_tau, tail_tau | tau of ns, nt | the driver released with data high, its references stepped on | 95% time of the VCSEL current and of the dummy's drop, over 4.74 |
 | rail_tau | tau of nr | rail, input stage and pre-amplifier released with data low, references stepped on | 95% time of vrail over 4.74 |
+| rail_threshold | r0 | the same run, the common mode of sp and sn | vrail's share of its way when the common mode is half way up |
 
 The wake-up stages rise late and then fast, so each is two equal sections fitted at its 95% time (4.74 time
 constants for two sections), where the wake-up is judged. The 63% point of one section left the model settling for
@@ -69,18 +74,44 @@ the same 50 ohm source and into the same VCSEL. Both waveforms go through the me
 transistors_imean_ma, and imod_error_pct, the magnitude of the difference over the transistors' figure. It also
 prints every fitted parameter in readable units.
 
-The bench takes about 2.5 CPU minutes a corner at tt, 75 s of it in the whole circuit.
+The bench takes about 2 CPU minutes a corner (7.4 CPU minutes for the four corners of the run below), of which the whole circuit takes about 75 s at tt.
 
 Agreement from `signoff sim signoff/ricsel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out /work/runs/model/final`
 (model against the whole circuit with the driver extracted):
 
 | corner | model imod | transistors imod | error | model imean | transistors imean |
 |---|---|---|---|---|---|
-AGREEMENT
+| tt | 3.291 mA | 3.301 mA | 0.30% | 2.967 mA | 2.960 mA |
+| ss_cold | 3.136 mA | 3.153 mA | 0.52% | 2.945 mA | 2.938 mA |
+| ss_hot | 3.151 mA | 3.157 mA | 0.19% | 2.873 mA | 2.875 mA |
+| ff_hot | 3.257 mA | 3.286 mA | 0.87% | 2.975 mA | 2.964 mA |
+
+The fitted parameters of the same run:
+
+| parameter | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| tail, mA | 3.329 | 3.094 | 3.18 | 3.62 |
+| source, mA | 4.621 | 4.485 | 4.455 | 4.766 |
+| steering voltage, mV | 165.8 | 145 | 170.3 | 197.7 |
+| pre-amplifier swing, mV | 522.6 | 561.5 | 524.7 | 451.5 |
+| input stage swing, mV | 263.1 | 265.5 | 277.1 | 255.9 |
+| input stage pole, ps | 39.2 | 45.31 | 38.74 | 33.89 |
+| pre-amplifier pole, ps | 35.53 | 34.5 | 44.61 | 38.19 |
+| anode, fF | 246.7 | 294.6 | 330.2 | 230 |
+| feed-forward, mA | 0.3519 | 0.3539 | 0.3277 | 0.3074 |
+| feed-forward decay, ps | 635.2 | 659.9 | 661.8 | 559.8 |
+| bias section, ns | 5.533 | 6.823 | 8.637 | 5.493 |
+| source section, ns | 7.781 | 9.008 | 8.966 | 8.148 |
+| tail section, ns | 6.516 | 5.783 | 6.731 | 8.246 |
+| rail section, ns | 4.875 | 5.592 | 5.794 | 4.341 |
+| rail threshold, % | 94.88 | 93.64 | 89.91 | 92.07 |
 
 The locked row model_agreement holds the error to 5%, and the row model_modulation holds the model's modulation to
 the specification's 2.97 to 3.63 mA. The planted fault tests/faults/bias_modulation_reference_fingers.patch draws the
-bias block's modulation reference with the master's eight fingers, halving imod_ref. FAULTRESULT
+bias block's modulation reference with the master's eight fingers, halving imod_ref. Applied to a copy of the
+project, it moved the model's modulation to 1.752 mA at tt, 1.636 mA at ss_cold, 1.676 mA at ss_hot and 1.795 mA
+at ff_hot (`signoff sim signoff/ricsel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`), so model_modulation
+fails at every corner, while the model still followed the transistors within 1.02%.
 
 ## What the model leaves out
 
@@ -95,7 +126,22 @@ bias block's modulation reference with the master's eight fingers, halving imod_
 
 `make eye` fits the model at tt with the same bench, then runs the model alone on a whole PRBS15 (32767 bits at
 320 ps, from python3 -m ricsel.prbs) and on benches/wakeup.sp, and writes doc/eye.png and doc/wakeup.png with the
-command named in each. Both come from the model and not from the transistors. EYERESULT
+command named in each. Both come from the model and not from the transistors. The pictures below come from
+`make eye`, whose fit at tt gave exactly the parameters of the table above.
+
+On the wake-up bench at tt the model (printed by `make eye`) gives these figures, against the transistors with the
+driver extracted from `signoff sim signoff/ricsel.toml wakeup --corner tt -j 1 --out /work/runs/model/wakeup_tt`:
+
+| figure | model | transistors |
+|---|---|---|
+| wake_ns, data high | 52.1 ns | 55.0 ns |
+| wake_low_ns, data low | 58.8 ns | 64.9 ns |
+| charge above the zero level with data low | 32 pC | 60 pC |
+
+With data low the model follows the data-high current until about 35 ns after release and then falls to the zero
+level. It carries about half the transistors' stray charge, and the cause of that difference was not traced. The
+wake-up was compared at tt only. The eye was not compared with the transistors at all, since a whole PRBS15 on
+them is the record that the model exists to avoid.
 
 ![Eye of the model, PRBS15 at tt](eye.png)
 
