@@ -1,4 +1,3 @@
-// Behavioural model of the RICSEL macro, fitted to its block simulations by python3 -m ricsel.model_bench.
 `include "disciplines.vams"
 
 module ricsel(inp, inn, pd, iref, out, vdda, vddh, vss);
@@ -41,7 +40,7 @@ module ricsel(inp, inn, pd, iref, out, vdda, vddh, vss);
     parameter real rail_width = 0.02 from (0:inf);         // share of vrail's way over which sp and sn rise
 
     real awake, speed, pins, buffered, steered, anode_share, dummy_share, opened, conducting;
-    real gnode;
+    real gnode;                                            // conductance of every state node
 
     analog begin
         gnode = 1e-3;
