@@ -358,7 +358,7 @@ def main():
         model = modulation(model_run, stimulus)
         reference_run = simulate(folder, "transistors", pattern_deck(header, f'.include "{header}"\n.include "{netlist}"\n{top_subcircuit()}'))
         reference = modulation(reference_run, stimulus)
-    except (BenchError, fit.FitError) as error:
+    except (BenchError, fit.FitError, MeasureError, OSError) as error:
         print(f"ricsel.model_bench: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

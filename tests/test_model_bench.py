@@ -129,3 +129,16 @@ def test_model_is_loaded_before_the_circuit(monkeypatch, tmp_path):
     monkeypatch.setattr(eye, "OSDI", tmp_path / "absent.osdi")
     with pytest.raises(model_bench.BenchError):
         eye.loading_model(deck)
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model_bench.main() == 1
+
+
+def test_bench_with_a_missing_header_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "absent.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent_cells.spice"))
+    assert model_bench.main() == 1

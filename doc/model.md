@@ -77,7 +77,7 @@ prints every fitted parameter in readable units.
 The bench takes about 2 CPU minutes a corner (7.4 CPU minutes for the four corners of the run below), of which the whole circuit takes about 75 s at tt.
 
 Agreement from `signoff sim signoff/ricsel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out /work/runs/model/final`
-(model against the whole circuit with the driver extracted):
+at commit a132b4e (model against the whole circuit with the driver extracted):
 
 | corner | model imod | transistors imod | error | model imean | transistors imean |
 |---|---|---|---|---|---|
@@ -110,8 +110,9 @@ The locked row model_agreement holds the error to 5%, and the row model_modulati
 the specification's 2.97 to 3.63 mA. The planted fault tests/faults/bias_modulation_reference_fingers.patch draws the
 bias block's modulation reference with the master's eight fingers, halving imod_ref. Applied to a copy of the
 project, it moved the model's modulation to 1.752 mA at tt, 1.636 mA at ss_cold, 1.676 mA at ss_hot and 1.795 mA
-at ff_hot (`signoff sim signoff/ricsel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`), so model_modulation
-fails at every corner, while the model still followed the transistors within 1.02%.
+at ff_hot (`signoff sim signoff/ricsel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out
+/work/runs/model/fault/run` in the patched copy), so model_modulation fails at every corner, while the model still
+followed the transistors within 1.02%.
 
 ## What the model leaves out
 
