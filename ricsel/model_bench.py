@@ -38,14 +38,6 @@ def top_subcircuit():
     return "\n".join(line for line in TOP.read_text().splitlines() if not re.match(r"(?i)^\.include\b", line))
 
 
-def parameter(header, name):
-    for line in header_params(header):
-        found = re.match(rf"(?i)^\.param\s+{name}\s*=\s*(\S+)$", line)
-        if found:
-            return float(found[1])
-    raise BenchError(f"the header sets no {name}")
-
-
 def vcsel_capacitance():
     found = re.search(r"(?im)^canode\s+anode\s+0\s+(\d+(?:\.\d+)?)f\s*$", PARTS.read_text())
     if not found:

@@ -35,12 +35,6 @@ def test_pattern_deck_follows_the_match_bench(header):
     assert f'.include "{model_bench.ROOT / "benches/stimulus/match.inc"}"' in deck
 
 
-def test_parameter_of_the_header(header):
-    assert model_bench.parameter(header, "vddh") == 3.3
-    with pytest.raises(model_bench.BenchError):
-        model_bench.parameter(header, "swing")
-
-
 def test_model_card_names_every_value():
     card = model_bench.model_card({"tail_current": 3.3e-3, "steer_voltage": 0.1})
     assert card.splitlines()[0] == ".model ricsel_fit ricsel tail_current=0.0033 steer_voltage=0.1"
