@@ -74,10 +74,10 @@ the same 50 ohm source and into the same VCSEL. Both waveforms go through the me
 transistors_imean_ma, and imod_error_pct, the magnitude of the difference over the transistors' figure. It also
 prints every fitted parameter in readable units.
 
-The bench takes about 2 CPU minutes a corner (7.4 CPU minutes for the four corners of the run below), of which the whole circuit takes about 75 s at tt.
+The bench takes about 2 CPU minutes a corner (7.4 to 8.8 CPU minutes for the four corners of the runs made here), of which the whole circuit takes about 75 s at tt.
 
 Agreement from `signoff sim signoff/ricsel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out /work/runs/model/final`
-at commit a132b4e (model against the whole circuit with the driver extracted):
+at commit 02628b4 (model against the whole circuit with the driver extracted):
 
 | corner | model imod | transistors imod | error | model imean | transistors imean |
 |---|---|---|---|---|---|
