@@ -2,19 +2,24 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout layout-png stimulus sim test pytest signoff crossings mismatch clean
+.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch eye clean
 
 all: build
 
 # BUILD
 # The stimulus files are committed; a build writes them afresh and fails if the committed ones are stale.
-build: layout
+build: layout model
 	$(PYTHON) -m ricsel.prbs build/stimulus
 	diff -r build/stimulus benches/stimulus
 	for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 stimulus:
 	$(PYTHON) -m ricsel.prbs benches/stimulus
+
+# MODEL
+model:
+	mkdir -p build/model
+	openvaf model/ricsel.va -o build/model/ricsel.osdi
 
 # LAYOUT
 # KLayout runs the script with the kit's technology folder, where the PCell library lives.
@@ -89,6 +94,15 @@ mismatch-%: build
 	grep -v '^Not a sign-off' build/mismatch/$*.log | sed 's|; see [^ ]*||' > doc/mismatch/$*.txt || status=1; \
 	cp build/mismatch/$*/spec/values.csv doc/mismatch/$*.csv || status=1; \
 	exit $$status
+
+# EYE
+# The model alone on a whole PRBS15 and on the wake-up bench at tt, outside CI. Its parameters come from the model
+# bench at tt, which also runs the whole circuit on the match pattern. The two pictures are written to doc/.
+EYE_FIT := build/eye/fit
+
+eye: build
+	signoff sim signoff/ricsel.toml model --corner tt --out $(EYE_FIT)
+	$(PYTHON) -m ricsel.eye $(EYE_FIT)/spec/model/tt build/eye/model doc
 
 clean:
 	rm -rf build
