@@ -74,3 +74,23 @@ except those that stand open at the sign-off corners (duty-cycle distortion, loa
   crossing_modulation.
 - The duty-cycle distortion is -19.4 to -26.0 ps against 10 ps, and the pre-amplifier loads' VDS less Vdsat is -138
   to -247 mV, as at the sign-off corners. Both rows stand in signoff/pending.
+
+The ripple bench is not among the shortest benches, but we ran it once at the crossings on the same circuit
+(`signoff sim crossings/ricsel_crossings.toml ripple --corner` with all nine crossings, `-j 3`, 2026-12-21, commit
+20b9d3b, driver extracted). The settled levels moved, peak to peak:
+
+| crossing | one level | zero level |
+|---|---|---|
+| ss_cold_fast_passives | 90.8 uA | 35.8 uA |
+| ss_hot_fast_passives | 93.6 uA | 32.2 uA |
+| ff_hot_low_supplies | 95.9 uA | 27.1 uA |
+| ff_hot_slow_passives | 81.0 uA | 44.4 uA |
+| sf_hot_vdda_low_vddh_high | 69.8 uA | 38.8 uA |
+| sf_hot_vdda_high_vddh_low | 103.8 uA | 36.5 uA |
+| fs_hot_vdda_low_vddh_high | 70.8 uA | 34.3 uA |
+| fs_hot_vdda_high_vddh_low | 106.0 uA | 34.9 uA |
+| sf_cold_vdda_low_vddh_high | 78.3 uA | 38.1 uA |
+
+The one level misses the 100 uA of the row supply_ripple at sf_hot_vdda_high_vddh_low (103.8 uA) and
+fs_hot_vdda_high_vddh_low (106.0 uA), both at vddh 3.135 V, as at ss_cold and ss_hot. The row stands in
+signoff/pending with its cause and attempts.
