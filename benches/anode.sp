@@ -17,7 +17,8 @@ vsp sp 0 0.85
 vsn sn 0 0.85
 
 * ANODE
-xdriver sp sn out imod ibias pdl pdlb pdh pdhb vdda vddh 0 ricsel_driver
+* The park level is vdda, as the bias block passes it while vdda is present.
+xdriver sp sn out imod ibias pdl pdlb pdh pdhb vdda vdda vddh 0 ricsel_driver
 cvcsel out 0 850f
 vout out 0 dc 2.35 ac 1
 

@@ -42,7 +42,8 @@ rsp sp_open sp 70
 rsn sn_open sn 70
 
 * DRIVER AND LOAD
-xdriver sp sn out imod ibias pdl pdlb pdh pdhb vdda vddh 0 ricsel_driver
+* The park level is vdda, as the bias block passes it while vdda is present.
+xdriver sp sn out imod ibias pdl pdlb pdh pdhb vdda vdda vddh 0 ricsel_driver
 xvcsel out vcsel
 
 .save i(v.xvcsel.vjunction) v(sp) v(sn) v(out) v(xdriver.tail) v(xdriver.dummy) v(vddh) i(vvddh) i(vvdda)

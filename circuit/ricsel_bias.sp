@@ -1,4 +1,4 @@
-.subckt ricsel_bias iref pd ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh vss
+.subckt ricsel_bias iref pd ibuf ipre irail imod ibias pdl pdlb pdh pdhb vpark vdda vddh vss
 
 * REFERENCE
 * The diode closes through a switch, so the pin floats to vdda asleep and draws nothing.
@@ -119,5 +119,18 @@ cngate ngate vss 10f  $ estimated wire load
 cpgate pgate vss 10f  $ estimated wire load
 cpcasc pcasc vss 10f  $ estimated wire load
 cncasc ncasc vss 10f  $ estimated wire load
+
+* PARK LEVEL
+* vpark is the level that the driver parks vcn and vcp to. It is vdda while vdda is present. With vdda absent a
+* ladder on vddh holds it near 1.1 to 1.3 V, so the dummy cascode never holds vddh from drain to gate.
+* The follower copies the replica diode, so it pulls vpark up hard when the park nodes share their charge with it.
+xparkpass vpark absentb vdda vss sg13_hv_nmos w=2u l=0.45u ng=1          $ passes vdda, off without it
+xparkup parktop absentb vddh vddh sg13_hv_pmos w=1u l=1u ng=1            $ ladder switch, off with vdda present
+xparkdiode parkgate parkgate parktop vddh sg13_hv_pmos w=0.5u l=60u ng=1 $ ladder of 8 to 28 nA
+xparkreplica parkgate parkgate vpark vss sg13_hv_nmos w=0.5u l=60u ng=1  $ follower's VGS
+xparkfollower parktop parkgate vpark vss sg13_hv_nmos w=1u l=20u ng=1    $ six times the ladder, lifts 1 pF in 1 us
+xparkdown vpark vpark parkfoot vss sg13_hv_nmos w=0.5u l=60u ng=1       $ sets vpark at one VGS
+xparkfoot parkfoot absent vss vss sg13_hv_nmos w=1u l=1u ng=1            $ ladder switch, off with vdda present
+cvpark vpark vss 20f  $ estimated wire load
 
 .ends

@@ -1,4 +1,4 @@
-.subckt ricsel_driver sp sn out imod ibias pdl pdlb pdh pdhb vdda vddh vss
+.subckt ricsel_driver sp sn out imod ibias pdl pdlb pdh pdhb vpark vdda vddh vss
 
 * MODULATION TAIL
 * The lv tail moves 6% per 150 mV of drain at 0.8 um and still 3 to 5% at several um, and its 25 mV footer
@@ -31,7 +31,7 @@ xvcn_casc vcn vcp vcn_s vddh sg13_hv_pmos w=5.1u l=0.4u ng=1 $ one cascode finge
 xvcn_r vcn vcn_r vss rppd w=1u l=67u b=0 $ 0.8 V sets the switch drains
 xvcn_replica vcn_r vcn_r vcn_f vss sg13_hv_nmos w=1.5u l=0.45u ng=1 $ cascode density, 50 uA in 1.5 um
 xvcn_foot vcn_f pdhb vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ cuts the vcn branch asleep
-xvcn_park vdda pdh vcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ park switch, no current
+xvcn_park vpark pdh vcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ park switch, no current
 xvcn_cap vcn vss cap_cmim w=26u l=26u $ 1 pF
 
 * PMOS SOURCE
@@ -71,7 +71,7 @@ xvcp_replica vcp vcp vcp_t vddh sg13_hv_pmos w=5.1u l=0.4u ng=1 $ one cascode fi
 xvcp_casc vcp vcn vcp_d vss sg13_hv_nmos w=2u l=0.45u ng=1 $ keeps the sink's drain low
 xvcp_sink vcp_d imod vcp_f vss sg13_lv_nmos w=12.5u l=0.8u ng=2 $ 50 uA, tail density
 xvcp_foot vcp_f pdhb vss vss sg13_hv_nmos w=3.16u l=0.45u ng=1 $ tail footer density
-xvcp_park vdda pdh vcp vss sg13_hv_nmos w=1u l=2u ng=1 $ weak, so the source gate parks first
+xvcp_park vpark pdh vcp vss sg13_hv_nmos w=1u l=2u ng=1 $ weak, so the source gate parks first
 * vcp is decoupled hard because the anode kicks it through the cascode, and the source in triode turns 1 mV into 0.3%.
 * It goes to vddh, so the source's VDS holds while vddh moves.
 xvcp_cap vcp vddh cap_cmim w=64u l=64u $ 6 pF

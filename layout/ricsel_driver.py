@@ -32,7 +32,7 @@ DEVICES = {
     "vcn_casc": ("pmosHV", 5.1, 0.4, 1, "vcn", "vcp", "vcn_s"),
     "vcn_replica": ("nmosHV", 1.5, 0.45, 1, "vcn_r", "vcn_r", "vcn_f"),
     "vcn_foot": ("nmosHV", 6, 0.45, 2, "vcn_f", "pdhb", "vss"),
-    "vcn_park": ("nmosHV", 2, 0.45, 2, "vdda", "pdh", "vcn"),
+    "vcn_park": ("nmosHV", 2, 0.45, 2, "vpark", "pdh", "vcn"),
     "source": ("pmosHV", 520, 0.6, 80, "vx", "ibias", "vddh"),
     "source_ref": ("pmosHV", 26, 0.6, 4, "vx_ref", "ibias", "vddh"),
     "ff_source": ("pmosHV", 78, 0.6, 12, "out", "ff_gate", "vddh"),
@@ -46,7 +46,7 @@ DEVICES = {
     "vcp_casc": ("nmosHV", 2, 0.45, 1, "vcp", "vcn", "vcp_d"),
     "vcp_sink": ("nmos", 12.5, 0.8, 2, "vcp_d", "imod", "vcp_f"),
     "vcp_foot": ("nmosHV", 3.16, 0.45, 1, "vcp_f", "pdhb", "vss"),
-    "vcp_park": ("nmosHV", 1, 2.0, 1, "vdda", "pdh", "vcp"),
+    "vcp_park": ("nmosHV", 1, 2.0, 1, "vpark", "pdh", "vcp"),
 }
 # name: w, l (um), first terminal, second terminal
 RESISTORS = {
@@ -65,7 +65,7 @@ CAPACITORS = {
     "ff_cap": (11, 11, "drain_p", "ff_gate"),
     "ff_dec": (50, 50, "ff_bias", "vddh"),
 }
-PORTS = ["sp", "sn", "out", "imod", "ibias", "pdl", "pdlb", "pdh", "pdhb", "vdda", "vddh", "vss"]
+PORTS = ["sp", "sn", "out", "imod", "ibias", "pdl", "pdlb", "pdh", "pdhb", "vpark", "vdda", "vddh", "vss"]
 
 # MAIN ROWS
 # From the bottom. Each entry is a device, a part of one ("tail:2/2", the second of two nearly equal parts) or a
@@ -87,8 +87,8 @@ HALVES = {"tail": (38, 42), "tail_foot": (38, 42)}
 UNDER = {"footer": "tail"}
 SIDE = ["modpark", "vcp_sink", "vcn_foot", "vcp_foot", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park"]
 WELLS = [["vcp_replica", "vcn_casc", "vcn_source"], ["vcp_switch", "vgp_park", "ff_park"]]
-TRACKS = ["vcn", "vcp", "vss", "vcn_f", "vcp_f", "pdhb", "vcp_d", "imod", "pdl", "pdlb", "vcn_r", "vdda", "pdh",
-          "vcp_t", "vcn_s", "vcp_s", "ff_bias", "ibias", "vddh"]
+TRACKS = ["vcn", "vcp", "vss", "vcn_f", "vcp_f", "pdhb", "vcp_d", "imod", "pdl", "pdlb", "vcn_r", "vdda", "vpark",
+          "pdh", "vcp_t", "vcn_s", "vcp_s", "ff_bias", "ibias", "vddh"]
 
 # LAYERS
 layout = db.Layout()
