@@ -122,14 +122,15 @@ cncasc ncasc vss 10f  $ estimated wire load
 
 * PARK LEVEL
 * vpark is the level that the driver parks vcn and vcp to. It is vdda while vdda is present. With vdda absent a
-* ladder on vddh holds it near 1.1 to 1.3 V, so the dummy cascode never holds vddh from drain to gate.
-* The follower copies the replica diode, so it pulls vpark up hard when the park nodes share their charge with it.
+* ladder on vddh holds it at 0.5 to 0.7 V, so the dummy cascode never holds vddh from drain to gate.
+* The follower copies the replica diode and lifts vcn from 0 V. The wide diode below takes the charge of vcp, which
+* sits near vddh when parking starts, so vcn is not dragged up with it and the lv switch drains stay low.
 xparkpass vpark absentb vdda vss sg13_hv_nmos w=2u l=0.45u ng=1          $ passes vdda, off without it
 xparkup parktop absentb vddh vddh sg13_hv_pmos w=1u l=1u ng=1            $ ladder switch, off with vdda present
-xparkdiode parkgate parkgate parktop vddh sg13_hv_pmos w=0.5u l=60u ng=1 $ ladder of 8 to 28 nA
+xparkdiode parkgate parkgate parktop vddh sg13_hv_pmos w=0.5u l=60u ng=1 $ ladder of 40 to 120 nA
 xparkreplica parkgate parkgate vpark vss sg13_hv_nmos w=0.5u l=60u ng=1  $ follower's VGS
-xparkfollower parktop parkgate vpark vss sg13_hv_nmos w=1u l=20u ng=1    $ six times the ladder, lifts 1 pF in 1 us
-xparkdown vpark vpark parkfoot vss sg13_hv_nmos w=0.5u l=60u ng=1       $ sets vpark at one VGS
+xparkfollower parktop parkgate vpark vss sg13_hv_nmos w=0.5u l=20u ng=1  $ three times the ladder
+xparkdown vpark vpark parkfoot vss sg13_hv_nmos w=2u l=1u ng=1          $ sinks 6 pF of vcp within 2 us
 xparkfoot parkfoot absent vss vss sg13_hv_nmos w=1u l=1u ng=1            $ ladder switch, off with vdda present
 cvpark vpark vss 20f  $ estimated wire load
 
