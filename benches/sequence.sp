@@ -42,7 +42,9 @@ xvcsel_lost out_lost vcsel
 
 * FIGURES
 * Currents drawn are positive. The cascode figures are the dummy cascode's drain to gate voltage and the lower of
-* the two park levels, both over the late window, where each instance has fallen into power-down.
+* the two park levels, both over the late window, where each instance has fallen into power-down. The unparked
+* figure spans the time from the loss until the detector trips, while vcn follows its dying bias down. The dummy
+* side's lv switch drain sits under vcn and must stay well below 1.5 V.
 .meas tran absent_h avg i(vvddh_absent) from={late} to={stop}
 .meas tran absent_a avg i(vvdda_absent) from={late} to={stop}
 .meas tran absent_vcsel avg i(v.xvcsel_absent.vjunction) from={late} to={stop}
@@ -57,6 +59,8 @@ xvcsel_lost out_lost vcsel
 .meas tran lost_vcn min v(xlost.xdriver.vcn) from={late} to={stop}
 .meas tran lost_vcp min v(xlost.xdriver.vcp) from={late} to={stop}
 .meas tran absent_vpark avg v(xabsent.vpark) from={late} to={stop}
+.meas tran absent_drain max v(xabsent.xdriver.drain_p) from={late} to={stop}
+.meas tran lost_drain max v(xlost.xdriver.drain_p) from={late} to={stop}
 .meas tran absent_vddh_ua param='-absent_h*1e6'
 .meas tran absent_vdda_ua param='-absent_a*1e6'
 .meas tran absent_vcsel_ua param='absent_vcsel*1e6'
@@ -67,4 +71,5 @@ xvcsel_lost out_lost vcsel
 .meas tran cascode_stress_unparked_v param='lost_unparked'
 .meas tran park_least_v param='min(min(absent_vcn,absent_vcp),min(lost_vcn,lost_vcp))'
 .meas tran park_level_v param='absent_vpark'
+.meas tran switch_drain_v param='max(absent_drain,lost_drain)'
 .end
