@@ -225,13 +225,33 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
        to 80.3 uA at tt and ff_hot and 100.5 and 105.6 uA at ss_cold and ss_hot, so the row stands pending with its
        three attempts.
 
-Minor:
+Minor
+-----
 
-- The edge budget did not close over its own capacitance range. The anode is now held to 1.47 pF on the schematic and
-  1.70 pF extracted, printed by the anode bench (1.70 pF is the row's extracted figure in the README).
-- A keep-alive cut with the tail while the source gate still parks would lift the VCSEL above the one level at
-  assertion. No keep-alive is used, and the feed-forward fingers' bias parks with the source gate.
-- With vdda absent, vcn and vcp parked to vdda fall to 0 V and leave the dummy cascode with vddh from drain to gate.
-  Their park level is to come from vddh, with a sequence bench. Not built yet (signoff/pending).
-- With data low at release, the VCSEL carries the one level while the rail starts. The wakeup bench prints the
-  stray charge; it is for the datasheet, which is not written yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - The edge budget did not close over its own capacitance range.
+     - The anode is held to 1.47 pF on the schematic and 1.70 pF extracted.
+     - The anode bench, held by the row anode_capacitance to 1.70 pF with the driver extracted. Runs in CI.
+   * - A keep-alive cut with the tail while the source gate still parks would lift the VCSEL above the one level at
+       assertion.
+     - No keep-alive is used, and the feed-forward fingers' bias parks with the source gate.
+     - None needed.
+   * - With vdda absent, vcn and vcp parked to vdda fall to 0 V and leave the dummy cascode with vddh from drain to
+       gate for as long as vdda stays away.
+     - vcn and vcp park to vpark, which the bias block makes: vdda while vdda is present, and 0.55 to 0.69 V from a
+       ladder on vddh while it is absent (the note "Driver: cascode gates parked to 0 V without vdda").
+     - The sequence bench, with vdda absent from the start and vdda lost while awake, holds vddh to 2 uA, the VCSEL
+       to 1 uA and the dummy cascode's drain to gate voltage once parked to 3.3 V (five rows of the project's own).
+       Runs in CI at every corner. Its run on 2026-12-21 with the driver extracted
+       (``signoff sim signoff/ricsel.toml sequence --corner tt,ss_cold,ss_hot,ff_hot -j 2``) met all five, with
+       2.92 V and 0.60 uA at worst (ff_hot). The 1.2 to 2.5 us between the loss of vdda and the park is not held by
+       a row: the dummy cascode reaches 3.33 V there at ff_hot (cascode_stress_unparked_v).
+   * - With data low at release, the VCSEL carries the one level while the rail starts.
+     - None needed for the rows. The figure is for the datasheet.
+     - wakeup prints the stray charge. The datasheet is not written yet.
