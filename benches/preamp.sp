@@ -30,8 +30,8 @@ xsource data inp inn input_source
 * CHAIN
 xbuf inp inn bp bn ibuf pdl pdhb vdda 0 ricsel_inbuf
 xpre bp bn sp sn ipre vrail pdl pdhb vdda 0 ricsel_preamp
-xrail bp bn vrail irail pdl pdh pdhb vdda vddh 0 ricsel_rail
 * The park level is vdda, as the bias block passes it while vdda is present.
+xrail bp bn vrail irail pdl pdh pdhb vdda vdda vddh 0 ricsel_rail
 xdriver sp sn out imod ibias pdl pdlb pdh pdhb vdda vdda vddh 0 ricsel_driver
 xvcsel out vcsel
 

@@ -44,7 +44,8 @@ xvcsel_lost out_lost vcsel
 * Currents drawn are positive. The cascode figures are the dummy cascode's drain to gate voltage and the lower of
 * the two park levels, both over the late window, where each instance has fallen into power-down. The unparked
 * figure spans the time from the loss until the detector trips, while vcn follows its dying bias down. The dummy
-* side's lv switch drain sits under vcn and must stay well below 1.5 V.
+* side's lv switch drain sits under vcn and must stay well below 1.5 V. The shield figure is the drain to gate
+* voltage of the two cascodes whose gates are on vpark, the driver's feed-forward shield and the rail's bias cascode.
 .meas tran absent_h avg i(vvddh_absent) from={late} to={stop}
 .meas tran absent_a avg i(vvdda_absent) from={late} to={stop}
 .meas tran absent_vcsel avg i(v.xvcsel_absent.vjunction) from={late} to={stop}
@@ -61,6 +62,8 @@ xvcsel_lost out_lost vcsel
 .meas tran absent_vpark avg v(xabsent.vpark) from={late} to={stop}
 .meas tran absent_drain max v(xabsent.xdriver.drain_p) from={late} to={stop}
 .meas tran lost_drain max v(xlost.xdriver.drain_p) from={late} to={stop}
+.meas tran absent_shield max par('max(v(xabsent.xdriver.ff_bias),v(xabsent.xrail.pbias))-v(xabsent.vpark)') from={late} to={stop}
+.meas tran lost_shield max par('max(v(xlost.xdriver.ff_bias),v(xlost.xrail.pbias))-v(xlost.vpark)') from={late} to={stop}
 .meas tran absent_vddh_ua param='-absent_h*1e6'
 .meas tran absent_vdda_ua param='-absent_a*1e6'
 .meas tran absent_vcsel_ua param='absent_vcsel*1e6'
@@ -72,4 +75,5 @@ xvcsel_lost out_lost vcsel
 .meas tran park_least_v param='min(min(absent_vcn,absent_vcp),min(lost_vcn,lost_vcp))'
 .meas tran park_level_v param='absent_vpark'
 .meas tran switch_drain_v param='max(absent_drain,lost_drain)'
+.meas tran shield_stress_v param='max(absent_shield,lost_shield)'
 .end

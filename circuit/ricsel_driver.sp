@@ -57,7 +57,9 @@ xff_r ff_gate ff_bias vss rppd w=1u l=5u b=0 $ 1.3 kohm, 0.4 ns with the gate
 * A diode of its own at 200 uA keeps ff_bias low-impedance, so the coupled charge of each edge neither stays on it
 * nor reaches the source gate, and it settles with the tail at wake-up.
 xff_ref ff_bias ff_bias vddh vddh sg13_hv_pmos w=26u l=0.6u ng=4 $ 200 uA, source finger density
-xff_shield ff_bias vdda ff_sink_d vss sg13_hv_nmos w=10u l=0.45u ng=1 $ holds the lv drain below vdda
+* The shield's gate is on the park level, which is vdda while vdda is present, so that with vdda absent it does
+* not hold the parked ff_bias, at vddh, from drain to gate.
+xff_shield ff_bias vpark ff_sink_d vss sg13_hv_nmos w=10u l=0.45u ng=1 $ holds the lv drain below vdda
 xff_sink ff_sink_d imod ff_sink_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA, tail density
 xff_sink_foot ff_sink_s pdhb vss vss sg13_hv_nmos w=12.66u l=0.45u ng=2 $ tail footer density
 xff_park ff_bias pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 $ parks with the source gate

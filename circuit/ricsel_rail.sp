@@ -1,4 +1,4 @@
-.subckt ricsel_rail bp bn vrail irail pdl pdh pdhb vdda vddh vss
+.subckt ricsel_rail bp bn vrail irail pdl pdh pdhb vpark vdda vddh vss
 
 * REPLICA, ONE TENTH OF A PRE-AMPLIFIER HALF
 xrcp bp level vss rhigh w=1u l=13u b=0                   $ 19 kohm, common mode of bp and bn
@@ -26,7 +26,9 @@ xmtf tsink pdhb vss vss sg13_hv_nmos w=2u l=0.45u ng=1   $ footer, 12 uA
 * ERROR AMPLIFIER BIAS
 xmbm bsink irail bfoot vss sg13_lv_nmos w=2.5u l=0.5u ng=1  $ 50 uA
 xmbf bfoot pdhb vss vss sg13_hv_nmos w=2.5u l=0.45u ng=1  $ footer
-xmbc pbias vdda bsink vss sg13_hv_nmos w=10u l=0.45u ng=2 $ holds the lv drain below vdda
+* The cascode's gate is on the park level, which is vdda while vdda is present, so that with vdda absent it does
+* not hold the parked pbias, at vddh, from drain to gate.
+xmbc pbias vpark bsink vss sg13_hv_nmos w=10u l=0.45u ng=2 $ holds the lv drain below vdda
 xmpb pbias pbias vddh vddh sg13_hv_pmos w=16u l=1u ng=4  $ diode, 50 uA
 xpbiascap pbias vddh cap_cmim w=8u l=8u                $ 0.1 pF, decoupled to vddh
 

@@ -18,7 +18,7 @@ DEVICES = {
     "tail_foot": ("nmosHV", 200, 0.45, 80, "tail_s", "pdhb", "vss"),
     "ff_sink": ("nmos", 50, 0.8, 5, "ff_sink_d", "imod", "ff_sink_s"),
     "ff_sink_foot": ("nmosHV", 12.66, 0.45, 5, "ff_sink_s", "pdhb", "vss"),
-    "ff_shield": ("nmosHV", 10, 0.45, 1, "ff_bias", "vdda", "ff_sink_d"),
+    "ff_shield": ("nmosHV", 10, 0.45, 1, "ff_bias", "vpark", "ff_sink_d"),
     "modpark": ("nmos", 2, 0.13, 2, "imod", "pdl", "vss"),
     "switch_n": ("nmos", 180, 0.13, 18, "drain_n", "sn", "tail"),
     "switch_p": ("nmos", 180, 0.13, 18, "drain_p", "sp", "tail"),
