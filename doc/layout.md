@@ -10,11 +10,14 @@ its own, fed by a sink that mirrors the tail's diode, with a 3.7 pF plate from t
 
 ![ricsel_driver, capacitor plates hidden](layout.png)
 
-The cell is 194.5 um by 100.0 um, 19,452 um2 against the 0.02 mm2 budget of the architecture's Budgets section. The
-area is the figure ricsel_driver.area_um2 of `signoff run signoff/ricsel_driver.toml --only lock,drc,lvs,pex,faults
--j 3` on 2026-12-21, which passed DRC with no error, matched LVS (46 devices and 12 ports), wrote the extracted netlist
-and caught the planted fault. The two tail fingers more made the cell 2.4 um wider than the drawing of the earlier
-sizes, and the feed-forward bias plate took room over the source row without widening it.
+The cell is 195.1 um by 100.0 um, 19,510 um2 against the 0.02 mm2 budget of the architecture's Budgets section. The
+area is the figure ricsel_driver.area_um2 of `signoff run signoff/ricsel_driver.toml -j 2` on 2026-12-21, which
+passed DRC with no error, matched LVS (46 devices and 13 ports), wrote the extracted netlist, held the row
+driver_modulation and caught the planted fault. The park level vpark, on which the park switches of vcn and vcp and
+the feed-forward shield's gate now sit, has a track and a pin of its own beside vdda, which made the cell 0.6 um wider
+(the note "Driver: cascode gates parked to 0 V without vdda"). The two tail fingers more had made the cell 2.4 um
+wider than the drawing of the earlier sizes, and the feed-forward bias plate took room over the source row without
+widening it.
 
 ## Floorplan
 
@@ -72,8 +75,8 @@ Metal4 right of the source row through a via stack just below the plate.
   run beside the anode. The feed-forward bias lane runs beside them, on the side away from the vddh band.
 - The left half of the tail ends under the edge of the steering pair, so its drains reach the pair's tail band on a
   Metal3 sheet of their own; the right half's drains rise straight into the band.
-- Every port of the subcircuit is labelled on metal in the top cell (pdlb, which the driver does not use, on a short
-  track of its own).
+- Every port of the subcircuit is labelled on metal in the top cell (pdlb and vdda, which the driver does not use,
+  each on a short track of its own).
 
 ## Supplies and current density
 
