@@ -10,7 +10,7 @@ its own, fed by a sink that mirrors the tail's diode, with a 3.7 pF plate from t
 
 ![ricsel_driver, capacitor plates hidden](layout.png)
 
-The cell is 195.1 um by 100.0 um, 19,510 um2 against the 0.02 mm2 budget of the architecture's Budgets section. The
+The cell is 195.1 um by 100.0 um, 19,512 um2 against the 0.02 mm2 budget of the architecture's Budgets section. The
 area is the figure ricsel_driver.area_um2 of `signoff run signoff/ricsel_driver.toml -j 2` on 2026-12-21, which
 passed DRC with no error, matched LVS (46 devices and 13 ports), wrote the extracted netlist, held the row
 driver_modulation and caught the planted fault. The park level vpark, on which the park switches of vcn and vcp and
