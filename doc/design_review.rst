@@ -245,13 +245,17 @@ Minor
    * - With vdda absent, vcn and vcp parked to vdda fall to 0 V and leave the dummy cascode with vddh from drain to
        gate for as long as vdda stays away.
      - vcn and vcp park to vpark, which the bias block makes: vdda while vdda is present, and 0.55 to 0.69 V from a
-       ladder on vddh while it is absent (the note "Driver: cascode gates parked to 0 V without vdda").
+       ladder on vddh while it is absent (the note "Driver: cascode gates parked to 0 V without vdda"). The
+       driver's feed-forward shield and the rail's bias cascode, whose gates sat on vdda over drains parked to vddh,
+       take vpark too.
      - The sequence bench, with vdda absent from the start and vdda lost while awake, holds vddh to 2 uA, the VCSEL
        to 1 uA and the dummy cascode's drain to gate voltage once parked to 3.3 V (five rows of the project's own).
        Runs in CI at every corner. Its run on 2026-12-21 with the driver extracted
        (``signoff sim signoff/ricsel.toml sequence --corner tt,ss_cold,ss_hot,ff_hot -j 2``) met all five, with
        2.92 V and 0.60 uA at worst (ff_hot). The 1.2 to 2.5 us between the loss of vdda and the park is not held by
-       a row: the dummy cascode reaches 3.33 V there at ff_hot (cascode_stress_unparked_v).
+       a row: the dummy cascode reaches 3.33 V there at ff_hot (cascode_stress_unparked_v). With vdda lost the
+       dummy side's lv switch drain stays at up to 1.66 V (ss_cold, switch_drain_v), over the lv stress budget, and
+       stands in signoff/pending as switch_drain_stress.
    * - With data low at release, the VCSEL carries the one level while the rail starts.
      - None needed for the rows. The figure is for the datasheet.
      - wakeup prints the stray charge. The datasheet is not written yet.
