@@ -124,7 +124,7 @@ cncasc ncasc vss 10f  $ estimated wire load
 * vpark is the level that the driver parks vcn and vcp to. It is vdda while vdda is present. With vdda absent a
 * ladder on vddh holds it at 0.5 to 0.7 V, so the dummy cascode never holds vddh from drain to gate.
 * The follower copies the replica diode and lifts vcn from 0 V. The wide diode below takes the charge of vcp, which
-* sits near vddh when parking starts, so vcn is not dragged up with it and the lv switch drains stay low.
+* sits near vddh when parking starts, so vcn is not dragged up with it.
 xparkpass vpark absentb vdda vss sg13_hv_nmos w=2u l=0.45u ng=1          $ passes vdda, off without it
 xparkup parktop absentb vddh vddh sg13_hv_pmos w=1u l=1u ng=1            $ ladder switch, off with vdda present
 xparkdiode parkgate parkgate parktop vddh sg13_hv_pmos w=0.5u l=60u ng=1 $ ladder of 40 to 120 nA
