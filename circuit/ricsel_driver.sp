@@ -1,4 +1,4 @@
-.subckt ricsel_driver sp sn out imod ibias pdl pdlb pdh pdhb vdda vddh vss
+.subckt ricsel_driver sp sn out imod ibias pdl pdlb pdh pdhb vpark vdda vddh vss
 
 * MODULATION TAIL
 * The lv tail moves 6% per 150 mV of drain at 0.8 um and still 3 to 5% at several um, and its 25 mV footer
@@ -31,7 +31,7 @@ xvcn_casc vcn vcp vcn_s vddh sg13_hv_pmos w=5.1u l=0.4u ng=1 $ one cascode finge
 xvcn_r vcn vcn_r vss rppd w=1u l=67u b=0 $ 0.8 V sets the switch drains
 xvcn_replica vcn_r vcn_r vcn_f vss sg13_hv_nmos w=1.5u l=0.45u ng=1 $ cascode density, 50 uA in 1.5 um
 xvcn_foot vcn_f pdhb vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ cuts the vcn branch asleep
-xvcn_park vdda pdh vcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ park switch, no current
+xvcn_park vpark pdh vcn vss sg13_hv_nmos w=2u l=0.45u ng=1 $ park switch, no current
 xvcn_cap vcn vss cap_cmim w=26u l=26u $ 1 pF
 
 * PMOS SOURCE
@@ -57,7 +57,9 @@ xff_r ff_gate ff_bias vss rppd w=1u l=5u b=0 $ 1.3 kohm, 0.4 ns with the gate
 * A diode of its own at 200 uA keeps ff_bias low-impedance, so the coupled charge of each edge neither stays on it
 * nor reaches the source gate, and it settles with the tail at wake-up.
 xff_ref ff_bias ff_bias vddh vddh sg13_hv_pmos w=26u l=0.6u ng=4 $ 200 uA, source finger density
-xff_shield ff_bias vdda ff_sink_d vss sg13_hv_nmos w=10u l=0.45u ng=1 $ holds the lv drain below vdda
+* The shield's gate is on the park level, which is vdda while vdda is present, so that with vdda absent it does
+* not hold the parked ff_bias, at vddh, from drain to gate.
+xff_shield ff_bias vpark ff_sink_d vss sg13_hv_nmos w=10u l=0.45u ng=1 $ holds the lv drain below vdda
 xff_sink ff_sink_d imod ff_sink_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA, tail density
 xff_sink_foot ff_sink_s pdhb vss vss sg13_hv_nmos w=12.66u l=0.45u ng=2 $ tail footer density
 xff_park ff_bias pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 $ parks with the source gate
@@ -71,7 +73,7 @@ xvcp_replica vcp vcp vcp_t vddh sg13_hv_pmos w=5.1u l=0.4u ng=1 $ one cascode fi
 xvcp_casc vcp vcn vcp_d vss sg13_hv_nmos w=2u l=0.45u ng=1 $ keeps the sink's drain low
 xvcp_sink vcp_d imod vcp_f vss sg13_lv_nmos w=12.5u l=0.8u ng=2 $ 50 uA, tail density
 xvcp_foot vcp_f pdhb vss vss sg13_hv_nmos w=3.16u l=0.45u ng=1 $ tail footer density
-xvcp_park vdda pdh vcp vss sg13_hv_nmos w=1u l=2u ng=1 $ weak, so the source gate parks first
+xvcp_park vpark pdh vcp vss sg13_hv_nmos w=1u l=2u ng=1 $ weak, so the source gate parks first
 * vcp is decoupled hard because the anode kicks it through the cascode, and the source in triode turns 1 mV into 0.3%.
 * It goes to vddh, so the source's VDS holds while vddh moves.
 xvcp_cap vcp vddh cap_cmim w=64u l=64u $ 6 pF
