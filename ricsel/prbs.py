@@ -12,28 +12,24 @@ RELEASE = 2e-9  # the benches release pd here
 AWAKE = RELEASE + 120e-9
 
 
-def prbs7(length=127, state=0x7F):
-    """Bits of x^7 + x^6 + 1 from a Fibonacci register, oldest first."""
-    if not 0 < state < 128:
-        raise ValueError("a PRBS7 register needs a nonzero 7-bit state")
+def register_bits(order, length, state):
+    """Bits of x^order + x^(order-1) + 1 from a Fibonacci register, oldest first."""
+    if not 0 < state < 1 << order:
+        raise ValueError(f"a PRBS{order} register needs a nonzero {order}-bit state")
     bits = []
     for _ in range(length):
-        feedback = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(state >> 6 & 1)
-        state = (state << 1 | feedback) & 0x7F
+        feedback = ((state >> order - 1) ^ (state >> order - 2)) & 1
+        bits.append(state >> order - 1 & 1)
+        state = (state << 1 | feedback) & ((1 << order) - 1)
     return bits
+
+
+def prbs7(length=127, state=0x7F):
+    return register_bits(7, length, state)
 
 
 def prbs15(length=32767, state=0x7FFF):
-    """Bits of x^15 + x^14 + 1 from a Fibonacci register, oldest first."""
-    if not 0 < state < 1 << 15:
-        raise ValueError("a PRBS15 register needs a nonzero 15-bit state")
-    bits = []
-    for _ in range(length):
-        feedback = ((state >> 14) ^ (state >> 13)) & 1
-        bits.append(state >> 14 & 1)
-        state = (state << 1 | feedback) & 0x7FFF
-    return bits
+    return register_bits(15, length, state)
 
 
 def runs(bits):
