@@ -133,8 +133,8 @@ def bias(folder, header, netlist):
         else:
             probes += [f"vprobe_{name} {name} {name}_load 0", load]
     body = "\n".join([
-        f"vpd pd 0 {released('{vdd}', 0)}", "xreference vdda iref reference_source",
-        "xbias iref pd ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh 0 ricsel_bias", *probes])
+        f"vpd pd 0 {released('{vdd}', 0)}", "xreference vdda iref reference_source", "vvss vss 0 0",
+        *(line for line in wiring(set()) if line.split()[0].lower() == "xbias"), *probes])
     names = list(BIAS_LOADS)
     control = "\n".join([f"tran 10p {RELEASE + WAKE_STOP:g} 0 0.2n",
                          *(f"let {name} = i(vprobe_{name})" for name in names),
@@ -152,9 +152,10 @@ def bias(folder, header, netlist):
 
 # FRONT END
 
+# The bias block makes vpark, which is vdda while vdda is present.
 def awake_supplies(currents):
     return "\n".join([
-        "vvss vss 0 0", "vpdl pdl 0 0", "vpdlb pdlb 0 {vdd}", "vpdh pdh 0 0", "vpdhb pdhb 0 {vddh}",
+        "vvss vss 0 0", "vvpark vpark vdda 0", "vpdl pdl 0 0", "vpdlb pdlb 0 {vdd}", "vpdh pdh 0 0", "vpdhb pdhb 0 {vddh}",
         *(f"i{name} vddh {name} {value:.6g}" for name, value in currents.items() if name != "ibias"),
         f"iibias ibias 0 {currents['ibias']:.6g}"])
 
@@ -260,7 +261,7 @@ def driver_step(folder, header, netlist, currents, levels):
 
 def released_supplies(currents):
     """Power-down nets and bias currents that switch at the release, as the bias block's outputs do."""
-    lines = ["vvss vss 0 0", f"vpdl pdl 0 {released('{vdd}', 0)}", f"vpdlb pdlb 0 {released(0, '{vdd}')}",
+    lines = ["vvss vss 0 0", "vvpark vpark vdda 0", f"vpdl pdl 0 {released('{vdd}', 0)}", f"vpdlb pdlb 0 {released(0, '{vdd}')}",
              f"vpdh pdh 0 {released('{vddh}', 0)}", f"vpdhb pdhb 0 {released(0, '{vddh}')}"]
     lines += [f"i{name} vddh {name} {released(0, format(value, '.6g'))}" for name, value in currents.items() if name != "ibias"]
     if "ibias" in currents:
