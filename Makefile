@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch eye clean
+.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch eye figures clean
 
 all: build
 
@@ -103,6 +103,9 @@ EYE_FIT := build/eye/fit
 eye: build
 	signoff sim signoff/ricsel.toml model --corner tt --out $(EYE_FIT)
 	$(PYTHON) -m ricsel.eye $(EYE_FIT)/spec/model/tt build/eye/model doc
+
+# DATASHEET PICTURES
+figures: eye layout-png
 
 clean:
 	rm -rf build

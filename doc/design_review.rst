@@ -173,8 +173,8 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
        (signoff/pending, rows off_switch_share and tail_flatness).
      - prbs prints off_switch_pct. Rows modulation_within_five_percent and its wide-input twin hold 3.135 to
        3.465 mA at every corner. Runs in CI. The crossings note (Crossings) holds the crossings, run outside CI. With
-       the final driver extracted the modulation leaves 5% at the passives crossings (3.075 and 3.547 mA) while
-       staying inside the specification's 10%, and that case stands in signoff/pending.
+       the final driver extracted the modulation leaves 5% at three crossings (3.073 to 3.545 mA) while staying
+       inside the specification's 10%, and that case stands in signoff/pending.
    * - C2
      - Rise was slower than fall (112 and 74 ps at tt) and the rising crossings came 11 to 22 ps early, because
        the anode-side cascode's current trails its switch at turn-off.
@@ -185,9 +185,9 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
        node dips at each crossing (the note "Driver: rising edge trails and the rising crossings lead").
      - The driver bench's cascode current 20% to 2% time at tt (in that note). prbs prints dcd_ps, held by the rows
        duty_cycle_distortion and its wide-input twin at 10 ps, which stand pending. The locked edge rows and the
-       rows rise_time_budget and fall_time_budget (120 ps) run on the extracted driver in CI; the CI run of
-       2026-12-21 gave 105.2 ps rise and 78.7 ps fall at worst, a gap of up to 29.7 ps and -26.6 ps of duty-cycle
-       distortion.
+       rows rise_time_budget and fall_time_budget (120 ps) run on the extracted driver in CI; the run of
+       ``make test`` at commit d0973ac gave 105.2 ps rise and 78.8 ps fall at worst, a gap of up to 30.6 ps and
+       -26.7 ps of duty-cycle distortion.
    * - C3
      - A keep-alive of a few percent leaves a trail of C over gm at its own current, longer than the anode's time
        constant, so it closes little of the gap; closing it that way costs a 6.3 mA source.
@@ -221,8 +221,8 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
      - The source's gate and cascode gate are decoupled to vddh, and so are the bias tree's and the rail
        amplifier's PMOS gates.
      - The ripple bench (PRBS7, 50 mV at 37 MHz on vddh and 30 mV at 23 MHz on vdda) prints the movement of the
-       settled levels, held by supply_ripple to 100 uA at every corner. Runs in CI. The run of 2026-12-21 gave 63.6
-       to 80.3 uA at tt and ff_hot and 100.5 and 105.6 uA at ss_cold and ss_hot, so the row stands pending with its
+       settled levels, held by supply_ripple to 100 uA at every corner. Runs in CI. The run of ``make test`` at commit
+       d0973ac gave 63.9 to 80.8 uA at tt and ff_hot and 101.7 and 105.9 uA at ss_cold and ss_hot, so the row stands pending with its
        three attempts.
 
 Minor
@@ -258,4 +258,5 @@ Minor
        stands in signoff/pending as switch_drain_stress.
    * - With data low at release, the VCSEL carries the one level while the rail starts.
      - None needed for the rows. The figure is for the datasheet.
-     - wakeup prints the stray charge. The datasheet is not written yet.
+     - wakeup prints the stray charge, 58.7 to 60.2 pC over the corners in the run of ``make test`` at commit
+       d0973ac, which the datasheet states with the advice to hold data high or keep the VCSEL's supply off.

@@ -19,18 +19,20 @@ edge (the original's feed-forward).
             CML, rppd loads          lv pair, hv active-       lv steering pair, hv cascodes,
             50 ohm to vdda           inductor loads            hv PMOS source, dummy R on vddh
                                          ▲ vrail                   ▲ imod, ibias
- iref, pd ──► ricsel_bias ──tail currents, pdl/pdlb, pdh/pdhb──────┘
+ iref, pd ──► ricsel_bias ──tail currents, pdl/pdlb, pdh/pdhb,vpark┘
                   └─ ricsel_rail ── vrail (half-circuit replica, loop on vddh)
 ```
 
 ## Results
 
-All figures come from one run of `make test` on a clean clone (`bash .ci/run`) on 2026-12-21, at commit f39200d.
-The main driver is simulated from its drawn layout, extracted for capacitance only; the input buffer, pre-amplifier,
-rail and bias are schematics with the kit's junction areas and estimated wire loads. "Worst" is the worst value
-over the corners tt, ss_cold, ss_hot and ff_hot, and the next column names where it fell. The run took 46 minutes,
-40 of them in the whole-circuit benches, against the 30 minutes that a CI run aims at. Open rows have their reasons
-and attempts in signoff/pending, which CI prints.
+All figures below come from one run of `make test` on 2026-12-21 at commit d0973ac, which took 27 minutes on 8
+cores, except the two rows of the model, which come from `signoff sim signoff/ricsel.toml model --corner
+tt,ss_cold,ss_hot,ff_hot` at commit 1a39d16 (the run at d0973ac could not run the model bench, whose bias deck
+lacked the new vpark port; the circuits of the two commits are the same). The main driver is simulated from its drawn
+layout, extracted for capacitance only; the input buffer, pre-amplifier, rail and bias are schematics with the
+kit's junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_cold, ss_hot and
+ff_hot, and the next column names where it fell. Open rows have their reasons and attempts in signoff/pending,
+which CI prints. The datasheet gives minimum, typical and maximum of each figure.
 
 Rows of the specification (locked):
 
@@ -38,47 +40,55 @@ Rows of the specification (locked):
 |---|---|---|---|---|---|
 | pattern errors, PRBS7, typical | 0 bits | 0 | tt | driver extracted | met |
 | pattern errors, PRBS7, every corner | 0 bits | 0 | all | driver extracted | met |
-| modulation current | 2.97 to 3.63 mA | 3.170 mA | ss_cold | driver extracted | met |
-| mean VCSEL current | 2.7 to 3.3 mA | 2.897 mA | ss_hot | driver extracted | met |
+| modulation current | 2.97 to 3.63 mA | 3.168 mA | ss_cold | driver extracted | met |
+| mean VCSEL current | 2.7 to 3.3 mA | 2.898 mA | ss_hot | driver extracted | met |
 | rise time, 20-80% | at most 140 ps | 105.2 ps | ss_hot | driver extracted | met |
-| fall time, 80-20% | at most 140 ps | 78.7 ps | ff_hot | driver extracted | met |
+| fall time, 80-20% | at most 140 ps | 78.8 ps | ff_hot | driver extracted | met |
 | wake-up, data high | at most 200 ns | 67.1 ns | ss_hot | driver extracted | met |
 | rail start-up, data low | at most 200 ns | 79.3 ns | ss_hot | driver extracted | met |
 | power-down current | at most 2 uA | 0.025 uA | ff_hot | driver extracted | met |
-| active power | at most 60 mW | 35.3 mW | tt | driver extracted | met |
+| active power | at most 60 mW | 35.2 mW | tt | driver extracted | met |
 | rail loop phase margin | at least 45 deg | 69.2 deg | ff_hot | schematic (no driver in the bench) | met |
-| modulation sigma over 30 mismatch samples (stretch) | at most 3% | 1.00% | tt | driver extracted | met |
-| model agreement | at most 5% | not built | | | open |
+| modulation sigma over 30 mismatch samples (stretch) | at most 3% | 0.87% | tt | driver extracted | met |
+| model agreement on modulation | at most 5% | 0.84% | ff_hot | model against the whole circuit, driver extracted | met |
 | driver alone, modulation | 2.97 to 3.63 mA | 3.028 mA | ss_cold | driver extracted | met |
 
-The drawn driver passes the kit's DRC with no error and matches its schematic in LVS. It takes 194.5 um by
-100.0 um, 19,452 um2 against the 0.02 mm2 budget (the layout note).
+The drawn driver passes the kit's DRC with no error and matches its schematic in LVS. It takes 195.1 um by
+100.0 um, 19,512 um2 against the 0.02 mm2 budget (the layout note).
 
 Rows of the project's own:
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
 | pattern errors at 800 mVppd | 0 bits | 0 | all | driver extracted | met |
-| modulation current at 800 mVppd | 2.97 to 3.63 mA | 3.418 mA | ff_hot | driver extracted | met |
-| modulation within 5%, 400 mVppd | 3.135 to 3.465 mA | 3.170 mA | ss_cold | driver extracted | met |
-| modulation within 5%, 800 mVppd | 3.135 to 3.465 mA | 3.418 mA | ff_hot | driver extracted | met |
+| modulation current at 800 mVppd | 2.97 to 3.63 mA | 3.416 mA | ff_hot | driver extracted | met |
+| modulation within 5%, 400 mVppd | 3.135 to 3.465 mA | 3.168 mA | ss_cold | driver extracted | met |
+| modulation within 5%, 800 mVppd | 3.135 to 3.465 mA | 3.416 mA | ff_hot | driver extracted | met |
 | rise time, edge budget | at most 120 ps | 105.2 ps | ss_hot | driver extracted | met |
-| fall time, edge budget | at most 120 ps | 78.7 ps | ff_hot | driver extracted | met |
-| duty-cycle distortion, 400 mVppd | within 10 ps | -26.6 ps | ss_hot | driver extracted | open |
+| fall time, edge budget | at most 120 ps | 78.8 ps | ff_hot | driver extracted | met |
+| duty-cycle distortion, 400 mVppd | within 10 ps | -26.7 ps | ss_hot | driver extracted | open |
 | duty-cycle distortion, 800 mVppd | within 10 ps | -27.8 ps | ss_hot | driver extracted | open |
 | anode capacitance, VCSEL included | at most 1.70 pF | 1.181 pF | ss_hot | driver extracted | met |
-| mean current of each of 30 mismatch samples, each corner | 2.7 to 3.3 mA | 2.830 mA | ss_hot | driver extracted | met |
-| supply ripple, movement of the settled levels | at most 100 uA | 105.6 uA | ss_hot | driver extracted | open |
+| mean current of each of 30 mismatch samples, each corner | 2.7 to 3.3 mA | 2.853 mA | ss_hot | driver extracted | met |
+| supply ripple, movement of the settled levels | at most 100 uA | 105.9 uA | ss_hot | driver extracted | open |
 | load impedance rise at the top of the swing | above 0 dB | 0.31 dB | ss_cold | driver extracted | met |
 | pre-amplifier load VDS less Vdsat | at least 50 mV | -239 mV | ss_hot | driver extracted | open |
 | modulation tail VDS less Vdsat | at least 50 mV | 82 mV | ss_hot | driver extracted | met |
 | replica output less pre-amplifier common mode | within 15 mV | 0.003 mV | ff_hot | schematic (no driver in the bench) | met |
+| model's own modulation | 2.97 to 3.63 mA | 3.134 mA | ss_cold | model, fitted to the blocks with the driver extracted | met |
+| vddh current, vdda absent from the start | at most 2 uA | 0.599 uA | ff_hot | driver extracted | met |
+| VCSEL current, vdda absent from the start | at most 1 uA | under 0.001 uA | ff_hot | driver extracted | met |
+| vddh current, vdda lost while awake | at most 2 uA | 0.575 uA | ff_hot | driver extracted | met |
+| VCSEL current, vdda lost while awake | at most 1 uA | under 0.001 uA | ss_cold | driver extracted | met |
+| dummy cascode drain to gate once parked without vdda | at most 3.3 V | 2.92 V | ff_hot | driver extracted | met |
 
-The prbs bench also prints the off switch's share of the tail at 400 mVppd, 0.51 to 0.73% at tt, ss_cold and
-ss_hot and 2.19% at ff_hot, against the 0.5% of the plan's budget, and the rise exceeds the fall by 21.6 to 29.7 ps against its 15 ps. Both
-stand in signoff/pending, and so does the modulation at the passives crossings (3.075 and 3.547 mA, outside 5%
-and inside 10%), which the crossings note records. Two planted faults are caught: the rail replica's load drawn with two fingers (by
-replica_tracking) and a via left out on the anode in the layout script (by LVS).
+The prbs bench also prints the off switch's share of the tail at 400 mVppd, 0.50 to 0.72% at tt, ss_cold and
+ss_hot and 2.18% at ff_hot, against the 0.5% of the plan's budget, and the rise exceeds the fall by 21.5 to 30.6 ps
+against its 15 ps. Both stand in signoff/pending, and so do the modulation at three crossings (3.073 to 3.545 mA,
+outside 5% and inside 10%), which the crossings note records, and two stress cases (the rail's release and an lv switch
+drain with vdda lost). Three planted faults are caught: the rail
+replica's load drawn with two fingers (by replica_tracking), the modulation reference in the bias block drawn with
+half its fingers (by the model's own modulation row) and a via left out on the anode in the layout script (by LVS).
 
 ## Ports
 
@@ -102,7 +112,7 @@ bash .ci/run  # installs what the tests use, then builds, runs pytest and signof
 ```
 
 `make sim CORNER=ss_cold` runs the same bench at another corner. `make test` is the test command that CI runs.
-Three more jobs keep their records in doc/, and the last two are long and stay outside CI:
+More jobs keep their records in doc/. All but the first stay outside CI:
 
 | command | what it runs | record |
 |---|---|---|
@@ -110,6 +120,7 @@ Three more jobs keep their records in doc/, and the last two are long and stay o
 | `make crossings JOBS=2` | each block's shortest bench at nine crossings of the specification's ranges | the crossings note, doc/crossings |
 | `make -j 2 mismatch JOBS=2` | match at 300 fixed-seed samples at ss_hot and at ff_hot | the mismatch note, doc/mismatch |
 | `make eye` | the Verilog-A model, fitted at tt, on a whole PRBS15 and on the wake-up bench | the model note, doc/eye.png and doc/wakeup.png |
+| `make figures` | `make eye` and the layout's picture, the datasheet's three pictures | the datasheet |
 
 ## Tools
 
@@ -131,5 +142,9 @@ Three more jobs keep their records in doc/, and the last two are long and stay o
 | ricsel | Python: the PRBS stimulus generator, the waveform measures, the model's fit-and-compare bench and its pictures |
 | signoff | the two configurations (the whole macro, and the drawn driver alone), their locked limits and the pending list |
 | crossings | the configuration of the crossings, which CI does not run |
-| tests | pytest tests of the Python and of the bench's tail probe, whose waveforms tests/waveforms.py makes, and the planted faults in tests/faults |
-| doc | the design review, the layout, crossings, mismatch and model notes, and the notes on design failures |
+| tests | pytest tests of the Python and of the bench's tail probe, and the planted faults in tests/faults |
+| doc | the datasheet, the design review, the layout, crossings, mismatch and model notes, and the notes on design failures |
+
+The tests build most of their waveforms in tests/waveforms.py. The one input file that the project writes for them,
+a tanh table with a known fit, is in tests/cases, and nothing is taken from elsewhere, so there is no
+tests/fixtures.

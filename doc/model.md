@@ -76,15 +76,15 @@ prints every fitted parameter in readable units.
 
 The bench takes about 2 CPU minutes a corner (7.4 to 8.8 CPU minutes for the four corners of the runs made here), of which the whole circuit takes about 75 s at tt.
 
-Agreement from `signoff sim signoff/ricsel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out /work/runs/model/final`
-at commit 02628b4 (model against the whole circuit with the driver extracted):
+Agreement from `signoff sim signoff/ricsel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 4` at commit 1a39d16
+(model against the whole circuit with the driver extracted):
 
 | corner | model imod | transistors imod | error | model imean | transistors imean |
 |---|---|---|---|---|---|
-| tt | 3.291 mA | 3.301 mA | 0.30% | 2.967 mA | 2.960 mA |
-| ss_cold | 3.136 mA | 3.153 mA | 0.52% | 2.945 mA | 2.938 mA |
-| ss_hot | 3.151 mA | 3.157 mA | 0.19% | 2.873 mA | 2.875 mA |
-| ff_hot | 3.257 mA | 3.286 mA | 0.87% | 2.975 mA | 2.964 mA |
+| tt | 3.289 mA | 3.297 mA | 0.26% | 2.967 mA | 2.960 mA |
+| ss_cold | 3.134 mA | 3.149 mA | 0.48% | 2.945 mA | 2.938 mA |
+| ss_hot | 3.149 mA | 3.155 mA | 0.18% | 2.873 mA | 2.875 mA |
+| ff_hot | 3.255 mA | 3.282 mA | 0.84% | 2.975 mA | 2.965 mA |
 
 The fitted parameters of the same run:
 
@@ -98,21 +98,21 @@ The fitted parameters of the same run:
 | input stage pole, ps | 39.2 | 45.31 | 38.74 | 33.89 |
 | pre-amplifier pole, ps | 35.53 | 34.5 | 44.61 | 38.19 |
 | anode, fF | 246.7 | 294.6 | 330.2 | 230 |
-| feed-forward, mA | 0.3519 | 0.3539 | 0.3277 | 0.3074 |
-| feed-forward decay, ps | 635.2 | 659.9 | 661.8 | 559.8 |
-| bias section, ns | 5.533 | 6.823 | 8.637 | 5.493 |
-| source section, ns | 7.781 | 9.008 | 8.966 | 8.148 |
-| tail section, ns | 6.516 | 5.783 | 6.731 | 8.246 |
+| feed-forward, mA | 0.3518 | 0.3538 | 0.3276 | 0.3073 |
+| feed-forward decay, ps | 635.5 | 660.2 | 662 | 560.1 |
+| bias section, ns | 5.514 | 6.82 | 8.63 | 5.428 |
+| source section, ns | 7.781 | 9.009 | 8.966 | 8.149 |
+| tail section, ns | 6.517 | 5.784 | 6.731 | 8.247 |
 | rail section, ns | 4.875 | 5.592 | 5.794 | 4.341 |
 | rail threshold, % | 94.88 | 93.64 | 89.91 | 92.07 |
 
 The locked row model_agreement holds the error to 5%, and the row model_modulation holds the model's modulation to
 the specification's 2.97 to 3.63 mA. The planted fault tests/faults/bias_modulation_reference_fingers.patch draws the
 bias block's modulation reference with the master's eight fingers, halving imod_ref. Applied to a copy of the
-project, it moved the model's modulation to 1.752 mA at tt, 1.636 mA at ss_cold, 1.676 mA at ss_hot and 1.795 mA
-at ff_hot (`signoff sim signoff/ricsel.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2 --out
-/work/runs/model/fault/run` in the patched copy), so model_modulation fails at every corner, while the model still
-followed the transistors within 1.02%.
+project at commit 1a39d16, it moved the model's modulation to 1.750 mA at tt and 1.794 mA at ff_hot
+(`signoff sim signoff/ricsel.toml model --corner tt,ff_hot -j 2` in the patched copy), so model_modulation fails
+there, while the model still followed the transistors within 0.98%. Before the park level was added to the bias
+block, the same check at all four corners gave 1.636 to 1.795 mA. CI runs the fault at every corner.
 
 ## What the model leaves out
 

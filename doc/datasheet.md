@@ -1,0 +1,174 @@
+# RICSEL datasheet
+
+RICSEL is one channel of VCSEL driver for the illuminator of a time-of-flight depth sensor, in IHP SG13G2. It takes
+CML data at 3.125 Gb/s on the 1.2 V core and drives a common-cathode VCSEL from 3.3 V with 3.3 mApp of modulation on
+a 3.0 mA mean. A power-down pin puts the whole macro to sleep between frames, where it draws at most 25 nA. Nothing is
+trimmed.
+
+## Block diagram
+
+```
+ inp,inn ──► ricsel_inbuf ──bp,bn──► ricsel_preamp ──sp,sn──► ricsel_driver ──► out (VCSEL anode)
+            CML, rppd loads          lv pair, hv active-       lv steering pair, hv cascodes,
+            50 ohm to vdda           inductor loads            hv PMOS source, dummy R on vddh
+                                         ▲ vrail                   ▲ imod, ibias
+ iref, pd ──► ricsel_bias ──tail currents, pdl/pdlb, pdh/pdhb,vpark┘
+                  └─ ricsel_rail ── vrail (half-circuit replica, loop on vddh)
+```
+
+The input buffer terminates each pin in 50 ohm to vdda and buffers the data on resistor loads. The pre-amplifier
+follows it with hv source-follower loads whose gate resistors tie to vrail, a rail near 2.2 V that a scaled replica of
+the pre-amplifier's half circuit regulates from vddh. Those loads behave as active inductors and set the edge rate
+into the driver. The driver steers a 3.3 mA tail either out of the anode (a zero) or out of a dummy resistor on vddh (a
+one), under hv NMOS cascodes, while a cascoded hv PMOS source delivers 4.6 mA into the anode. A small cross-coupled
+pair on the steering inputs widens their settled swing, and twelve of the source's fingers, coupled to the dummy side,
+push extra current into the anode at each rising edge. The bias block mirrors the 50 uA reference into 200 uA
+references for the driver, runs the power-down logic and shifts it to vddh.
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| inp, inn | input | vdda | CML data, 50 ohm to vdda on each pin, 400 to 800 mVppd; inp above inn lights the VCSEL |
+| pd | input | vdda | power-down, asserted high |
+| iref | input | vdda | 50 uA reference current, sunk by the macro; cut in power-down |
+| out | output | vddh | VCSEL anode; the cathode goes to vss |
+| vdda | supply | | 1.2 V core |
+| vddh | supply | | 3.3 V driver and rail supply |
+| vss | ground | | |
+
+## Operating conditions
+
+| quantity | minimum | typical | maximum |
+|---|---|---|---|
+| vdda | 1.14 V | 1.2 V | 1.26 V |
+| vddh | 3.135 V | 3.3 V | 3.465 V |
+| temperature | -20 C | 27 C | 85 C |
+| input swing at the pins, differential | 400 mVppd | | 800 mVppd |
+| input common mode | | vdda | |
+| data rate | | 3.125 Gb/s | |
+| reference current iref | | 50 uA | |
+| VCSEL | 2.2 V forward drop, 50 ohm in series, 850 fF at the anode | | |
+
+## Electrical characteristics
+
+Runs: A is `make test` at commit d0973ac (2026-12-21), whose signoff run of signoff/ricsel.toml and
+signoff/ricsel_driver.toml covers the corners tt, ss_cold, ss_hot and ff_hot. B is `signoff sim signoff/ricsel.toml
+model --corner tt,ss_cold,ss_hot,ff_hot` at commit 1a39d16, the same circuits. "Extracted" means the whole circuit
+with the driver simulated from its drawn layout (capacitance only) and the other blocks as schematics with junction
+areas and estimated wire loads. Typical is tt; minimum and maximum are taken over the four corners. The input
+swing is 400 mVppd at the pins unless a row says otherwise.
+
+| quantity | condition | minimum | typical | maximum | unit | run, netlist |
+|---|---|---|---|---|---|---|
+| pattern errors | PRBS7, 400 and 800 mVppd | 0 | 0 | 0 | bits | A, extracted |
+| modulation current | PRBS7, 400 mVppd | 3.167 | 3.313 | 3.313 | mA | A, extracted |
+| modulation current | PRBS7, 800 mVppd | 3.194 | 3.351 | 3.415 | mA | A, extracted |
+| mean VCSEL current | PRBS7, 400 mVppd | 2.898 | 2.986 | 2.990 | mA | A, extracted |
+| mean VCSEL current | PRBS7, 800 mVppd | 2.886 | 2.974 | 2.980 | mA | A, extracted |
+| rise time, 20-80% | PRBS7, after the longest runs | 94.3 | 94.3 | 105.2 | ps | A, extracted |
+| fall time, 80-20% | PRBS7, after the longest runs | 66.8 | 68.8 | 78.8 | ps | A, extracted |
+| duty-cycle distortion | mean rising less mean falling crossing | -26.7 | -23.0 | -17.8 | ps | A, extracted |
+| active power | vdda and vddh, PRBS7, VCSEL included | 32.3 | 35.2 | 38.1 | mW | A, extracted |
+| wake-up | from pd release, data high, to within 5% | 49.9 | 55.0 | 67.1 | ns | A, extracted |
+| rail start-up | from pd release, data low, to within 5% | 52.7 | 64.8 | 79.3 | ns | A, extracted |
+| stray charge at release | data low, charge above the zero level | 58.7 | 60.2 | 60.2 | pC | A, extracted |
+| power-down current | vdda and vddh, pd high | 0.004 | 0.005 | 0.025 | uA | A, extracted |
+| supply ripple | movement of the settled levels, 50 mV on vddh and 30 mV on vdda | 63.9 | 80.8 | 105.9 | uApp | A, extracted |
+| anode capacitance | VCSEL's 850 fF included, at 1 GHz | 1.080 | 1.096 | 1.181 | pF | A, extracted |
+| rail loop phase margin | | 69.2 | 69.9 | 74.4 | deg | A, schematic |
+| vrail | | 2.20 | 2.21 | 2.28 | V | A, schematic |
+| pre-amplifier bandwidth | loaded by the driver | 3.57 | 4.48 | 4.61 | GHz | A, extracted |
+| modulation sigma over mismatch | 30 fixed-seed samples, tt | | 0.87 | | % | A, extracted |
+| mean current over mismatch | 30 fixed-seed samples at each corner | 2.853 | | 3.005 | mA | A, extracted |
+| driver alone, modulation | sp and sn from a source at the balanced level | 3.028 | 3.221 | 3.352 | mA | A, extracted |
+| vddh current, vdda absent | from the start, and after vdda was lost awake | 0.275 | 0.402 to 0.421 | 0.599 | uA | A, extracted |
+| VCSEL current, vdda absent | as above | | | 0.001 | uA | A, extracted |
+| model against transistors | modulation, match pattern | 0.18 | 0.26 | 0.84 | % | B, model and extracted |
+| model's modulation | match pattern | 3.134 | 3.289 | 3.289 | mA | B, model |
+| driver area | | | 19,512 | | um2 | A, layout |
+
+Every row of the specification is met at every corner, with the model's agreement included. The macro's whole
+record at each corner is in the README's results, and nine crossings of the specification's ranges are in the
+crossings note.
+
+## Power-down and wake-up
+
+pd is asserted high and comes from a driver that swings to vdda. While it is high, every tail is cut by an hv
+footer, the lv mirror gates park to vss, the PMOS source's gate parks to vddh, vrail parks to vss, and vcn and vcp
+park to vpark, which the bias block holds at vdda while vdda is present. The reference pin is cut, so the 50 uA source only needs compliance to sit at vdda. The macro then draws
+at most 0.025 uA from both supplies together at ff_hot.
+
+At release the bias tree starts first and the driver's mirror gates follow it, so the VCSEL current with data held
+high settles within 5% of its final value in 67.1 ns at the slowest corner. With data held low the pre-amplifier
+holds sp and sn low until vrail is up, neither switch of the steering pair conducts, and the VCSEL carries the PMOS
+source's one level for the first tens of nanoseconds. That light is the stray charge of the table (58.7 to
+60.2 pC above the final zero level), and the current then settles at the zero level within 79.3 ns at worst
+(ss_hot). A system
+that must not emit before a frame should hold data high or keep the VCSEL's own supply off until the wake-up has
+passed. At assertion the PMOS source parks on pdh, and pdl, which cuts the modulation tail, is taken from pdh, so
+the source parks first and the VCSEL does not rise above the one level while the macro falls asleep.
+
+With vddh present and vdda absent the level shifter falls into power-down, whether vdda never came or was lost while
+awake. vpark then comes from a ladder on vddh at 0.55 to 0.69 V, so the dummy cascode holds at most 2.92 V from
+drain to gate once parked, and vddh draws at most 0.60 uA while the VCSEL carries under a nanoampere (bench
+sequence). In the 1.2 to 2.5 us between the loss of vdda and the park, the dummy cascode reaches 3.33 V at ff_hot,
+and with vdda lost the dummy side's lv switch drain stays at up to 1.66 V (below, unmet).
+
+## Input range and reference
+
+The input is CML at vdda common mode, 50 ohm to vdda on each pin. The rows hold from 400 to 800 mVppd at the pins,
+which a 50 ohm source swinging 200 to 400 mV each way open circuit delivers. Below 400 mVppd the steering pair no
+longer switches the whole tail and the modulation falls. iref is 50 uA sunk by the macro from vdda; the modulation
+and the source current are ratios of it, so its error moves both one to one.
+
+## Changes from the original
+
+RICSEL follows the published 0.11 um CMOS driver "A 4-channel 3.125-Gb/s/ch common-cathode VCSEL diode driver array
+in 0.11-um CMOS" (Hong and Park, translated title), with four changes.
+
+| change | why |
+|---|---|
+| Common-cathode load fed from one source on 3.3 V | The original fed its common-cathode VCSEL from a PMOS bias source and an NMOS-steered modulation source. Here one cascoded hv PMOS source on vddh gives the whole one level, 4.6 mA, since the anode peaks at 2.43 V, above the 1.2 V core, and needs 0.70 V of headroom under the lowest vddh. |
+| Shunt steering under hv cascodes | The PMOS source is constant, and the steering pair takes the modulation out of the anode for a zero or out of the dummy for a one, so no switch sits in the source's path at 3.3 V. The cascodes keep vddh and the anode off the lv switches, and the dummy near 50 ohm swings like the anode so both cascodes kick their shared gate alike. |
+| Thick-oxide active-inductor loads on a raised rail | The technique of the original. Its gate resistors tie to vrail near 2.2 V, above thin oxide's rating, so the loads are hv devices, and a scaled replica of the pre-amplifier's half circuit regulates vrail from vddh over corners. |
+| No equalizer | The original's equalizer widened the bandwidth of its input buffer. The benches feed the pins through 50 ohm with 30 ps edges and no lossy line, and the pre-amplifier's peaking alone meets the edge rows, so the input buffer is a plain resistor-loaded pair. A lossy line ahead of the pins needs its own equalization. |
+
+## Unmet figures
+
+These figures stand open in signoff/pending, each with its best figure and the attempts made.
+
+| figure | target | best and worst | reason |
+|---|---|---|---|
+| duty-cycle distortion | within 10 ps | -17.8 ps (ff_hot) to -27.8 ps (ss_hot, 800 mVppd) | the tail node dips at each crossing and its capacitance starves both switches there; three attempts moved it by at most 4 ps |
+| rise to fall gap | within 15 ps | 21.5 to 30.6 ps | as duty-cycle distortion, while rise and fall each stay within 120 ps |
+| supply ripple | at most 100 uApp | 63.9 uA (ff_hot) to 105.9 uA (ss_hot) | at vddh 3.135 V the PMOS source sits at the edge of triode and rejects vddh least; three attempts of decoupling to vddh |
+| pre-amplifier load headroom | at least 50 mV | -154 to -239 mV | the hv loads run in triode at the top of the swing, as in the original; what they must keep, a rising impedance, is held (0.31 dB at least) |
+| off switch share | at most 0.5% of the tail | 0.50 to 2.18% (ff_hot) | the smallest sp/sn swing at ff_hot; modulation still meets 5% at every corner |
+| tail flatness | within 3% over its drain range | about 5.5% per 100 mV | the lv tail; an hv tail held 2.6% but does not fit the driver's area as drawn |
+| modulation within 5% at the crossings | 3.135 to 3.465 mA | 3.073 to 3.545 mA | the tail's slope and the off switch at three passives crossings, inside the specification's 10% |
+| rail release stress | hv device at most vddh | 3.513 V, 48 mV over vddh for about 1 ns at ff_hot | the pre-amplifier outputs pull vrail below vss about 20 ns after release |
+| lv switch drain with vdda lost | at most 1.5 V | up to 1.66 V (ss_cold) | the dummy-side switch drain is left charged when vdda falls while awake |
+
+## Layout
+
+The driver is drawn by layout/ricsel_driver.py with the kit's PCells and extracted for capacitance only. It takes 195.1 um by 100.0 um, 19,512 um2 against the 0.02 mm2 budget, passes the kit's DRC with no error and matches its schematic in LVS (run A).
+
+![ricsel_driver, capacitor plates hidden](layout.png)
+
+## Model
+
+The Verilog-A model (model/ricsel.va, the model note) holds the input stage and pre-amplifier as limiting gains with
+their poles, the steering pair as a tanh of sp less sn, the PMOS source, the feed-forward and the anode, and the
+wake-up as the settling of the bias, the mirrors and the rail. Every parameter is fitted at the corner from block
+simulations, and its modulation agrees with the transistors within 0.84% (run B). It runs a whole PRBS15 eye and
+the wake-up, which the transistors cannot run in CI time.
+
+![Eye of the model, PRBS15 at tt](eye.png)
+
+![Wake-up of the model at tt, data high and data low](wakeup.png)
+
+The three pictures are made by `make figures` (ricsel/eye.py for the model's eye and wake-up, layout/render.py for
+the layout). The model leaves out the rise-to-fall asymmetry, the duty-cycle distortion, supply ripple, noise and
+mismatch, so the eye is more symmetric than the transistors' and the transistors' figures above are the ones that
+count.
