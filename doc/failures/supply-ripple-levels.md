@@ -28,3 +28,11 @@ The driver of commit 2afffae missed the row again, by up to 161 uA at ss_hot. At
 where its VDS at the edge of triode leaves it the least rejection. vdda ripple also reaches the levels more than
 with the first driver (88.7 against 26 uA alone, driver 2afffae at tt and f5502c9 at ss_hot), and where in the driver
 it enters has not been traced.
+
+We split the final driver's ss_hot figure by supply, with the run of `make test` at commit d0973ac (driver
+extracted) rerun with one sine source made constant at a time. vddh ripple alone moves the one level 103.6 uA and
+the zero level 72.7 uA, vdda ripple alone 59.0 and 68.1 uA, and both together 105.9 and 42.5 uA. The miss is
+therefore vddh reaching the one level. With the source's gate and vcp both following vddh, what is left is the
+output resistance of the source and its cascode at the one level, about 500 ohm from 100 uA for 50 mV, which says
+that the cascode too runs near triode with 0.70 V for both devices at vddh 3.135 V. A wider cascode, with its drain
+counted against the anode's 1.70 pF, is the next thing to try; it was not tried, since the driver is drawn.
