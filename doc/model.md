@@ -128,15 +128,15 @@ block, the same check at all four corners gave 1.636 to 1.795 mA. CI runs the fa
 `make eye` fits the model at tt with the same bench, then runs the model alone on a whole PRBS15 (32767 bits at
 320 ps, from python3 -m ricsel.prbs) and on benches/wakeup.sp, and writes doc/eye.png and doc/wakeup.png with the
 command named in each. Both come from the model and not from the transistors. The pictures below come from
-`make eye`, whose fit at tt gave exactly the parameters of the table above.
+`make eye` at commit 1a39d16, whose fit at tt gave exactly the parameters of the table above.
 
-On the wake-up bench at tt the model (printed by `make eye`) gives these figures, against the transistors with the
-driver extracted from `signoff sim signoff/ricsel.toml wakeup --corner tt -j 1 --out /work/runs/model/wakeup_tt`:
+On the wake-up bench at tt the model (printed by `make eye` at commit 1a39d16) gives these figures, against the
+transistors with the driver extracted from the run of `make test` at commit d0973ac:
 
 | figure | model | transistors |
 |---|---|---|
-| wake_ns, data high | 52.1 ns | 55.0 ns |
-| wake_low_ns, data low | 58.8 ns | 64.9 ns |
+| wake_ns, data high | 51.9 ns | 55.0 ns |
+| wake_low_ns, data low | 58.7 ns | 64.8 ns |
 | charge above the zero level with data low | 32 pC | 60 pC |
 
 With data low the model follows the data-high current until about 35 ns after release and then falls to the zero
