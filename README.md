@@ -25,14 +25,12 @@ edge (the original's feed-forward).
 
 ## Results
 
-All figures below come from one run of `make test` on 2026-12-21 at commit d0973ac, which took 27 minutes on 8
-cores, except the two rows of the model, which come from `signoff sim signoff/ricsel.toml model --corner
-tt,ss_cold,ss_hot,ff_hot` at commit 1a39d16 (the run at d0973ac could not run the model bench, whose bias deck
-lacked the new vpark port; the circuits of the two commits are the same). The main driver is simulated from its drawn
-layout, extracted for capacitance only; the input buffer, pre-amplifier, rail and bias are schematics with the
-kit's junction areas and estimated wire loads. "Worst" is the worst value over the corners tt, ss_cold, ss_hot and
-ff_hot, and the next column names where it fell. Open rows have their reasons and attempts in signoff/pending,
-which CI prints. The datasheet gives minimum, typical and maximum of each figure.
+All figures below come from one run of `bash .ci/run` on a clean clone on 2026-12-21 at commit a10dee9, which took
+26 minutes on 8 cores. The main driver is simulated from its drawn layout, extracted for capacitance only; the input
+buffer, pre-amplifier, rail and bias are schematics with the kit's junction areas and estimated wire loads. "Worst"
+is the worst value over the corners tt, ss_cold, ss_hot and ff_hot, and the next column names where it fell. Open
+rows have their reasons and attempts in signoff/pending, which CI prints. The datasheet gives minimum, typical and
+maximum of each figure.
 
 Rows of the specification (locked):
 

@@ -52,12 +52,11 @@ references for the driver, runs the power-down logic and shifts it to vddh.
 
 ## Electrical characteristics
 
-Runs: A is `make test` at commit d0973ac (2026-12-21), whose signoff run of signoff/ricsel.toml and
-signoff/ricsel_driver.toml covers the corners tt, ss_cold, ss_hot and ff_hot. B is `signoff sim signoff/ricsel.toml
-model --corner tt,ss_cold,ss_hot,ff_hot` at commit 1a39d16, the same circuits. "Extracted" means the whole circuit
+Runs: A is `bash .ci/run` on a clean clone at commit a10dee9 (2026-12-21), whose signoff runs of signoff/ricsel.toml
+and signoff/ricsel_driver.toml cover the corners tt, ss_cold, ss_hot and ff_hot. "Extracted" means the whole circuit
 with the driver simulated from its drawn layout (capacitance only) and the other blocks as schematics with junction
-areas and estimated wire loads. Typical is tt; minimum and maximum are taken over the four corners. The input
-swing is 400 mVppd at the pins unless a row says otherwise.
+areas and estimated wire loads. Typical is tt; minimum and maximum are taken over the four corners. The input swing
+is 400 mVppd at the pins unless a row says otherwise.
 
 | quantity | condition | minimum | typical | maximum | unit | run, netlist |
 |---|---|---|---|---|---|---|
@@ -84,8 +83,8 @@ swing is 400 mVppd at the pins unless a row says otherwise.
 | driver alone, modulation | sp and sn from a source at the balanced level | 3.028 | 3.221 | 3.352 | mA | A, extracted |
 | vddh current, vdda absent | from the start, and after vdda was lost awake | 0.275 | 0.402 to 0.421 | 0.599 | uA | A, extracted |
 | VCSEL current, vdda absent | as above | | | 0.001 | uA | A, extracted |
-| model against transistors | modulation, match pattern | 0.18 | 0.26 | 0.84 | % | B, model and extracted |
-| model's modulation | match pattern | 3.134 | 3.289 | 3.289 | mA | B, model |
+| model against transistors | modulation, match pattern | 0.18 | 0.26 | 0.84 | % | A, model and extracted |
+| model's modulation | match pattern | 3.134 | 3.289 | 3.289 | mA | A, model |
 | driver area | | | 19,512 | | um2 | A, layout |
 
 Every row of the specification is met at every corner, with the model's agreement included. The macro's whole
@@ -161,7 +160,7 @@ The driver is drawn by layout/ricsel_driver.py with the kit's PCells and extract
 The Verilog-A model (model/ricsel.va, the model note) holds the input stage and pre-amplifier as limiting gains with
 their poles, the steering pair as a tanh of sp less sn, the PMOS source, the feed-forward and the anode, and the
 wake-up as the settling of the bias, the mirrors and the rail. Every parameter is fitted at the corner from block
-simulations, and its modulation agrees with the transistors within 0.84% (run B). It runs a whole PRBS15 eye and
+simulations, and its modulation agrees with the transistors within 0.84% (run A). It runs a whole PRBS15 eye and
 the wake-up, which the transistors cannot run in CI time.
 
 ![Eye of the model, PRBS15 at tt](eye.png)
