@@ -204,9 +204,10 @@ supply-ripple run added C7. Every case was accepted, and no limit of the specifi
        sample 13 to 14% off at the worst corner.
      - Source within 2% over corners, modulation within 5%, extraction 0.5%, leaving 3.7% for 2.1 sigma, so the
        source chain's sigma is at most 1.0%.
-     - mean_current_mismatch at every corner (30 samples), in CI: 2.830 mA at worst in the run of 2026-12-21.
-       ``make mismatch`` runs match at 300 samples at ss_hot and ff_hot outside CI; the note "Mismatch at 300
-       samples" records its one run.
+     - mean_current_mismatch at every corner (30 samples), in CI: 2.853 mA at worst in the clean-clone run at
+       commit a10dee9. ``make mismatch`` runs match at 300 samples at ss_hot and ff_hot outside CI; the note
+       "Mismatch at 300 samples" records its run on the extracted driver (2.816 mA at worst, source chain sigma
+       0.53% at most).
    * - C6
      - The loads run below saturation at the top of the swing (-244 mV of VDS less Vdsat at ss_hot), and nothing
        showed that they still act as inductors there.
