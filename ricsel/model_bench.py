@@ -319,6 +319,8 @@ def modulation(run, stimulus):
     figures, problem = pattern(time, columns["ivcsel"], bits, period, first)
     if problem or "imod_ma" not in figures:
         raise BenchError(f"the pattern in {run} was not measured: {problem or 'no modulation'}")
+    if figures["pattern_errors"]:
+        raise BenchError(f"the current in {run} misses {figures['pattern_errors']} bits of the pattern")
     return figures
 
 

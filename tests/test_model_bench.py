@@ -61,15 +61,28 @@ def test_garbled_waveform_fails(tmp_path):
         model_bench.modulation(tmp_path, model_bench.ROOT / "benches/stimulus/match.inc")
 
 
-def test_modulation_of_a_square_current(tmp_path):
+def write_square_current(folder, flipped=None):
     period, first, bits = model_bench.read_stimulus(model_bench.ROOT / "benches/stimulus/match.inc")
+    if flipped is not None:
+        bits = list(bits)
+        bits[flipped] = 1 - bits[flipped]
     time = numpy.arange(0, first + (len(bits) + 8) * period, 5e-12)
     index = numpy.clip(((time - first) // period).astype(int), 0, len(bits) - 1)
     level = numpy.where(numpy.array(bits)[index] == 1, 4.65e-3, 1.35e-3)
     level = numpy.convolve(level, numpy.ones(12) / 12, mode="same")  # 60 ps edges
     lines = ["time ivcsel"] + [f"{t:.6e} {i:.6e}" for t, i in zip(time, level)]
-    (tmp_path / "match_wave.txt").write_text("\n".join(lines) + "\n")
+    (folder / "match_wave.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_modulation_of_a_square_current(tmp_path):
+    write_square_current(tmp_path)
     assert model_bench.modulation(tmp_path, model_bench.ROOT / "benches/stimulus/match.inc")["imod_ma"] == pytest.approx(3.3, abs=1e-3)
+
+
+def test_current_that_misses_a_bit_fails(tmp_path):
+    write_square_current(tmp_path, flipped=7)
+    with pytest.raises(model_bench.BenchError, match="misses 1 bits"):
+        model_bench.modulation(tmp_path, model_bench.ROOT / "benches/stimulus/match.inc")
 
 
 def test_simulation_error_fails(tmp_path):
