@@ -76,6 +76,7 @@ Rows of the project's own:
 | model's own modulation | 2.97 to 3.63 mA | 3.134 mA | ss_cold | model, fitted to the blocks with the driver extracted | met |
 | vddh current, vdda absent from the start | at most 2 uA | 0.599 uA | ff_hot | driver extracted | met |
 | VCSEL current, vdda absent from the start | at most 1 uA | under 0.001 uA | ff_hot | driver extracted | met |
+| VCSEL current before vdda is lost, data high | 4.185 to 5.115 mA | 4.403 mA | ss_hot | driver extracted | met |
 | vddh current, vdda lost while awake | at most 2 uA | 0.575 uA | ff_hot | driver extracted | met |
 | VCSEL current, vdda lost while awake | at most 1 uA | under 0.001 uA | ss_cold | driver extracted | met |
 | dummy cascode drain to gate once parked without vdda | at most 3.3 V | 2.92 V | ff_hot | driver extracted | met |
