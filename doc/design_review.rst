@@ -250,10 +250,10 @@ Minor
        driver's feed-forward shield and the rail's bias cascode, whose gates sat on vdda over drains parked to vddh,
        take vpark too.
      - The sequence bench, with vdda absent from the start and vdda lost while awake, holds vddh to 2 uA, the VCSEL
-       to 1 uA and the dummy cascode's drain to gate voltage once parked to 3.3 V (five rows of the project's own).
-       Runs in CI at every corner. Its run on 2026-12-21 with the driver extracted
-       (``signoff sim signoff/ricsel.toml sequence --corner tt,ss_cold,ss_hot,ff_hot -j 2``) met all five, with
-       2.92 V and 0.60 uA at worst (ff_hot). The 1.2 to 2.5 us between the loss of vdda and the park is not held by
+       to 1 uA and the dummy cascode's drain to gate voltage once parked to 3.3 V (five rows of the project's own),
+       and a sixth row holds the macro at the one level before vdda is lost. Runs in CI at every corner. The
+       clean-clone CI run at commit a10dee9, with the driver extracted, met the five, with 2.92 V and 0.60 uA at
+       worst (ff_hot), and printed 4.40 to 4.58 mA before the loss, which the sixth row, added after it, holds. The 1.2 to 2.5 us between the loss of vdda and the park is not held by
        a row: the dummy cascode reaches 3.33 V there at ff_hot (cascode_stress_unparked_v). With vdda lost the
        dummy side's lv switch drain stays at up to 1.66 V (ss_cold, switch_drain_v), over the lv stress budget, and
        stands in signoff/pending as switch_drain_stress.
