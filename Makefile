@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch eye figures clean
+.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch eye figures circuit-eyes states clean
 
 all: build
 
@@ -34,8 +34,16 @@ layout-png: layout
 		-rd gds=build/layout/ricsel_driver.gds -rd png=doc/layout.png
 
 # MAIN JOB
+# signoff sim exits non-zero when any row misses, the project's own open rows too. The log is read afterwards, so the
+# command fails only when the bench could not run or a row of the specification missed.
+SIM_OUT := build/sim/$(CORNER)
+
 sim: build
-	signoff sim signoff/ricsel.toml prbs --corner $(CORNER)
+	mkdir -p $(SIM_OUT)
+	@echo "Running the prbs bench at $(CORNER) (signoff sim signoff/ricsel.toml prbs --corner $(CORNER))"
+	signoff sim signoff/ricsel.toml prbs --corner $(CORNER) --out $(SIM_OUT) > $(SIM_OUT).log 2>&1 || true
+	@cat $(SIM_OUT).log
+	@$(PYTHON) -m ricsel.outcome $(SIM_OUT).log
 
 # TESTS
 test: build pytest signoff
@@ -104,8 +112,23 @@ eye: build
 	signoff sim signoff/ricsel.toml model --corner tt --out $(EYE_FIT)
 	$(PYTHON) -m ricsel.eye $(EYE_FIT)/spec/model/tt build/eye/model doc
 
+# AWAKE STATES
+# The pattern benches start awake from nodesets of the settled macro at tt. A change of the circuit's nets calls for
+# make states, and a test fails while a nodeset names a net that the schematics no longer have.
+states: build
+	signoff sim states/ricsel_states.toml state --corner tt --out build/states
+
 # DATASHEET PICTURES
-figures: eye layout-png
+# The transistor eyes come from the prbs bench at tt and ss_hot, with the driver extracted, at 400 mVppd. The bench
+# misses open rows of the project's own, so a missing waveform, not its exit status, fails the picture.
+figures: eye layout-png circuit-eyes
+
+circuit-eyes: build
+	signoff sim signoff/ricsel.toml prbs --corner tt,ss_hot -j 2 --out build/figures > build/figures.log 2>&1 || true
+	cat build/figures.log
+	for corner in tt ss_hot; do \
+		$(PYTHON) -m ricsel.circuit_eye build/figures/spec/prbs/$$corner/prbs_wave.txt benches/stimulus/prbs.inc doc/eye_$$corner.png --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -12,8 +12,11 @@ xsource data inp inn input_source
 xreference vdda iref reference_source
 xvcsel out vcsel
 
-* Released at {release} with a 100 ps edge, swinging to the corner's vdda.
-vpd pd 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+* AWAKE FROM THE START
+* The operating point is taken with pd low. The nodesets, from the settled macro, lead the solver past the level
+* shifter's half-way state; the wake-up itself is the wakeup bench's.
+.include states/ricsel.inc
+vpd pd 0 0
 xdut inp inn pd iref out vdda vddh 0 ricsel
 
 * TAIL PROBE
@@ -25,7 +28,7 @@ eprobe_drain probe_drain 0 xdut.xdriver.tail 0 1
 eprobe_source probe_source 0 xdut.xdriver.tail_s 0 1
 xtail_probe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=9.9u l=0.8u ng=1
 
-.save i(v.xvcsel.vjunction) i(vvdda) i(vvddh) v(xdut.sp) v(xdut.sn) v(xdut.xdriver.tail) v(xdut.xdriver.dummy) v(vddh) v(probe_gate)
+.save i(v.xvcsel.vjunction) i(vvdda) i(vvddh) v(inp) v(inn) v(xdut.sp) v(xdut.sn) v(xdut.xdriver.tail) v(xdut.xdriver.dummy) v(vddh) v(probe_gate)
 .save @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vds] @n.xdut.xpreamp.xmlp.nsg13_hv_nmos[vdss]
 .save @n.xdut.xpreamp.xmln.nsg13_hv_nmos[vds] @n.xdut.xpreamp.xmln.nsg13_hv_nmos[vdss]
 .save @n.xtail_probe.nsg13_lv_nmos[vds] @n.xtail_probe.nsg13_lv_nmos[vdss]
@@ -42,12 +45,13 @@ xtail_probe probe_drain probe_gate probe_source 0 sg13_lv_nmos w=9.9u l=0.8u ng=
 .control
 set wr_singlescale
 set wr_vecnames
-* The largest step is left to the truncation error, so the 120 ns wait costs few points. Against a 20 ps step at tt
+* The largest step is left to the truncation error. Against a 20 ps step at tt
 * the extracted run moved modulation by 0.08%, fall by 0.6 ps and the rest by less, in under half the time.
 tran 1p $&stop_time 0 1n
 let ivcsel = i(v.xvcsel.vjunction)
 let dummy_drop = v(vddh)-v(xdut.xdriver.dummy)
-wrdata prbs_wave.txt ivcsel dummy_drop
+let input = v(inp)-v(inn)
+wrdata prbs_wave.txt ivcsel dummy_drop input
 let common = (v(xdut.sp)+v(xdut.sn))/2
 let difference = v(xdut.sp)-v(xdut.sn)
 meas tran balanced_early find common when difference=0 td=window_start cross=20

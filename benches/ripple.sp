@@ -13,8 +13,11 @@ xsource data inp inn input_source
 xreference vdda iref reference_source
 xvcsel out vcsel
 
-* Released at {release} with a 100 ps edge, swinging to the corner's vdda.
-vpd pd 0 pwl(0 {vdd} {release} {vdd} {release+100p} 0)
+* AWAKE FROM THE START
+* The operating point is taken with pd low. The nodesets, from the settled macro, lead the solver past the level
+* shifter's half-way state; the wake-up itself is the wakeup bench's.
+.include states/ricsel.inc
+vpd pd 0 0
 xdut inp inn pd iref out vdda vddh 0 ricsel
 
 .save i(v.xvcsel.vjunction)

@@ -59,7 +59,7 @@ def folded(time, current, period, first, count, step=2.5e-12):
     return (time - first - phase + period / 2) % (2 * period), current
 
 
-def plot_eye(path, time, current, period, note):
+def plot_eye(path, time, current, period, note, title="RICSEL eye, PRBS15 (32767 bits at 320 ps), Verilog-A model, tt"):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -68,7 +68,7 @@ def plot_eye(path, time, current, period, note):
     axes.set_xlabel("time within two bits (ps)")
     axes.set_ylabel("VCSEL junction current (mA)")
     axes.set_xlim(0, 2 * period * 1e12)
-    axes.set_title("RICSEL eye, PRBS15 (32767 bits at 320 ps), Verilog-A model, tt", fontsize=10)
+    axes.set_title(title, fontsize=10)
     figure.text(0.01, 0.01, "\n".join(textwrap.wrap(note, 115)), fontsize=6.5, va="bottom")
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(path)

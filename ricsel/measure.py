@@ -191,10 +191,47 @@ def _off_switch_share(time, dummy_drop, bits, period, first, delay):
     return max(off, 0.0) / (on + max(off, 0.0))
 
 
-def pattern(time, current, bits, period, first, dummy_drop=None):
+def _edges(time, signal, level):
+    """Crossing times of the level, and whether each one rises, in time order."""
+    rising, falling = crossings(time, signal, level, True), crossings(time, signal, level, False)
+    times = numpy.concatenate([rising, falling])
+    order = numpy.argsort(times)
+    return times[order], numpy.concatenate([numpy.ones(len(rising), bool), numpy.zeros(len(falling), bool)])[order]
+
+
+def input_delay(time, difference, current, middle, start, stop, period):
+    """Mean time from the input's differential zero crossings to the current's crossings of its middle level.
+
+    The current's crossings between start and stop are paired in order with the input's. Of every pairing whose edges
+    agree in sense and whose delays are all positive, the one that holds the delay most constant is taken, so a delay
+    of more than a bit is read whole. Delays that spread by half a bit or more are no pairing at all.
+    """
+    inputs, input_rising = _edges(time, difference, 0.0)
+    window = (time >= start) & (time <= stop)
+    outputs, output_rising = _edges(time[window], current[window], middle)
+    if len(outputs) < 2:
+        raise MeasureError("the current crosses its middle level fewer than twice in the measured bits")
+    best = None
+    for shift in range(len(inputs) - len(outputs) + 1):
+        paired = slice(shift, shift + len(outputs))
+        if not numpy.array_equal(input_rising[paired], output_rising):
+            continue
+        delays = outputs - inputs[paired]
+        if numpy.any(delays <= 0):
+            continue
+        spread = float(numpy.ptp(delays))
+        if best is None or spread < best[0]:
+            best = (spread, float(numpy.mean(delays)))
+    if best is None or best[0] >= period / 2:
+        raise MeasureError("the current's edges cannot be paired with the input's at one steady delay")
+    return best[1]
+
+
+def pattern(time, current, bits, period, first, dummy_drop=None, difference=None):
     """pattern_errors, imod_ma, imean_ma, rise_ps, fall_ps and dcd_ps of a current that should follow the bits.
 
-    Given the dummy resistor's drop on the same time axis, off_switch_pct too.
+    Given the dummy resistor's drop on the same time axis, off_switch_pct too, and given the input pins' difference,
+    delay_ps.
     """
     count = len(bits)
     figures = {"pattern_errors": count}
@@ -232,6 +269,12 @@ def pattern(time, current, bits, period, first, dummy_drop=None):
     if distortion is None:
         return figures, problem
     figures["dcd_ps"] = distortion * 1e12
+    if difference is not None:
+        try:
+            figures["delay_ps"] = input_delay(time, difference, current, (one + zero) / 2, start + period / 2,
+                                               start + (count - 0.5) * period, period) * 1e12
+        except MeasureError as error:
+            return figures, str(error)
     return figures, ""
 
 
@@ -300,9 +343,9 @@ def _print(figures):
 
 def run_pattern(arguments):
     period, first, bits = read_stimulus(arguments.stimulus)
-    names = ["ivcsel", "dummy_drop"] if arguments.off_switch else ["ivcsel"]
+    names = ["ivcsel"] + ["dummy_drop"] * arguments.off_switch + ["input"] * arguments.delay
     time, columns = read_table(arguments.waveform, names)
-    figures, problem = pattern(time, columns["ivcsel"], bits, period, first, columns.get("dummy_drop"))
+    figures, problem = pattern(time, columns["ivcsel"], bits, period, first, columns.get("dummy_drop"), columns.get("input"))
     _print(figures)
     if problem:
         print(f"pattern not measured: {problem}")
@@ -342,6 +385,7 @@ def main(argv=None):
     one.add_argument("waveform")
     one.add_argument("stimulus")
     one.add_argument("--off-switch", action="store_true", help="also read dummy_drop and print off_switch_pct")
+    one.add_argument("--delay", action="store_true", help="also read input, the pins' difference, and print delay_ps")
     one.set_defaults(handler=run_pattern)
     two = commands.add_parser("wake", help="wake-up times with data high and data low")
     two.add_argument("waveform")

@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 MATCH = ROOT / "benches/match.sp"
 PARTS = ROOT / "benches/parts.inc"
 TOP = ROOT / "circuit/ricsel.sp"
+STATES = ROOT / "benches/states"
 SWEEP = 1.5  # data level, each way, of the DC sweeps; the pattern swings it by 1
 RELEASE = 2e-9
 WAKE_STOP = 160e-9  # after release
@@ -51,14 +52,18 @@ def block_deck(title, header, netlist, body, control):
                       "set wr_vecnames", control, "quit", ".endc", *header_params(header), ".end", ""])
 
 
-def pattern_deck(header, replacement, deck=MATCH):
-    """A bench deck as it stands, with the macro replaced, its includes made whole and the corner's values last."""
+def pattern_deck(header, replacement, deck=MATCH, nodesets=True):
+    """A bench deck as it stands, with the macro replaced, its includes made whole and the corner's values last.
+
+    The model has none of the transistors' nets, so its deck leaves their nodesets out."""
     lines = deck.read_text().splitlines()
     body = [lines[0] + " (model bench)"]
     for line in lines[1:]:
         included = re.match(r'(?i)^\.include\s+"?([^"\s]+)"?\s*$', line)
         if included:
             path = (deck.parent / included[1]).resolve()
+            if path.parent == STATES and not nodesets:
+                continue
             body.append(replacement if path == TOP else f'.include "{path}"')
         elif re.match(r"(?i)^\.end\s*$", line):
             continue
@@ -349,7 +354,7 @@ def main():
         values = fitted(folder, header, netlist)
         (folder / "model_parameters.json").write_text(json.dumps(values, indent=1) + "\n")
         card = model_card(values)
-        model_run = simulate(folder, "model", pattern_deck(header, card))
+        model_run = simulate(folder, "model", pattern_deck(header, card, nodesets=False))
         model = modulation(model_run, stimulus)
         reference_run = simulate(folder, "transistors", pattern_deck(header, f'.include "{header}"\n.include "{netlist}"\n{top_subcircuit()}'))
         reference = modulation(reference_run, stimulus)

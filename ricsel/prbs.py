@@ -5,10 +5,10 @@ import sys
 BIT_PERIOD = 320e-12  # 3.125 Gb/s
 EDGE = 30e-12
 START = 1e-9  # first bit begins here; the level before it is the first bit's
-RELEASE = 2e-9  # the benches release pd here
-# The whole-circuit benches start asleep, since an operating point taken awake can leave the level shifter between
-# its states. Data waits at its first level for 120 ns after the release, half as long again as the slowest wake-up
-# measured (77 ns with data low at ss_hot), since the extracted driver makes every simulated nanosecond dear.
+RELEASE = 2e-9  # benches that wake the macro release pd here
+# A deck that releases the macro holds data at its first level for 120 ns after the release, half as long again as
+# the slowest wake-up measured (77 ns with data low at ss_hot). The pattern benches start awake instead, from the
+# nodesets of benches/states, and their bits begin at START.
 AWAKE = RELEASE + 120e-9
 
 
@@ -101,7 +101,7 @@ def main(argv=None):
     arguments.folder.mkdir(parents=True, exist_ok=True)
     for name, make in PATTERNS.items():
         preamble, measured, comment = make()
-        (arguments.folder / f"{name}.inc").write_text(stimulus(name, preamble, measured, comment))
+        (arguments.folder / f"{name}.inc").write_text(stimulus(name, preamble, measured, comment, start=START))
     return 0
 
 

@@ -232,7 +232,7 @@ def test_garbled_stimulus_fails(tmp_path):
 def test_command_prints_figures(tmp_path, capsys):
     prbs.main([str(tmp_path)])
     time, current, _, _ = waveforms.single_pole(BITS)
-    shift = 132.24e-9 - (prbs.START + 8 * prbs.BIT_PERIOD)
+    shift = measure.read_stimulus(tmp_path / "prbs.inc")[1] - (prbs.START + 8 * prbs.BIT_PERIOD)
     waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current)
     assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc")]) == 0
     out = capsys.readouterr().out
@@ -243,7 +243,7 @@ def test_command_prints_figures(tmp_path, capsys):
 def test_command_reads_the_dummy_drop(tmp_path, capsys):
     prbs.main([str(tmp_path)])
     time, current, _, _ = waveforms.single_pole(BITS)
-    shift = 132.24e-9 - (prbs.START + 8 * prbs.BIT_PERIOD)
+    shift = measure.read_stimulus(tmp_path / "prbs.inc")[1] - (prbs.START + 8 * prbs.BIT_PERIOD)
     waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current, dummy_drop=_dummy(0.01)[1])
     assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc"), "--off-switch"]) == 0
     out = capsys.readouterr().out
@@ -334,7 +334,7 @@ def test_flat_current_fails():
 def test_ripple_command_prints_the_larger(tmp_path, capsys, one_period):
     prbs.main([str(tmp_path)])
     time, current, _, first = _with_steps(one_period, 30e-6, 80e-6)
-    shift = 132.24e-9 - first
+    shift = measure.read_stimulus(tmp_path / "ripple.inc")[1] - first
     waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current)
     assert measure.main(["ripple", str(tmp_path / "wave.txt"), str(tmp_path / "ripple.inc")]) == 0
     out = capsys.readouterr().out
@@ -346,3 +346,50 @@ def test_ripple_command_fails_on_missing_waveform(tmp_path, capsys):
     prbs.main([str(tmp_path)])
     assert measure.main(["ripple", str(tmp_path / "none.txt"), str(tmp_path / "ripple.inc")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# DELAY
+
+def _delayed(latency, invert_input=False):
+    """The pins' difference with 30 ps edges and a current that copies it with linear edges, latency seconds later."""
+    period, start = prbs.BIT_PERIOD, prbs.START
+    preamble = BITS[-8:]
+    sent = preamble + BITS + BITS[:6]
+    points = numpy.array(prbs.breakpoints(sent, start=start))
+    time = numpy.arange(0, start + len(sent) * period + 2e-9, waveforms.STEP)
+    level = numpy.interp(time, points[:, 0], points[:, 1])
+    later = numpy.interp(time - latency, points[:, 0], points[:, 1])
+    difference = 0.4 * level * (-1 if invert_input else 1)
+    current = 1.35e-3 + (later + 1) / 2 * 3.3e-3
+    return time, difference, current, period, start + len(preamble) * period
+
+
+@pytest.mark.parametrize("latency", [150e-12, 500e-12, 1100e-12])
+def test_delay_reads_its_latency(latency):
+    time, difference, current, period, first = _delayed(latency)
+    figures, problem = measure.pattern(time, current, BITS, period, first, difference=difference)
+    assert problem == ""
+    assert figures["delay_ps"] == pytest.approx(latency * 1e12, abs=1)
+
+
+def test_delay_of_an_inverted_input_fails():
+    time, difference, current, period, first = _delayed(150e-12, invert_input=True)
+    with pytest.raises(measure.MeasureError, match="cannot be paired"):
+        measure.input_delay(time, difference, current, 3e-3, first, first + len(BITS) * period, period)
+
+
+def test_delay_command_prints_it(tmp_path, capsys):
+    prbs.main([str(tmp_path)])
+    time, difference, current, _, _ = _delayed(400e-12)
+    shift = measure.read_stimulus(tmp_path / "prbs.inc")[1] - (prbs.START + 8 * prbs.BIT_PERIOD)
+    waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current, input=difference)
+    assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc"), "--delay"]) == 0
+    assert float(capsys.readouterr().out.split("delay_ps = ")[1].split()[0]) == pytest.approx(400, abs=1)
+
+
+def test_delay_command_fails_without_the_input(tmp_path, capsys):
+    prbs.main([str(tmp_path)])
+    time, _, current, _, _ = _delayed(400e-12)
+    waveforms.write_table(tmp_path / "wave.txt", time, ivcsel=current)
+    assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc"), "--delay"]) == 1
+    assert "no column input" in capsys.readouterr().err
