@@ -36,3 +36,23 @@ therefore vddh reaching the one level. With the source's gate and vcp both follo
 output resistance of the source and its cascode at the one level, about 500 ohm from 100 uA for 50 mV, which says
 that the cascode too runs near triode with 0.70 V for both devices at vddh 3.135 V. A wider cascode, with its drain
 counted against the anode's 1.70 pF, is the next thing to try; it was not tried, since the driver is drawn.
+
+## Closed by the settled start
+
+Part of the miss was the bench, not the circuit. The ripple deck released the macro at 2 ns and measured from
+132 ns on, while vcp, decoupled with 6 pF, was still rising by some millivolts (1.720 V at 150 ns, 1.751 V at 300 ns
+and 1.758 V at the operating point, tt). With the source at the edge of triode each millivolt of vcp moves the one
+level by about 0.3%, so the drift added to the one level's movement. Since commit bc3d090 the pattern benches start
+awake from nodesets of the settled macro (the note "Whole-circuit operating point fails with pd low"), and the same driver,
+extracted, gives (`signoff sim signoff/ricsel.toml ripple --corner tt,ss_cold,ss_hot,ff_hot`, one and zero level):
+
+| corner | one level | zero level | ripple_ua |
+|---|---|---|---|
+| tt | 62.4 uA | 73.5 uA | 73.5 uA |
+| ss_cold | 87.9 uA | 65.8 uA | 87.9 uA |
+| ss_hot | 90.0 uA | 69.2 uA | 90.0 uA |
+| ff_hot | 57.2 uA | 54.5 uA | 57.2 uA |
+
+The row is met at every corner and left the pending list. The ripple now also meets the bits at another phase, since
+the pattern starts 1 ns after the sine sources instead of 122 ns, so part of the change may be that phase; the
+bench holds one phase only.
