@@ -1,11 +1,13 @@
-.include ricsel_bias.sp
+.include ricsel_core.sp
+.include ricsel_tap.sp
 .include ricsel_rail.sp
 .include ricsel_inbuf.sp
 .include ricsel_preamp.sp
 .include ricsel_driver.sp
 
 .subckt ricsel inp inn pd iref out vdda vddh vss
-xbias iref pd ibuf ipre irail imod ibias pdl pdlb pdh pdhb vpark vdda vddh vss ricsel_bias
+xcore iref pd ngate ncasc pgate pcasc core_pdhb vpark vdda vddh vss ricsel_core
+xtap vdda ngate ncasc pgate pcasc core_pdhb ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh vss ricsel_tap
 xrail bp bn vrail irail pdl pdh pdhb vpark vdda vddh vss ricsel_rail
 xinbuf inp inn bp bn ibuf pdl pdhb vdda vss ricsel_inbuf
 xpreamp bp bn sp sn ipre vrail pdl pdhb vdda vss ricsel_preamp

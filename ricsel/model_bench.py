@@ -100,6 +100,7 @@ def table(folder, file, names):
 
 # BIAS
 
+BIAS = {"xcore", "xtap"}  # the instances that make the channel's currents
 BIAS_LOADS = {  # output, load: each current runs into a resistor that holds its pin near its diode's level
     "ibuf": "rbuf ibuf_load 0 5k", "ipre": "rpre ipre_load 0 5k", "irail": "rrail irail_load 0 5k",
     "imod": "rmod imod_load 0 3k", "ibias": "rbias vddh ibias_load 5k",
@@ -124,8 +125,8 @@ def wiring(without):
 
 
 def bias(folder, header, netlist):
-    """The bias block alone, released, each output into a resistor near its diode's level: the output currents and
-    the time constant of the bias tree."""
+    """The core and the channel's tap alone, released, each output into a resistor near its diode's level: the output
+    currents and the time constant of the bias tree."""
     probes = []
     for name, load in BIAS_LOADS.items():
         if name == "ibias":
@@ -134,13 +135,13 @@ def bias(folder, header, netlist):
             probes += [f"vprobe_{name} {name} {name}_load 0", load]
     body = "\n".join([
         f"vpd pd 0 {released('{vdd}', 0)}", "xreference vdda iref reference_source", "vvss vss 0 0",
-        *(line for line in wiring(set()) if line.split()[0].lower() == "xbias"), *probes])
+        *(line for line in wiring(set()) if line.split()[0].lower() in BIAS), *probes])
     names = list(BIAS_LOADS)
     control = "\n".join([f"tran 10p {RELEASE + WAKE_STOP:g} 0 0.2n",
                          *(f"let {name} = i(vprobe_{name})" for name in names),
                          "let reference = v(iref)", "let reference_current = i(v.xreference.vsense)",
                          f"wrdata bias.txt {' '.join(names)} reference reference_current"])
-    run = simulate(folder, "bias", block_deck("RICSEL model fit: bias block released", header, netlist, body, control))
+    run = simulate(folder, "bias", block_deck("RICSEL model fit: core and tap released", header, netlist, body, control))
     time, currents = table(run, "bias.txt", names + ["reference", "reference_current"])
     late = time >= time[-1] - 10e-9
     values = {name: float(numpy.mean(currents[name][late])) for name in names}
@@ -152,7 +153,7 @@ def bias(folder, header, netlist):
 
 # FRONT END
 
-# The bias block makes vpark, which is vdda while vdda is present.
+# The core makes vpark, which is vdda while vdda is present.
 def awake_supplies(currents):
     return "\n".join([
         "vvss vss 0 0", "vvpark vpark vdda 0", "vpdl pdl 0 0", "vpdlb pdlb 0 {vdd}", "vpdh pdh 0 0", "vpdhb pdhb 0 {vddh}",
@@ -161,11 +162,11 @@ def awake_supplies(currents):
 
 
 def front_end(folder, header, netlist, currents):
-    """Input stage, rail, pre-amplifier and driver awake, fed the bias block's currents, at DC and AC: the
+    """Input stage, rail, pre-amplifier and driver awake, fed the tap's currents, at DC and AC: the
     terminations, each stage's limiting gain and pole read at its own ports with its real load, and the driver's
     steering, which the pre-amplifier sweeps."""
     body = "\n".join([
-        *wiring({"xbias"}), awake_supplies(currents), ".param swing=0.2",
+        *wiring(BIAS), awake_supplies(currents), ".param swing=0.2",
         "vdata data 0 dc 0 ac 1", "xsource data inp inn input_source", "xvcsel out vcsel"])
     control = "\n".join([
         f"dc vdata {-SWEEP} {SWEEP} 0.05",
@@ -214,7 +215,7 @@ def steering(levels, data):
 def anode(folder, header, netlist, currents, levels):
     """The driver's own capacitance at the anode, at balance, from the anode's admittance less the VCSEL's."""
     body = "\n".join([
-        *wiring({"xbias", "xrail", "xinbuf", "xpreamp"}), awake_supplies({name: currents[name] for name in ("imod", "ibias")}),
+        *wiring(BIAS | {"xrail", "xinbuf", "xpreamp"}), awake_supplies({name: currents[name] for name in ("imod", "ibias")}),
         steering(levels, 0.0), "xvcsel out vcsel", "iprobe 0 out dc 0 ac 1"])
     control = "\n".join([f"ac lin 3 {ANODE_HZ / 2:g} {ANODE_HZ * 1.5:g}", "let anode_admittance = imag(1/v(out))",
                          "wrdata anode.txt anode_admittance"])
@@ -245,7 +246,7 @@ def driver_step(folder, header, netlist, currents, levels):
         return f"pwl(0 {one} {fall:g} {one} {fall + ramp:g} {zero} {rise:g} {zero} {rise + ramp:g} {one})"
 
     body = "\n".join([
-        *wiring({"xbias", "xrail", "xinbuf", "xpreamp"}), awake_supplies({name: currents[name] for name in ("imod", "ibias")}),
+        *wiring(BIAS | {"xrail", "xinbuf", "xpreamp"}), awake_supplies({name: currents[name] for name in ("imod", "ibias")}),
         f"vsp sp 0 {waveform('sp')}", f"vsn sn 0 {waveform('sn')}", "xvcsel out vcsel", ".save i(v.xvcsel.vjunction)"])
     control = "\n".join([f"tran 1p {STEP_STOP:g} 0 20p", "let ivcsel = i(v.xvcsel.vjunction)", "wrdata driver_step.txt ivcsel"])
     run = simulate(folder, "driver_step", block_deck("RICSEL model fit: driver stepped", header, netlist, body, control))
@@ -260,7 +261,7 @@ def driver_step(folder, header, netlist, currents, levels):
 # WAKE-UP
 
 def released_supplies(currents):
-    """Power-down nets and bias currents that switch at the release, as the bias block's outputs do."""
+    """Power-down nets and bias currents that switch at the release, as the tap's outputs do."""
     lines = ["vvss vss 0 0", "vvpark vpark vdda 0", f"vpdl pdl 0 {released('{vdd}', 0)}", f"vpdlb pdlb 0 {released(0, '{vdd}')}",
              f"vpdh pdh 0 {released('{vddh}', 0)}", f"vpdhb pdhb 0 {released(0, '{vddh}')}"]
     lines += [f"i{name} vddh {name} {released(0, format(value, '.6g'))}" for name, value in currents.items() if name != "ibias"]
@@ -274,7 +275,7 @@ def driver_wake(folder, header, netlist, currents, levels):
     """The driver released with data held high, its references stepped on: the source and tail mirrors' own
     time constants."""
     body = "\n".join([
-        *wiring({"xbias", "xrail", "xinbuf", "xpreamp"}), released_supplies({name: currents[name] for name in ("imod", "ibias")}),
+        *wiring(BIAS | {"xrail", "xinbuf", "xpreamp"}), released_supplies({name: currents[name] for name in ("imod", "ibias")}),
         steering(levels, 1.0), "xvcsel out vcsel", ".save i(v.xvcsel.vjunction) v(vddh) v(xdriver.dummy)"])
     control = "\n".join([f"tran 10p {RELEASE + WAKE_STOP / 2:g} 0 0.2n", "let ivcsel = i(v.xvcsel.vjunction)",
                          "let dummy_drop = v(vddh)-v(xdriver.dummy)", "wrdata driver_wake.txt ivcsel dummy_drop"])
@@ -288,7 +289,7 @@ def rail_wake(folder, header, netlist, currents):
     its replica's input, data held low: the rail's own time constant, and how far vrail has come when the
     pre-amplifier's output common mode, which the steering pair needs, is half way up."""
     body = "\n".join([
-        *wiring({"xbias", "xdriver"}), released_supplies({name: currents[name] for name in ("ibuf", "ipre", "irail")}),
+        *wiring(BIAS | {"xdriver"}), released_supplies({name: currents[name] for name in ("ibuf", "ipre", "irail")}),
         ".param swing=0.2", "vdata data 0 -1", "xsource data inp inn input_source", ".save v(vrail) v(sp) v(sn)"])
     control = "\n".join([f"tran 10p {RELEASE + WAKE_STOP / 2:g} 0 0.2n", "let rail = v(vrail)",
                          "let common = (v(sp)+v(sn))/2", "wrdata rail_wake.txt rail common"])
@@ -301,7 +302,7 @@ def rail_wake(folder, header, netlist, currents):
 # FIT AND COMPARE
 
 def fitted(folder, header, netlist):
-    """Every parameter of the model, from the block simulations in turn: the bias block's currents feed the others."""
+    """Every parameter of the model, from the block simulations in turn: the tap's currents feed the others."""
     currents, bias_tau, reference = bias(folder, header, netlist)
     values, levels = front_end(folder, header, netlist, currents)
     values["anode_capacitance"] = anode(folder, header, netlist, currents, levels)

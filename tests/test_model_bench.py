@@ -46,8 +46,13 @@ def test_vcsel_capacitance_of_the_parts():
 
 
 def test_wiring_leaves_out_the_named_blocks():
-    lines = model_bench.wiring({"xbias", "xdriver"})
+    lines = model_bench.wiring(model_bench.BIAS | {"xdriver"})
     assert [line.split()[0] for line in lines] == ["xrail", "xinbuf", "xpreamp"]
+
+
+def test_bias_instances_are_the_core_and_the_tap():
+    lines = [line for line in model_bench.wiring(set()) if line.split()[0] in model_bench.BIAS]
+    assert [line.split()[-1] for line in lines] == ["ricsel_core", "ricsel_tap"]
 
 
 def test_missing_waveform_fails(tmp_path):

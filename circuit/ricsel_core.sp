@@ -1,4 +1,4 @@
-.subckt ricsel_bias iref pd ibuf ipre irail imod ibias pdl pdlb pdh pdhb vpark vdda vddh vss
+.subckt ricsel_core iref pd ngate ncasc pgate pcasc pdhb vpark vdda vddh vss
 
 * REFERENCE
 * The diode closes through a switch, so the pin floats to vdda asleep and draws nothing.
@@ -6,11 +6,9 @@ xref ngate ngate vss vss sg13_lv_nmos w=10u l=4u ng=2                     $ 50 u
 xrefswitch iref pdhb ngate vss sg13_hv_nmos w=4u l=0.45u ng=1            $ 20 mV drop
 xngatepark ngate pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park to vss
 
-* NMOS OUTPUTS
+* NMOS MASTER
 xsink sinkdrain ngate vss vss sg13_lv_nmos w=20u l=4u ng=4               $ 100 uA into PMOS master
 xsinkcascode pcasc ncasc sinkdrain vss sg13_hv_nmos w=40u l=1u ng=8 $ cascode density of the replica
-xbias biasdrain ngate vss vss sg13_lv_nmos w=40u l=4u ng=8               $ ibias 200 uA
-xbiascascode ibias ncasc biasdrain vss sg13_hv_nmos w=80u l=1u ng=16 $ cascode density of the replica
 
 * NMOS CASCODE GATE
 * A replica stack puts every lv drain at the reference VGS, because lv current moves 1.5% per 100 mV of VDS.
@@ -24,7 +22,7 @@ xncascpark ncasc pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park 
 * WAKE KICK
 * For about 10 ns after release the kick pushes charge into ngate and ncasc and pulls pcasc and pgate down,
 * since the reference alone takes 40 ns to charge ngate and the PMOS gates wait on both.
-* The PMOS kicks also carry the charge of the gates' decoupling to vddh.
+* The PMOS kicks also carry the charge of the gates' decoupling to vddh. They are sized for the gates of one tap.
 xkickres pdh delayed vss rppd w=0.5u l=190u b=0                           $ 100 kohm
 xkickcap delayed vss cap_cmim w=8u l=8u                                   $ 0.1 pF, tau 10 ns
 xkickoffup kickoff delayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ small inverter, two gates
@@ -46,16 +44,6 @@ xpcascpark pcasc pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1            $ park 
 * The PMOS gates are decoupled to vddh, so their currents hold while vddh ripples.
 xpgatecap pgate vddh cap_cmim w=8u l=8u                                   $ 0.1 pF, ten times the wire load
 xpcasccap pcasc vddh cap_cmim w=8u l=8u                                   $ 0.1 pF, above the cascodes' Cgd
-
-* PMOS OUTPUTS
-xbuf bufmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ibuf 100 uA
-xbufcascode ibuf pcasc bufmid bufmid sg13_hv_pmos w=48u l=0.5u ng=8 $ as the master cascode
-xpre premid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ipre 100 uA
-xprecascode ipre pcasc premid premid sg13_hv_pmos w=48u l=0.5u ng=8 $ as the master cascode
-xrail railmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                $ irail 100 uA
-xrailcascode irail pcasc railmid railmid sg13_hv_pmos w=48u l=0.5u ng=8 $ as the master cascode
-xmod modmid pgate vddh vddh sg13_hv_pmos w=96u l=2u ng=16                 $ imod 200 uA
-xmodcascode imod pcasc modmid modmid sg13_hv_pmos w=96u l=0.5u ng=16 $ twice the master cascode
 
 * INPUT INVERTER
 xinputup wake pd vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1 $ drives one shifter gate
@@ -84,37 +72,21 @@ xabsentcap absent vddh cap_cmim w=3u l=3u                                 $ 14 f
 xabsentforce wakehigh absent vss vss sg13_hv_nmos w=4u l=0.45u ng=1       $ beats xshiftwakeup
 
 * PDH AND PDHB DRIVERS
+* The channels' own power-down signals come from their taps, so these drive the core and the taps' gates only.
 xsleepbufup sleepbuf sleep vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ first stage of the pdh driver
 xsleepbufdown sleepbuf sleep vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ first stage of the pdh driver
-xpdhup pdh sleepbuf vddh vddh sg13_hv_pmos w=12u l=0.4u ng=2             $ 0.3 pF
-xpdhdown pdh sleepbuf vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 0.3 pF in under 1 ns
-xwakebufup wakebuf wakehigh vddh vddh sg13_hv_pmos w=8u l=0.4u ng=2 $ first stage of the pdhb driver
-xwakebufdown wakebuf wakehigh vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ first stage of the pdhb driver
-xpdhbup pdhb wakebuf vddh vddh sg13_hv_pmos w=40u l=0.4u ng=4            $ 1 pF
-xpdhbdown pdhb wakebuf vss vss sg13_hv_nmos w=20u l=0.45u ng=2 $ 1 pF in under 1 ns
-
-* PDL AND PDLB DRIVERS
-* pdl is taken from pdh, so the vdda signals switch after the vddh ones at assertion.
-xlevelup pdlbint pdh vdda vdda sg13_hv_pmos w=16u l=0.4u ng=2 $ pdlb from pdh
-xleveldown pdlbint pdh vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ pdlb from pdh
-xpdlup pdl pdlbint vdda vdda sg13_hv_pmos w=40u l=0.4u ng=4               $ 0.2 pF from 1.14 V
-xpdldown pdl pdlbint vss vss sg13_hv_nmos w=10u l=0.45u ng=2 $ 0.2 pF in under 1 ns
-xpdlbup pdlb pdl vdda vdda sg13_hv_pmos w=40u l=0.4u ng=4 $ 0.2 pF from 1.14 V
-xpdlbdown pdlb pdl vss vss sg13_hv_nmos w=10u l=0.45u ng=2 $ 0.2 pF in under 1 ns
+xpdhup pdh sleepbuf vddh vddh sg13_hv_pmos w=12u l=0.4u ng=2             $ 0.1 pF of parks and kick
+xpdhdown pdh sleepbuf vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 0.1 pF in under 1 ns
+xwakebufup wakebuf wakehigh vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ first stage of the pdhb driver
+xwakebufdown wakebuf wakehigh vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ first stage of the pdhb driver
+xpdhbup pdhb wakebuf vddh vddh sg13_hv_pmos w=12u l=0.4u ng=2            $ 0.2 pF with four taps
+xpdhbdown pdhb wakebuf vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 0.2 pF in under 1 ns
 
 * WIRES
-* estimated wire load
 ciref iref vss 20f    $ estimated wire load
 cpd pd vss 20f        $ estimated wire load
-cibuf ibuf vss 30f    $ estimated wire load
-cipre ipre vss 30f    $ estimated wire load
-cirail irail vss 30f  $ estimated wire load
-cimod imod vss 30f    $ estimated wire load
-cibias ibias vss 30f  $ estimated wire load
-cpdl pdl vss 30f      $ estimated wire load
-cpdlb pdlb vss 30f    $ estimated wire load
 cpdh pdh vss 30f      $ estimated wire load
-cpdhb pdhb vss 30f    $ estimated wire load
+cpdhb pdhb vss 60f    $ estimated wire load, four taps
 cngate ngate vss 10f  $ estimated wire load
 cpgate pgate vss 10f  $ estimated wire load
 cpcasc pcasc vss 10f  $ estimated wire load
@@ -134,4 +106,4 @@ xparkdown vpark vpark parkfoot vss sg13_hv_nmos w=2u l=1u ng=1          $ sinks 
 xparkfoot parkfoot absent vss vss sg13_hv_nmos w=1u l=1u ng=1            $ ladder switch, off with vdda present
 cvpark vpark vss 20f  $ estimated wire load
 
-.ends
+.ends ricsel_core

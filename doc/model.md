@@ -42,12 +42,12 @@ progress and not a scale. Its width, 2% of the way, is not fitted.
 
 The bench `model` (`python3 -m ricsel.model_bench`) fits every parameter at the corner that it runs at, from block
 simulations through the corner's header and the netlist that signoff hands it, the driver extracted. Nothing is
-carried from one run to the next. The bias block's settled currents feed the other block simulations, so a slip in
-the bias block reaches the model.
+carried from one run to the next. The settled currents of the core and the channel's tap feed the other block
+simulations, so a slip in either reaches the model.
 
 | parameter | symbol | block simulation | how it is read |
 |---|---|---|---|
-| bias currents (not model parameters) | | ricsel_bias alone, started asleep and released, each output into a resistor at its diode's level | mean of the last 10 ns |
+| bias currents (not model parameters) | | ricsel_core and ricsel_tap alone, started asleep and released, each output into a resistor at its diode's level | mean of the last 10 ns |
 | bias_tau | tau of nb | the same run, imod's output current | 95% time over 4.74 |
 | reference_resistance | Rref | the same run, the reference pin | v(iref) over the reference current |
 | termination | Rt | input stage, rail, pre-amplifier and driver awake, fed the bias currents, data swept at DC from a 50 ohm source | pin voltage over pin current, least squares |
