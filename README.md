@@ -19,8 +19,8 @@ edge (the original's feed-forward).
             CML, rppd loads          lv pair, hv active-       lv steering pair, hv cascodes,
             50 ohm to vdda           inductor loads            hv PMOS source, dummy R on vddh
                                          ▲ vrail                   ▲ imod, ibias
- iref, pd ──► ricsel_bias ──tail currents, pdl/pdlb, pdh/pdhb,vpark┘
-                  └─ ricsel_rail ── vrail (half-circuit replica, loop on vddh)
+ iref, pd ──► ricsel_core ──► ricsel_tap ──currents, pdl, pdh──────┘
+                  │ vpark          └─ ricsel_rail ── vrail (half-circuit replica, loop on vddh)
 ```
 
 ## Results
@@ -86,8 +86,11 @@ ss_hot and 2.18% at ff_hot, against the 0.5% of the plan's budget, and the rise 
 against its 15 ps. Both stand in signoff/pending, and so do the modulation at three crossings (3.073 to 3.545 mA,
 outside 5% and inside 10%), which the crossings note records, and two stress cases (the rail's release and an lv switch
 drain with vdda lost). Three planted faults are caught: the rail
-replica's load drawn with two fingers (by replica_tracking), the modulation reference in the bias block drawn with
-half its fingers (by the model's own modulation row) and a via left out on the anode in the layout script (by LVS).
+replica's load drawn with two fingers (by replica_tracking), the modulation reference drawn with half its fingers
+(by the model's own modulation row) and a via left out on the anode in the layout script (by LVS). Since that run
+the bias block has been split into ricsel_core, one for the array, and ricsel_tap, one a channel, and the reference
+fault now sits in the tap; a fourth fault, the tap's modulation dump switch gated from the wrong phase, is caught by
+tap_modulation_reference.
 
 ## Ports
 

@@ -12,8 +12,8 @@ trimmed.
             CML, rppd loads          lv pair, hv active-       lv steering pair, hv cascodes,
             50 ohm to vdda           inductor loads            hv PMOS source, dummy R on vddh
                                          ▲ vrail                   ▲ imod, ibias
- iref, pd ──► ricsel_bias ──tail currents, pdl/pdlb, pdh/pdhb,vpark┘
-                  └─ ricsel_rail ── vrail (half-circuit replica, loop on vddh)
+ iref, pd ──► ricsel_core ──► ricsel_tap ──currents, pdl, pdh──────┘
+                  │ vpark          └─ ricsel_rail ── vrail (half-circuit replica, loop on vddh)
 ```
 
 The input buffer terminates each pin in 50 ohm to vdda and buffers the data on resistor loads. The pre-amplifier
@@ -22,8 +22,9 @@ the pre-amplifier's half circuit regulates from vddh. Those loads behave as acti
 into the driver. The driver steers a 3.3 mA tail either out of the anode (a zero) or out of a dummy resistor on vddh (a
 one), under hv NMOS cascodes, while a cascoded hv PMOS source delivers 4.6 mA into the anode. A small cross-coupled
 pair on the steering inputs widens their settled swing, and twelve of the source's fingers, coupled to the dummy side,
-push extra current into the anode at each rising edge. The bias block mirrors the 50 uA reference into 200 uA
-references for the driver, runs the power-down logic and shifts it to vddh.
+push extra current into the anode at each rising edge. The core mirrors the 50 uA reference into master lines,
+runs the power-down logic and shifts it to vddh, and the channel's tap mirrors those lines into the channel's
+currents, among them the 200 uA references of the driver, and makes the channel's own power-down signals.
 
 ## Ports
 
@@ -95,7 +96,7 @@ crossings note.
 
 pd is asserted high and comes from a driver that swings to vdda. While it is high, every tail is cut by an hv
 footer, the lv mirror gates park to vss, the PMOS source's gate parks to vddh, vrail parks to vss, and vcn and vcp
-park to vpark, which the bias block holds at vdda while vdda is present. The reference pin is cut, so the 50 uA source only needs compliance to sit at vdda. The macro then draws
+park to vpark, which the core holds at vdda while vdda is present. The reference pin is cut, so the 50 uA source only needs compliance to sit at vdda. The macro then draws
 at most 0.025 uA from both supplies together at ff_hot.
 
 At release the bias tree starts first and the driver's mirror gates follow it, so the VCSEL current with data held
