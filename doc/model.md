@@ -108,11 +108,14 @@ The fitted parameters of the same run:
 
 The locked row model_agreement holds the error to 5%, and the row model_modulation holds the model's modulation to
 the specification's 2.97 to 3.63 mA. The planted fault tests/faults/bias_modulation_reference_fingers.patch draws the
-bias block's modulation reference with the master's eight fingers, halving imod_ref. Applied to a copy of the
-project at commit 1a39d16, it moved the model's modulation to 1.750 mA at tt and 1.794 mA at ff_hot
-(`signoff sim signoff/ricsel.toml model --corner tt,ff_hot -j 2` in the patched copy), so model_modulation fails
-there, while the model still followed the transistors within 0.98%. Before the park level was added to the bias
-block, the same check at all four corners gave 1.636 to 1.795 mA. CI runs the fault at every corner.
+modulation reference with the master's eight fingers, halving imod_ref. Applied to a copy of the project at commit
+1a39d16, when that mirror sat in the bias block, it moved the model's modulation to 1.750 mA at tt and 1.794 mA at
+ff_hot (`signoff sim signoff/ricsel.toml model --corner tt,ff_hot -j 2` in the patched copy), so model_modulation
+fails there, while the model still followed the transistors within 0.98%. Before the park level was added to the
+bias block, the same check at all four corners gave 1.636 to 1.795 mA. The mirror now sits in ricsel_tap, and the
+patch with it. Applied to a copy at commit 2769bee, it gave 1.750 mA at tt against 1.760 mA from the transistors
+(`signoff sim signoff/ricsel.toml model --corner tt` in the patched copy, driver extracted); ff_hot was not rerun.
+The unpatched bench, with the same netlists, gave 3.289 mA at tt. CI runs the fault at every corner.
 
 ## What the model leaves out
 
