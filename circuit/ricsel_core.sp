@@ -1,4 +1,4 @@
-.subckt ricsel_core iref pd ngate ncasc pgate pcasc pdhb vpark vdda vddh vss
+.subckt ricsel_core iref pd ngate ncasc pgate pcasc pdh pdhb delayed kickoff vpark vdda vddh vss
 
 * REFERENCE
 * The diode closes through a switch, so the pin floats to vdda asleep and draws nothing.
@@ -22,19 +22,20 @@ xncascpark ncasc pdh vss vss sg13_hv_nmos w=2u l=0.45u ng=1              $ park 
 * WAKE KICK
 * For about 10 ns after release the kick pushes charge into ngate and ncasc and pulls pcasc and pgate down,
 * since the reference alone takes 40 ns to charge ngate and the PMOS gates wait on both.
-* The PMOS kicks also carry the charge of the gates' decoupling to vddh. They are sized for the gates of one tap.
+* The PMOS kicks also carry the charge of the gates' decoupling to vddh. Each tap kicks its own gates' share from
+* delayed and kickoff, so the lines wake alike under one tap or four.
 xkickres pdh delayed vss rppd w=0.5u l=190u b=0                           $ 100 kohm
 xkickcap delayed vss cap_cmim w=8u l=8u                                   $ 0.1 pF, tau 10 ns
-xkickoffup kickoff delayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ small inverter, two gates
-xkickoffdown kickoff delayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ small inverter, two gates
-xncasckickon ncasckick pdh vddh vddh sg13_hv_pmos w=1u l=1u ng=1         $ about 50 uA
-xncasckick ncasc kickoff ncasckick ncasckick sg13_hv_pmos w=4u l=0.4u ng=1 $ passes the 50 uA kick
-xngatekickon ngatekick pdh vdda vdda sg13_hv_pmos w=8u l=0.4u ng=1       $ about 50 uA
-xngatekick ngate kickoff ngatekick ngatekick sg13_hv_pmos w=16u l=0.4u ng=2 $ passes the 50 uA kick
-xpcasckickon pcasckick pdhb vss vss sg13_hv_nmos w=1u l=2u ng=1          $ about 150 uA
-xpcasckick pcasc delayed pcasckick vss sg13_hv_nmos w=2u l=0.45u ng=1    $ tapers with the delay
-xpgatekickon pgatekick pdhb vss vss sg13_hv_nmos w=1.25u l=1u ng=1       $ about 250 uA
-xpgatekick pgate delayed pgatekick vss sg13_hv_nmos w=2u l=0.45u ng=1 $ passes the 250 uA kick
+xkickoffup kickoff delayed vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 $ drives the pass gates of four taps
+xkickoffdown kickoff delayed vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ drives the pass gates of four taps
+xncasckickon ncasckick pdh vddh vddh sg13_hv_pmos w=1u l=4u ng=1         $ about 20 uA, the core's share
+xncasckick ncasc kickoff ncasckick ncasckick sg13_hv_pmos w=2u l=0.4u ng=1 $ passes the kick
+xngatekickon ngatekick pdh vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1       $ half the one-tap kick, the core's share
+xngatekick ngate kickoff ngatekick ngatekick sg13_hv_pmos w=8u l=0.4u ng=1 $ passes the kick
+xpcasckickon pcasckick pdhb vss vss sg13_hv_nmos w=1u l=5u ng=1          $ about 50 uA, the core's share
+xpcasckick pcasc delayed pcasckick vss sg13_hv_nmos w=0.75u l=0.45u ng=1 $ tapers with the delay, its share
+xpgatekickon pgatekick pdhb vss vss sg13_hv_nmos w=1u l=4u ng=1          $ about 60 uA, the core's share
+xpgatekick pgate delayed pgatekick vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ tapers with the delay, its share
 
 * PMOS MASTER
 xmaster pgate pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8               $ 100 uA, overdrive 0.4 V
@@ -75,8 +76,8 @@ xabsentforce wakehigh absent vss vss sg13_hv_nmos w=4u l=0.45u ng=1       $ beat
 * The channels' own power-down signals come from their taps, so these drive the core and the taps' gates only.
 xsleepbufup sleepbuf sleep vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ first stage of the pdh driver
 xsleepbufdown sleepbuf sleep vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ first stage of the pdh driver
-xpdhup pdh sleepbuf vddh vddh sg13_hv_pmos w=12u l=0.4u ng=2             $ 0.1 pF of parks and kick
-xpdhdown pdh sleepbuf vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 0.1 pF in under 1 ns
+xpdhup pdh sleepbuf vddh vddh sg13_hv_pmos w=12u l=0.4u ng=2             $ 0.2 pF with four taps
+xpdhdown pdh sleepbuf vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 0.2 pF in under 1 ns
 xwakebufup wakebuf wakehigh vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ first stage of the pdhb driver
 xwakebufdown wakebuf wakehigh vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ first stage of the pdhb driver
 xpdhbup pdhb wakebuf vddh vddh sg13_hv_pmos w=12u l=0.4u ng=2            $ 0.2 pF with four taps
@@ -85,12 +86,14 @@ xpdhbdown pdhb wakebuf vss vss sg13_hv_nmos w=6u l=0.45u ng=1 $ 0.2 pF in under 
 * WIRES
 ciref iref vss 20f    $ estimated wire load
 cpd pd vss 20f        $ estimated wire load
-cpdh pdh vss 30f      $ estimated wire load
+cpdh pdh vss 60f      $ estimated wire load, four taps
 cpdhb pdhb vss 60f    $ estimated wire load, four taps
 cngate ngate vss 10f  $ estimated wire load
 cpgate pgate vss 10f  $ estimated wire load
 cpcasc pcasc vss 10f  $ estimated wire load
 cncasc ncasc vss 10f  $ estimated wire load
+cdelayed delayed vss 10f  $ estimated wire load
+ckickoff kickoff vss 20f  $ estimated wire load
 
 * PARK LEVEL
 * vpark is the level that the driver parks vcn and vcp to. It is vdda while vdda is present. With vdda absent a

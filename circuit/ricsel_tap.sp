@@ -1,4 +1,4 @@
-.subckt ricsel_tap en ngate ncasc pgate pcasc core_pdhb ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh vss
+.subckt ricsel_tap en ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh vss
 
 * Every mirror here has its gate on a line shared by the channels, so it conducts whenever the core is awake and
 * is steered at its cascode's drain, between the channel and a dump at the channel's diode level.
@@ -30,6 +30,17 @@ xbiascascode biassteer ncasc biasdrain vss sg13_hv_nmos w=80u l=1u ng=16 $ casco
 xbiasout biassteer pdh ibias ibias sg13_hv_pmos w=16u l=0.4u ng=2 $ own well, body effect starved it at ss_cold
 xbiasdump biassteer pdhb biasdump biasdump sg13_hv_pmos w=16u l=0.4u ng=2 $ as its output switch
 xbiasdiode biasdump biasdump vddh vddh sg13_hv_pmos w=26u l=0.6u ng=4 $ as the driver's source reference
+
+* WAKE KICK
+* The charge that this tap's gates need at release, on the core's release signals, never on en.
+xncasckickon ncasckick core_pdh vddh vddh sg13_hv_pmos w=1u l=2.5u ng=1  $ about 32 uA, this tap's share
+xncasckick ncasc kickoff ncasckick ncasckick sg13_hv_pmos w=2u l=0.4u ng=1 $ passes the kick
+xngatekickon ngatekick core_pdh vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1  $ half the one-tap kick, this tap's share
+xngatekick ngate kickoff ngatekick ngatekick sg13_hv_pmos w=8u l=0.4u ng=1 $ passes the kick
+xpcasckickon pcasckick core_pdhb vss vss sg13_hv_nmos w=1u l=3u ng=1     $ about 80 uA, this tap's share
+xpcasckick pcasc delayed pcasckick vss sg13_hv_nmos w=1.25u l=0.45u ng=1 $ its share of the taper
+xpgatekickon pgatekick core_pdhb vss vss sg13_hv_nmos w=1u l=1u ng=1     $ about 220 uA, this tap's share
+xpgatekick pgate delayed pgatekick vss sg13_hv_nmos w=1.6u l=0.45u ng=1 $ its share of the taper
 
 * ENABLE INPUT
 xinputup disable en vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1 $ drives one shifter gate
