@@ -31,8 +31,8 @@ vinbuf_a vdda inbuf_a 0
 vpreamp_a vdda preamp_a 0
 vdriver_a vdda driver_a 0
 vdriver_h vddh driver_h 0
-xcore split_iref pd ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff vpark core_a core_h 0 ricsel_core
-xtap tap_a ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff ibuf ipre irail imod ibias pdl pdlb pdh pdhb tap_a tap_h 0 ricsel_tap
+xcore split_iref pd ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff absent vpark core_a core_h 0 ricsel_core
+xtap tap_a ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff absent ibuf ipre irail imod ibias pdl pdlb pdh pdhb tap_a tap_h 0 ricsel_tap
 xrail bp bn vrail irail pdl pdh pdhb vpark rail_a rail_h 0 ricsel_rail
 xinbuf split_inp split_inn bp bn ibuf pdl pdhb inbuf_a 0 ricsel_inbuf
 xpreamp bp bn sp sn ipre vrail pdl pdhb preamp_a 0 ricsel_preamp

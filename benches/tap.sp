@@ -14,8 +14,8 @@ xreference vdda iref reference_source
 vpd pd 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 ven en 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 500n 0 500.1n {vdd})
 
-xcore iref pd ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff vpark vdda vddh 0 ricsel_core
-xtap en ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh 0 ricsel_tap
+xcore iref pd ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff absent vpark vdda vddh 0 ricsel_core
+xtap en ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff absent ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh 0 ricsel_tap
 
 * LOADS
 * Each output goes into a copy of the diode that takes it in the channel, footers left out.

@@ -6,8 +6,8 @@
 .include ricsel_driver.sp
 
 .subckt ricsel inp inn pd iref out vdda vddh vss
-xcore iref pd ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff vpark vdda vddh vss ricsel_core
-xtap vdda ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh vss ricsel_tap
+xcore iref pd ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff absent vpark vdda vddh vss ricsel_core
+xtap vdda ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff absent ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh vss ricsel_tap
 xrail bp bn vrail irail pdl pdh pdhb vpark vdda vddh vss ricsel_rail
 xinbuf inp inn bp bn ibuf pdl pdhb vdda vss ricsel_inbuf
 xpreamp bp bn sp sn ipre vrail pdl pdhb vdda vss ricsel_preamp

@@ -1,4 +1,4 @@
-.subckt ricsel_core iref pd ngate ncasc pgate pcasc pdh pdhb delayed kickoff vpark vdda vddh vss
+.subckt ricsel_core iref pd ngate ncasc pgate pcasc pdh pdhb delayed kickoff absent vpark vdda vddh vss
 
 * REFERENCE
 * The diode closes through a switch, so the pin floats to vdda asleep and draws nothing.
@@ -108,5 +108,6 @@ xparkfollower parktop parkgate vpark vss sg13_hv_nmos w=0.5u l=20u ng=1  $ three
 xparkdown vpark vpark parkfoot vss sg13_hv_nmos w=2u l=1u ng=1          $ sinks 6 pF of vcp within 2 us
 xparkfoot parkfoot absent vss vss sg13_hv_nmos w=1u l=1u ng=1            $ ladder switch, off with vdda present
 cvpark vpark vss 20f  $ estimated wire load
+cabsent absent vss 10f  $ estimated wire load, four taps
 
 .ends ricsel_core

@@ -1,4 +1,4 @@
-.subckt ricsel_tap en ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh vss
+.subckt ricsel_tap en ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff absent ibuf ipre irail imod ibias pdl pdlb pdh pdhb vdda vddh vss
 
 * Every mirror here has its gate on a line shared by the channels, so it conducts whenever the core is awake and
 * is steered at its cascode's drain, between the channel and a dump at the channel's diode level.
@@ -47,11 +47,13 @@ xinputup disable en vdda vdda sg13_hv_pmos w=4u l=0.4u ng=1 $ drives one shifter
 xinputdown disable en vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ drives one shifter gate
 
 * ENABLE LEVEL SHIFTER
-* Without vdda both pull-downs are off and the pair keeps its state, while the core's pdhb puts the channel to sleep.
+* Without vdda both pull-downs are off, so the core's absent signal sets the pair, while the core's pdhb puts the
+* channel to sleep.
 xshiftoffup disabled enabled vddh vddh sg13_hv_pmos w=1u l=1u ng=1       $ weak, pull-downs win at vdda 1.14 V
 xshiftonup enabled disabled vddh vddh sg13_hv_pmos w=1u l=1u ng=1 $ as its partner
 xshiftoffdown disabled en vss vss sg13_hv_nmos w=8u l=0.45u ng=2 $ beats the 1 um pull-up at 1.14 V
 xshiftondown enabled disable vss vss sg13_hv_nmos w=8u l=0.45u ng=2 $ beats the 1 um pull-up at 1.14 V
+xshiftforce enabled absent vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ beats xshiftonup
 
 * CHANNEL POWER-DOWN
 * The channel sleeps unless the core is awake and en is high.
