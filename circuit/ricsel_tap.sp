@@ -6,29 +6,29 @@
 * FRONT END OUTPUTS
 xbuf bufmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ibuf 100 uA
 xbufcascode bufdrain pcasc bufmid bufmid sg13_hv_pmos w=48u l=0.5u ng=8 $ as the master cascode
-xbufout bufdrain pdhb ibuf vss sg13_hv_nmos w=4u l=0.45u ng=1             $ 40 mV at 100 uA
-xbufdump bufdrain pdh dump vss sg13_hv_nmos w=4u l=0.45u ng=1 $ as its output switch
+xbufout bufdrain outgate ibuf vss sg13_hv_nmos w=4u l=0.45u ng=1             $ 40 mV at 100 uA
+xbufdump bufdrain dumpgate dump vss sg13_hv_nmos w=4u l=0.45u ng=1 $ as its output switch
 xpre premid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                  $ ipre 100 uA
 xprecascode predrain pcasc premid premid sg13_hv_pmos w=48u l=0.5u ng=8 $ as the master cascode
-xpreout predrain pdhb ipre vss sg13_hv_nmos w=4u l=0.45u ng=1             $ 40 mV at 100 uA
-xpredump predrain pdh dump vss sg13_hv_nmos w=4u l=0.45u ng=1 $ as its output switch
+xpreout predrain outgate ipre vss sg13_hv_nmos w=4u l=0.45u ng=1             $ 40 mV at 100 uA
+xpredump predrain dumpgate dump vss sg13_hv_nmos w=4u l=0.45u ng=1 $ as its output switch
 xrail railmid pgate vddh vddh sg13_hv_pmos w=48u l=2u ng=8                $ irail 100 uA
 xrailcascode raildrain pcasc railmid railmid sg13_hv_pmos w=48u l=0.5u ng=8 $ as the master cascode
-xrailout raildrain pdhb irail vss sg13_hv_nmos w=4u l=0.45u ng=1          $ 40 mV at 100 uA
-xraildump raildrain pdh dump vss sg13_hv_nmos w=4u l=0.45u ng=1 $ as its output switch
+xrailout raildrain outgate irail vss sg13_hv_nmos w=4u l=0.45u ng=1          $ 40 mV at 100 uA
+xraildump raildrain dumpgate dump vss sg13_hv_nmos w=4u l=0.45u ng=1 $ as its output switch
 xdump dump dump vss vss sg13_lv_nmos w=15u l=0.5u ng=6                    $ 300 uA at the channel diodes' density
 
 * DRIVER OUTPUTS
 * The power control's DAC units will join imod and ibias at the steered drains, beside these mirrors.
 xmod modmid pgate vddh vddh sg13_hv_pmos w=96u l=2u ng=16                 $ imod 200 uA
 xmodcascode moddrain pcasc modmid modmid sg13_hv_pmos w=96u l=0.5u ng=16 $ twice the master cascode
-xmodout moddrain pdhb imod vss sg13_hv_nmos w=8u l=0.45u ng=1             $ 40 mV at 200 uA
-xmoddump moddrain pdh moddump vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as its output switch
+xmodout moddrain outgate imod vss sg13_hv_nmos w=8u l=0.45u ng=1             $ 40 mV at 200 uA
+xmoddump moddrain dumpgate moddump vss sg13_hv_nmos w=8u l=0.45u ng=1 $ as its output switch
 xmoddiode moddump moddump vss vss sg13_lv_nmos w=50u l=0.8u ng=5 $ as the driver's modulation diode
 xbias biasdrain ngate vss vss sg13_lv_nmos w=40u l=4u ng=8                $ ibias 200 uA
 xbiascascode biassteer ncasc biasdrain vss sg13_hv_nmos w=80u l=1u ng=16 $ cascode density of the replica
-xbiasout biassteer pdh ibias ibias sg13_hv_pmos w=16u l=0.4u ng=2 $ own well, body effect starved it at ss_cold
-xbiasdump biassteer pdhb biasdump biasdump sg13_hv_pmos w=16u l=0.4u ng=2 $ as its output switch
+xbiasout biassteer biasongate ibias ibias sg13_hv_pmos w=16u l=0.4u ng=2 $ own well, body effect starved it at ss_cold
+xbiasdump biassteer biasdumpgate biasdump biasdump sg13_hv_pmos w=16u l=0.4u ng=2 $ as its output switch
 xbiasdiode biasdump biasdump vddh vddh sg13_hv_pmos w=26u l=0.6u ng=4 $ as the driver's source reference
 
 * WAKE KICK
@@ -71,6 +71,20 @@ xwakebufup wakebuf awake vddh vddh sg13_hv_pmos w=8u l=0.4u ng=2 $ first stage o
 xwakebufdown wakebuf awake vss vss sg13_hv_nmos w=4u l=0.45u ng=1 $ first stage of the pdhb driver
 xpdhbup pdhb wakebuf vddh vddh sg13_hv_pmos w=40u l=0.4u ng=4            $ 1 pF
 xpdhbdown pdhb wakebuf vss vss sg13_hv_nmos w=20u l=0.45u ng=2 $ 1 pF in under 1 ns
+
+* STEERING GATES
+* Each steering gate turns its switch on fast and off slowly, so that the output and the dump overlap at either edge
+* and the current never stops. The slow edges also let the switches' channel charge leave through the diodes
+* rather than kick the steered drains. The ibias switches sit near 2 V, where complementary gates would leave
+* both off at their crossing.
+xoutgateup outgate wakebuf vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ fast on
+xoutgatedown outgate wakebuf vss vss sg13_hv_nmos w=0.5u l=1u ng=1 $ slow off
+xdumpgateup dumpgate awake vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1 $ fast on
+xdumpgatedown dumpgate awake vss vss sg13_hv_nmos w=0.5u l=1u ng=1 $ slow off
+xbiasongateup biasongate awake vddh vddh sg13_hv_pmos w=0.5u l=2u ng=1 $ slow off
+xbiasongatedown biasongate awake vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ fast on
+xbiasdumpgateup biasdumpgate wakebuf vddh vddh sg13_hv_pmos w=0.5u l=2u ng=1 $ slow off
+xbiasdumpgatedown biasdumpgate wakebuf vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ fast on
 
 * PDL AND PDLB DRIVERS
 * pdl is taken from pdh, so the vdda signals switch after the vddh ones at assertion.
