@@ -113,9 +113,9 @@ modulation reference with the master's eight fingers, halving imod_ref. Applied 
 ff_hot (`signoff sim signoff/ricsel.toml model --corner tt,ff_hot -j 2` in the patched copy), so model_modulation
 fails there, while the model still followed the transistors within 0.98%. Before the park level was added to the
 bias block, the same check at all four corners gave 1.636 to 1.795 mA. The mirror now sits in ricsel_tap, and the
-patch with it. Applied to a copy at commit 2769bee, it gave 1.750 mA at tt against 1.760 mA from the transistors
+patch with it. Applied to a copy at commit 9c5c7f0, it gave 1.750 mA at tt against 1.761 mA from the transistors
 (`signoff sim signoff/ricsel.toml model --corner tt` in the patched copy, driver extracted); ff_hot was not rerun.
-The unpatched bench, with the same netlists, gave 3.289 mA at tt. CI runs the fault at every corner.
+The unpatched bench at the same commit gave 3.289 mA. CI runs the fault at every corner.
 
 ## What the model leaves out
 
