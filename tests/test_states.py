@@ -42,15 +42,3 @@ def test_committed_nodesets_name_nets_that_exist(nodesets, top, name):
     stale = [net for net in named if net not in known]
     assert not stale, f"make states: {nodesets} names nets the schematics no longer have: {stale[:5]}"
 
-
-def test_array_copies_a_channel_and_shares_the_core():
-    lines = [".nodeset v(xdut.xcore.a)=1", ".nodeset v(xdut.ngate)=2", ".nodeset v(xdut.sp)=3", ".nodeset v(xdut.xrail.b)=4"]
-    known = {"xcore.a", "ngate", "sp0", "sp2", "xrail0.b", "xrail2.b", "sp1", "xrail1.b"}
-    assert state.array_nodesets(lines, known, [0, 2]) == sorted([
-        ".nodeset v(xdut.xcore.a)=1", ".nodeset v(xdut.ngate)=2", ".nodeset v(xdut.sp0)=3", ".nodeset v(xdut.sp2)=3",
-        ".nodeset v(xdut.xrail0.b)=4", ".nodeset v(xdut.xrail2.b)=4"])
-
-
-def test_array_without_a_channel_net_fails():
-    with pytest.raises(state.StateError, match="no net sp3"):
-        state.array_nodesets([".nodeset v(xdut.sp)=3"], {"sp0"}, [0, 3])

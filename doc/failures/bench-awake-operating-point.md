@@ -17,3 +17,9 @@ So prbs, match and ripple now hold pd low from the start, include benches/states
 high and run to 300 ns at tt, and keeps only nets that the schematics name, since the extracted driver's own net
 names change with the layout. A test fails while the file names a net that the schematics no longer have. A match run
 at tt then took 23.5 CPU seconds against 39.6. The wake-up itself stays the wakeup bench's, which still starts asleep.
+
+The array does not take the same start. Its channels are the one channel's blocks, so nodesets copied from the one
+channel's settled nets to channels 0, 2 and 3 of ricsel4 (and to all four, as a second trial) named every net there
+was, yet at ss_hot dynamic gmin stepping failed after about two minutes in both trials, through the package model.
+With channel 1's nets also set from the parked one channel it failed the same way. The array benches therefore still
+start asleep and release pd at 2 ns.
