@@ -20,6 +20,6 @@ at tt then took 23.5 CPU seconds against 39.6. The wake-up itself stays the wake
 
 The array does not take the same start. Its channels are the one channel's blocks, so nodesets copied from the one
 channel's settled nets to channels 0, 2 and 3 of ricsel4 (and to all four, as a second trial) named every net there
-was, yet at ss_hot dynamic gmin stepping failed after about two minutes in both trials, through the package model.
-With channel 1's nets also set from the parked one channel it failed the same way. The array benches therefore still
+was, yet at ss_hot, through the package model, dynamic gmin stepping failed after about two minutes, and we stopped
+the run in true gmin stepping. With channel 1's nets also set from the parked one channel it went the same way. The array benches therefore still
 start asleep and release pd at 2 ns.
