@@ -1,4 +1,4 @@
-.subckt ricsel_rail bp bn vrail irail pdl pdh pdhb vpark vdda vddh vss
+.subckt ricsel_rail bp bn vrail irail hold park pdl pdh pdhb vpark vdda vddh vss
 
 * REPLICA, ONE TENTH OF A PRE-AMPLIFIER HALF
 xrcp bp level vss rhigh w=1u l=13u b=0                   $ 19 kohm, common mode of bp and bn
@@ -44,6 +44,30 @@ xmpd pgate pgate vddh vddh sg13_hv_pmos w=32u l=1u ng=8  $ diode, 100 uA
 xmpo vrail pgate vddh vddh sg13_hv_pmos w=32u l=1u ng=8  $ pull-up, 100 uA
 xcd vrail vss cap_cmim w=28u l=28u                       $ 1.2 pF decoupling
 
+* SOURCE HOLD
+* Until the replica passes half of vdda the steering pair cannot steer, so hold keeps the PMOS source's gate at vddh
+* and a channel woken with data low stays dark. park keeps the driver's vcn and vcp parked about 10 ns longer,
+* because vcn takes its charge only from the source's gate and would otherwise sag while the source is held.
+xholdtail htail pbias vddh vddh sg13_hv_pmos w=4u l=1u ng=1        $ 12.5 uA, a quarter of the amplifier tail
+xholdtap hd t2 htail vddh sg13_hv_pmos w=4u l=1u ng=1              $ tap input, 0.5 of vdda
+xholdreplica hc replica htail vddh sg13_hv_pmos w=4u l=1u ng=1     $ replica input
+xholddiode hd hd vss vss sg13_hv_nmos w=2u l=1u ng=1               $ mirror load
+xholdmirror hc hd vss vss sg13_hv_nmos w=2u l=1u ng=1              $ hc high while the replica is low
+xholdload holdgate pbias vddh vddh sg13_hv_pmos w=4u l=1u ng=1     $ 12.5 uA, second stage
+xholddown holdgate hc vss vss sg13_hv_nmos w=2u l=0.45u ng=1       $ beats the load from hc near 1 V
+xhold hold holdgate vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1        $ source gate within 0.4 V of vddh at 200 uA
+xholdingup holding holdgate vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ buffer, minimum size
+xholdingdown holding holdgate vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ buffer, minimum size
+xreleasedup released holding vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ buffer, minimum size
+xreleaseddown released holding vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ buffer, minimum size
+xdelayres released delayed vss rppd w=0.5u l=190u b=0              $ 100 kohm
+xdelaycap delayed vss cap_cmim w=8u l=8u                           $ 0.1 pF, tau 10 ns
+* pdhb takes park high at assertion without the delay.
+xparkdelayedup park delayed vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 $ drives the driver's three park gates
+xparkawakeup park pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1     $ as its partner
+xparkdelayeddown park delayed parkmid vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as its partner
+xparkawakedown parkmid pdhb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as its partner
+
 * POWER-DOWN PARKING
 xkb pbias pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1 $ park switch, small for little kick
 xkp pgate pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1 $ park switch, small for little kick
@@ -51,9 +75,12 @@ xka da pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ park switch, small for lit
 xkd db pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ park switch, small for little kick
 xkr vrail pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1     $ pulls vrail to vss, small for little kick
 xkq replica pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ holds the sense low, so it does not kick the amplifier at release
+xholdpark hc pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1 $ hold asserted asleep and at release
 
 * WIRES
 cwr vrail vss 20f                                        $ estimated wire load
 cwi irail vss 5f                                         $ estimated wire load
 cwc level vss 5f                                         $ estimated wire load
+cwh hold vss 20f                                         $ estimated wire load, to the driver
+cwp park vss 20f                                         $ estimated wire load, to the driver
 .ends ricsel_rail

@@ -120,7 +120,11 @@ def wiring(without):
     """The instance lines of the macro's top level, less those named, with the macro's vss as a net."""
     text = TOP.read_text()
     body = re.search(r"(?ims)^\.subckt\s+ricsel\b.*?$(.*?)^\.ends", text)[1]
-    return [line for line in body.strip().splitlines() if line.split() and line.split()[0].lower() not in without]
+    lines = [line for line in body.strip().splitlines() if line.split() and line.split()[0].lower() not in without]
+    # The rail parks the driver until its replica is up; a driver without the rail parks on pdh alone.
+    if "xrail" in without and "xdriver" not in without:
+        lines.append("vdriverpark driverpark pdh 0")
+    return lines
 
 
 def bias(folder, header, netlist):

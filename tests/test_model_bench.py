@@ -50,6 +50,14 @@ def test_wiring_leaves_out_the_named_blocks():
     assert [line.split()[0] for line in lines] == ["xrail", "xinbuf", "xpreamp"]
 
 
+def test_driver_without_rail_parks_on_pdh():
+    lines = model_bench.wiring({"xbias", "xrail", "xinbuf", "xpreamp"})
+    assert [line.split()[0] for line in lines] == ["xdriver", "vdriverpark"]
+    assert lines[1].split()[1:3] == ["driverpark", "pdh"]
+    assert "driverpark" in lines[0].split()
+    assert all(line.split()[0] != "vdriverpark" for line in model_bench.wiring({"xbias"}))
+
+
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(model_bench.BenchError):
         model_bench.modulation(tmp_path, model_bench.ROOT / "benches/stimulus/match.inc")
