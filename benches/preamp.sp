@@ -31,8 +31,8 @@ xsource data inp inn input_source
 xbuf inp inn bp bn ibuf pdl pdhb vdda 0 ricsel_inbuf
 xpre bp bn sp sn ipre vrail pdl pdhb vdda 0 ricsel_preamp
 * The park level is vdda, as the bias block passes it while vdda is present.
-xrail bp bn vrail irail ibias driverpark pdl pdh pdhb vdda vdda vddh 0 ricsel_rail
-xdriver sp sn out imod ibias pdl pdlb driverpark pdhb vdda vdda vddh 0 ricsel_driver
+xrail bp bn vrail irail ibias driverpark driverlevel pdl pdh pdhb vdda vdda vddh 0 ricsel_rail
+xdriver sp sn out imod ibias pdl pdlb driverpark pdhb driverlevel vdda vddh 0 ricsel_driver
 xvcsel out vcsel
 
 * LOAD UNDER TEST

@@ -30,10 +30,10 @@ vpreamp_a vdda preamp_a 0
 vdriver_a vdda driver_a 0
 vdriver_h vddh driver_h 0
 xbias split_iref pd ibuf ipre irail imod ibias pdl pdlb pdh pdhb vpark bias_a bias_h 0 ricsel_bias
-xrail bp bn vrail irail ibias driverpark pdl pdh pdhb vpark rail_a rail_h 0 ricsel_rail
+xrail bp bn vrail irail ibias driverpark driverlevel pdl pdh pdhb vpark rail_a rail_h 0 ricsel_rail
 xinbuf split_inp split_inn bp bn ibuf pdl pdhb inbuf_a 0 ricsel_inbuf
 xpreamp bp bn sp sn ipre vrail pdl pdhb preamp_a 0 ricsel_preamp
-xdriver sp sn split_out imod ibias pdl pdlb driverpark pdhb vpark driver_a driver_h 0 ricsel_driver
+xdriver sp sn split_out imod ibias pdl pdlb driverpark pdhb driverlevel driver_a driver_h 0 ricsel_driver
 
 .tran 1n 1u 0 10n
 

@@ -1,4 +1,4 @@
-.subckt ricsel_rail bp bn vrail irail hold park pdl pdh pdhb vpark vdda vddh vss
+.subckt ricsel_rail bp bn vrail irail hold park parklevel pdl pdh pdhb vpark vdda vddh vss
 
 * REPLICA, ONE TENTH OF A PRE-AMPLIFIER HALF
 xrcp bp level vss rhigh w=1u l=13u b=0                   $ 19 kohm, common mode of bp and bn
@@ -46,8 +46,9 @@ xcd vrail vss cap_cmim w=28u l=28u                       $ 1.2 pF decoupling
 
 * SOURCE HOLD
 * Until the replica passes half of vdda the steering pair cannot steer, so hold keeps the PMOS source's gate at vddh
-* and a channel woken with data low stays dark. park keeps the driver's vcn and vcp parked about 10 ns longer,
-* because vcn takes its charge only from the source's gate and would otherwise sag while the source is held.
+* and a channel woken with data low stays dark. park keeps the driver parked about 10 ns past that, on the preset
+* level below. vcn charges only from a 50 uA branch on the source's gate, so without the preset it would trail the
+* source by some 40 ns, and the steering pair would leak light until it came up.
 xholdtail htail pbias vddh vddh sg13_hv_pmos w=4u l=1u ng=1        $ 12.5 uA, a quarter of the amplifier tail
 xholdtap hd t2 htail vddh sg13_hv_pmos w=4u l=1u ng=1              $ tap input, 0.5 of vdda
 xholdreplica hc replica htail vddh sg13_hv_pmos w=4u l=1u ng=1     $ replica input
@@ -68,6 +69,20 @@ xparkawakeup park pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1     $ as its part
 xparkdelayeddown park delayed parkmid vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as its partner
 xparkawakedown parkmid pdhb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as its partner
 
+* PARK LEVEL PRESET
+* While the driver is parked awake, its park level is a copy of vcn instead of vpark, so vcn and vcp start near their
+* own levels when park falls. Two copies of the driver's vcn leg and the driver's own leg share 175 uA.
+xpresetupa presetb park vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1    $ nand of park and pdhb, minimum size
+xpresetupb presetb pdhb vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1    $ minimum size
+xpresetdowna presetb park presetmid vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum size
+xpresetdownb presetmid pdhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum size
+xpresetsource presetfeed pbias vddh vddh sg13_hv_pmos w=56u l=1u ng=14 $ 175 uA, 3.5 times the diode
+xpresetswitch preset presetb presetfeed vddh sg13_hv_pmos w=20u l=0.4u ng=2 $ cuts the source once park falls
+xpresetres preset presetleg vss rppd w=2u l=67u b=0               $ two of the driver's vcn resistor
+xpresetdiode presetleg presetleg vss vss sg13_hv_nmos w=3u l=0.45u ng=2 $ two of the driver's vcn replica
+xpresetpass parklevel presetb preset vddh sg13_hv_pmos w=10u l=0.4u ng=1 $ passes the copy while presetting
+xvparkpass parklevel presetb vpark vss sg13_hv_nmos w=10u l=0.45u ng=1 $ passes vpark otherwise
+
 * POWER-DOWN PARKING
 xkb pbias pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1 $ park switch, small for little kick
 xkp pgate pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1 $ park switch, small for little kick
@@ -75,7 +90,13 @@ xka da pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ park switch, small for lit
 xkd db pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ park switch, small for little kick
 xkr vrail pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1     $ pulls vrail to vss, small for little kick
 xkq replica pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ holds the sense low, so it does not kick the amplifier at release
-xholdpark hc pdhb vddh vddh sg13_hv_pmos w=0.5u l=0.4u ng=1 $ hold asserted asleep and at release
+* hc is parked high, so at release holddown holds holdgate at vss against the kicks of the waking comparator, which
+* would otherwise pull it below vss, where the hold switch would see more than vddh from gate to source. Both parks
+* turn off slowly, so their channel charge drains to their sources. holdgate's own park serves with vdda absent.
+xholdparkres pdh holdpark vss rppd w=0.5u l=190u b=0              $ 100 kohm
+xholdparkcap holdpark vss cap_cmim w=5u l=5u                       $ 37 fF, tau 4 ns
+xholdpark holdgate holdpark vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hold asserted asleep
+xcomparepark hc holdpark vdda vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ to vdda, where the tap sits asleep, so no path
 
 * WIRES
 cwr vrail vss 20f                                        $ estimated wire load
@@ -83,4 +104,5 @@ cwi irail vss 5f                                         $ estimated wire load
 cwc level vss 5f                                         $ estimated wire load
 cwh hold vss 20f                                         $ estimated wire load, to the driver
 cwp park vss 20f                                         $ estimated wire load, to the driver
+cwl parklevel vss 20f                                    $ estimated wire load, to the driver
 .ends ricsel_rail

@@ -121,9 +121,9 @@ def wiring(without):
     text = TOP.read_text()
     body = re.search(r"(?ims)^\.subckt\s+ricsel\b.*?$(.*?)^\.ends", text)[1]
     lines = [line for line in body.strip().splitlines() if line.split() and line.split()[0].lower() not in without]
-    # The rail parks the driver until its replica is up; a driver without the rail parks on pdh alone.
+    # The rail parks the driver until its replica is up; a driver without the rail parks on pdh and vpark alone.
     if "xrail" in without and "xdriver" not in without:
-        lines.append("vdriverpark driverpark pdh 0")
+        lines += ["vdriverpark driverpark pdh 0", "vdriverlevel driverlevel vpark 0"]
     return lines
 
 

@@ -52,10 +52,11 @@ def test_wiring_leaves_out_the_named_blocks():
 
 def test_driver_without_rail_parks_on_pdh():
     lines = model_bench.wiring({"xbias", "xrail", "xinbuf", "xpreamp"})
-    assert [line.split()[0] for line in lines] == ["xdriver", "vdriverpark"]
+    assert [line.split()[0] for line in lines] == ["xdriver", "vdriverpark", "vdriverlevel"]
     assert lines[1].split()[1:3] == ["driverpark", "pdh"]
-    assert "driverpark" in lines[0].split()
-    assert all(line.split()[0] != "vdriverpark" for line in model_bench.wiring({"xbias"}))
+    assert lines[2].split()[1:3] == ["driverlevel", "vpark"]
+    assert {"driverpark", "driverlevel"} <= set(lines[0].split())
+    assert all(line.split()[0] not in ("vdriverpark", "vdriverlevel") for line in model_bench.wiring({"xbias"}))
 
 
 def test_missing_waveform_fails(tmp_path):
