@@ -27,7 +27,7 @@ module ricsel(inp, inn, pd, iref, out, vdda, vddh, vss);
     // WAKE-UP
     // Each is the time constant of one of a stage's two equal sections.
     parameter real bias_tau = 5e-9 from [0:inf);           // bias tree after release
-    parameter real source_tau = 5e-9 from [0:inf);         // PMOS source gate behind the bias
+    parameter real source_tau = 5e-9 from [0:inf);         // PMOS source gate behind the rail's release
     parameter real tail_tau = 5e-9 from [0:inf);           // tail mirror gate behind the bias
     parameter real rail_tau = 5e-9 from [0:inf);           // vrail behind the bias
     parameter real rail_threshold = 0.9 from [0:1);        // share of vrail's way at which sp and sn come up
@@ -65,10 +65,11 @@ module ricsel(inp, inn, pd, iref, out, vdda, vddh, vss);
 
         // WAKE-UP
         // Each stage runs from 0 to 1 through two equal sections. The source and tail mirrors and the rail wait on
-        // the bias tree.
+        // the bias tree, and the rail holds the source's gate until sp and sn are up.
+        opened = (1 + tanh((V(rail, vss) - rail_threshold) / rail_width)) / (1 + tanh((1 - rail_threshold) / rail_width));
         I(bias_early, vss) <+ gnode * speed * (V(bias_early, vss) - awake) + gnode * bias_tau * ddt(V(bias_early, vss));
         I(bias, vss) <+ gnode * speed * (V(bias, vss) - V(bias_early, vss)) + gnode * bias_tau * ddt(V(bias, vss));
-        I(source_early, vss) <+ gnode * speed * (V(source_early, vss) - V(bias, vss)) + gnode * source_tau * ddt(V(source_early, vss));
+        I(source_early, vss) <+ gnode * speed * (V(source_early, vss) - V(bias, vss) * opened) + gnode * source_tau * ddt(V(source_early, vss));
         I(source, vss) <+ gnode * speed * (V(source, vss) - V(source_early, vss)) + gnode * source_tau * ddt(V(source, vss));
         I(tail_early, vss) <+ gnode * speed * (V(tail_early, vss) - V(bias, vss)) + gnode * tail_tau * ddt(V(tail_early, vss));
         I(tail, vss) <+ gnode * speed * (V(tail, vss) - V(tail_early, vss)) + gnode * tail_tau * ddt(V(tail, vss));
@@ -80,12 +81,12 @@ module ricsel(inp, inn, pd, iref, out, vdda, vddh, vss);
         I(iref, vss) <+ V(bias, vss) * V(iref, vss) / reference_resistance + 1e-12 * V(iref, vss);
 
         // STEERING PAIR
-        // Until vrail is up the pre-amplifier holds sp and sn low, neither switch conducts, and the anode sees
-        // the source alone. sp and sn rise late in vrail's way and then fast, so the tail opens at a threshold.
+        // Until vrail is up the pre-amplifier holds sp and sn low and neither switch conducts, which is why the
+        // rail holds the source until then. sp and sn rise late in vrail's way and then fast, so the tail opens at a
+        // threshold.
         steered = V(steer, vss);
         anode_share = 0.5 * (1 - tanh((steered - steer_offset) / steer_voltage));
         dummy_share = 1 - anode_share;
-        opened = (1 + tanh((V(rail, vss) - rail_threshold) / rail_width)) / (1 + tanh((1 - rail_threshold) / rail_width));
         conducting = tail_current * V(tail, vss) * opened;
         I(out, vss) <+ conducting * anode_share * tanh(max(V(out, vss), 0) / compliance);
         I(vddh, vss) <+ conducting * dummy_share;

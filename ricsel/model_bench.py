@@ -275,10 +275,12 @@ def released_supplies(currents):
 
 
 def driver_wake(folder, header, netlist, currents, levels):
-    """The driver released with data held high, its references stepped on: the source and tail mirrors' own
+    """The driver released with data held high, its tail reference stepped on and its source reference already
+    flowing into the parked source gate, as when the rail releases the source: the source and tail mirrors' own
     time constants."""
     body = "\n".join([
-        *wiring({"xbias", "xrail", "xinbuf", "xpreamp"}), released_supplies({name: currents[name] for name in ("imod", "ibias")}),
+        *wiring({"xbias", "xrail", "xinbuf", "xpreamp"}), released_supplies({"imod": currents["imod"]}),
+        f"iibias ibias 0 {currents['ibias']:.6g}",
         steering(levels, 1.0), "xvcsel out vcsel", ".save i(v.xvcsel.vjunction) v(vddh) v(xdriver.dummy)"])
     control = "\n".join([f"tran 10p {RELEASE + WAKE_STOP / 2:g} 0 0.2n", "let ivcsel = i(v.xvcsel.vjunction)",
                          "let dummy_drop = v(vddh)-v(xdriver.dummy)", "wrdata driver_wake.txt ivcsel dummy_drop"])
