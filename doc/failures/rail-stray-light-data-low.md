@@ -28,3 +28,14 @@ Every figure comes from `signoff sim signoff/ricsel.toml wakeup --corner CORNER`
 blocks as schematics. A two-step release of the source (about 65% first, the rest 20 ns later) was also tried and
 gave 20.4 pC at ff_hot, since vcn does not rise while the source is short of its full current.
 The row dark_wake holds the stray charge to 10 pC.
+
+The wake-up with data high now waits for the rail, 7.7 to 12.8 ns longer than before, and the wake-up with data low is up to 8.4 ns longer (ff_hot).
+
+| corner | wake_ns before | after | wake_low_ns before | after |
+|---|---|---|---|---|
+| tt | 54.95 | 65.77 | 64.82 | 70.01 |
+| ss_cold | 65.82 | 73.47 | 75.75 | 78.32 |
+| ss_hot | 67.07 | 74.78 | 79.32 | 80.03 |
+| ff_hot | 49.86 | 62.67 | 52.69 | 61.06 |
+
+These come from the same runs at c7a5056 and 7d59e52.
