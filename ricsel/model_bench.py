@@ -126,7 +126,11 @@ def wiring(without):
     """The instance lines of the macro's top level, less those named, with the macro's vss as a net."""
     text = TOP.read_text()
     body = re.search(r"(?ims)^\.subckt\s+ricsel\b.*?$(.*?)^\.ends", text)[1]
-    return [line for line in body.strip().splitlines() if line.split() and line.split()[0].lower() not in without]
+    lines = [line for line in body.strip().splitlines() if line.split() and line.split()[0].lower() not in without]
+    # The rail parks the driver until its replica is up; a driver without the rail parks on pdh and vpark alone.
+    if "xrail" in without and "xdriver" not in without:
+        lines += ["vdriverpark driverpark pdh 0", "vdriverlevel driverlevel vpark 0"]
+    return lines
 
 
 def bias(folder, header, netlist):
@@ -277,10 +281,12 @@ def released_supplies(currents):
 
 
 def driver_wake(folder, header, netlist, currents, levels):
-    """The driver released with data held high, its references stepped on: the source and tail mirrors' own
+    """The driver released with data held high, its tail reference stepped on and its source reference already
+    flowing into the parked source gate, as when the rail releases the source: the source and tail mirrors' own
     time constants."""
     body = "\n".join([
-        *wiring(BIAS | {"xrail", "xinbuf", "xpreamp"}), released_supplies({name: currents[name] for name in ("imod", "ibias")}),
+        *wiring(BIAS | {"xrail", "xinbuf", "xpreamp"}), released_supplies({"imod": currents["imod"]}),
+        f"iibias ibias 0 {currents['ibias']:.6g}",
         steering(levels, 1.0), "xvcsel out vcsel", ".save i(v.xvcsel.vjunction) v(vddh) v(xdriver.dummy)"])
     control = "\n".join([f"tran 10p {RELEASE + WAKE_STOP / 2:g} 0 0.2n", "let ivcsel = i(v.xvcsel.vjunction)",
                          "let dummy_drop = v(vddh)-v(xdriver.dummy)", "wrdata driver_wake.txt ivcsel dummy_drop"])

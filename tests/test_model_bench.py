@@ -55,6 +55,15 @@ def test_bias_instances_are_the_core_and_the_tap():
     assert [line.split()[-1] for line in lines] == ["ricsel_core", "ricsel_tap"]
 
 
+def test_driver_without_rail_parks_on_pdh():
+    lines = model_bench.wiring(model_bench.BIAS | {"xrail", "xinbuf", "xpreamp"})
+    assert [line.split()[0] for line in lines] == ["xdriver", "vdriverpark", "vdriverlevel"]
+    assert lines[1].split()[1:3] == ["driverpark", "pdh"]
+    assert lines[2].split()[1:3] == ["driverlevel", "vpark"]
+    assert {"driverpark", "driverlevel"} <= set(lines[0].split())
+    assert all(line.split()[0] not in ("vdriverpark", "vdriverlevel") for line in model_bench.wiring(model_bench.BIAS))
+
+
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(model_bench.BenchError):
         model_bench.modulation(tmp_path, model_bench.ROOT / "benches/stimulus/match.inc")
