@@ -265,3 +265,92 @@ Minor
        corner. ``signoff sim signoff/ricsel.toml wakeup`` at commit 7d59e52, with the driver extracted, gave 0.03 to
        1.35 pC (ff_hot) and a data-high wake-up of 62.7 to 74.8 ns (ss_hot). The datasheet and the README still
        give the figures of the clean-clone CI run at a10dee9, from before the fix.
+
+Review of the drawn driver and of the plan for four channels
+============================================================
+
+The landed project was cloned clean and run whole, and the extracted circuit was run at corners that CI does not
+use. The plan then gained its sections on four channels and on power control, which one more reader, who saw only
+the specification, the plan and the landed netlists, checked by hand. Every case was accepted, and no limit of the
+specification was eased. A1, A3 and A4 belong to the power control, which is not built yet; they stand here so that
+the next work starts from them, and signoff/pending lists that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - A channel woken with data low lit its VCSEL at up to about 3.5 mA for some 35 ns while the rail started,
+       58.7 to 60.2 pC above the zero level at the four corners, which is light outside a zone's frame.
+     - The rail tells when its replica output has passed half of vdda and holds the driver's source gate at vddh
+       until then. It also keeps the driver parked about 10 ns longer, on a copy of vcn made in the rail, so that vcn
+       and vcp start near their levels when the source comes up (the note "Stray light at a wake-up with data low").
+       The data-high wake-up grows by 8 to 13 ns.
+     - wakeup prints stray_charge_pc, held by the row dark_wake to 10 pC at every corner. Runs in CI. The array
+       bench prints enable_stray_pc of the channel enabled while the others run, held to 10 pC at ss_hot and
+       ff_hot. Runs in CI.
+   * - D2
+     - CI took about 158 core-minutes, 80 of them in 120 runs of match, so a 2-core machine would need about 80 of
+       CI's 120 minutes before the array was added.
+     - The pattern benches (prbs, match and ripple) start awake from nodesets of the settled macro instead of waiting
+       120 ns after a release (the note "Whole-circuit operating point fails with pd low"). A match run at tt fell from
+       39.6 to 23.5 CPU seconds. The array benches still start asleep, since their operating point did not converge.
+     - The README gives the clean-clone CI run's time on 8 cores and its user plus system time.
+   * - A1
+     - The logic's 25 MHz clock would keep running in power-down, about 30 uA from vdda for 45 flip-flops against
+       the 2 uA of power-down.
+     - pd stops the logic's clock through a clock gate; the logic is capped at 500 cells.
+     - Not built: the power control is the next work, and signoff/pending lists it.
+   * - A2
+     - Every tap's mirror sat on the core's shared gates, so a footer turning on under a master's gate would kick
+       every running channel's one level by 0.7 mA or more for some 16 ns.
+     - The core sends its master lines to every tap; each tap's mirrors conduct whenever pd is low and are steered
+       at their cascodes' drains, by en, between the channel and a dump that sits at the channel diode's level. Each
+       steering switch turns on fast and off in about 2 ns, so output and dump overlap at both edges.
+     - The tap bench (the core and one tap, en high, low and high again) holds every output within its window and
+       every disabled output to a few nanoamperes at every corner, and prints the shared lines' excursions while en
+       toggles. The array bench prints disturb_ua, the running channels' level movement while channel 1 wakes, held
+       to 100 uA at ss_hot and ff_hot. Both run in CI.
+   * - A3
+     - The DAC ran out at the hot end and the source lacked headroom for 6.15 mA at vddh 3.135 V.
+     - DAC range 0.75 to 1.41, nominal at code 24, and the source resized for 6.2 mA.
+     - Not built. The tap leaves room for the DAC's steered units.
+   * - A4
+     - An open MPD raised the code one step a frame, up to 1.4 times nominal current before the fault.
+     - Each window also tests the MPD current against a quarter of iset and faults at once.
+     - Not built.
+   * - A5
+     - The array's and the loop's benches as first planned added about 370 core-minutes.
+     - One array bench in CI at ss_hot and ff_hot, with the enable and the four patterns in one run; the coherent
+       pattern, the static victim, disabling and the other corners by ``make array``.
+     - The array bench runs in CI at ss_hot and ff_hot. ``make array`` and its record are in the note "Four
+       channels".
+
+Minor
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Case
+     - Fix
+     - Covered by
+   * - A half step of the monitor was sized at two sigma of offset, and a square wave cut mid-period leaves charge
+       near half a step.
+     - Half a step needs 4.5 sigma, or an auto-zeroed comparator, and windows span whole modulation periods.
+     - Not built.
+   * - The decoupling was sized for nominal code and 2000 cells alone would take 0.04 mm2.
+     - The package has two bond wires on vddh and on vss, the decoupling is sized at the top code, and the area
+       budget counts the monitor and the logic.
+     - ricsel_decap holds nine MIM units of 8.4 pF, each behind 23 ohm of rsil, 76 pF behind 2.6 ohm in all
+       (0.051 mm2). The array bench feeds the array through the package model. Runs in CI.
+   * - Windows in fixed channel order starve channels in short frames, and an en that falls inside a window gives a
+       false decision.
+     - The first channel rotates each frame, acquisition may continue in the next frame, and a window during which
+       en changes gives no decision.
+     - Not built.
