@@ -49,13 +49,13 @@ xcd vrail vss cap_cmim w=28u l=28u                       $ 1.2 pF decoupling
 * and a channel woken with data low stays dark. park keeps the driver parked about 10 ns past that, on the preset
 * level below. vcn charges only from a 50 uA branch on the source's gate, so without the preset it would trail the
 * source by some 40 ns, and the steering pair would leak light until it came up.
-xholdtail htail pbias vddh vddh sg13_hv_pmos w=4u l=1u ng=1        $ 12.5 uA, a quarter of the amplifier tail
-xholdtap hd t2 htail vddh sg13_hv_pmos w=4u l=1u ng=1              $ tap input, 0.5 of vdda
-xholdreplica hc replica htail vddh sg13_hv_pmos w=4u l=1u ng=1     $ replica input
-xholddiode hd hd vss vss sg13_hv_nmos w=2u l=1u ng=1               $ mirror load
-xholdmirror hc hd vss vss sg13_hv_nmos w=2u l=1u ng=1              $ hc high while the replica is low
+xholdtail comparetail pbias vddh vddh sg13_hv_pmos w=4u l=1u ng=1  $ 12.5 uA, a quarter of the amplifier tail
+xholdtap comparemirror t2 comparetail vddh sg13_hv_pmos w=4u l=1u ng=1 $ tap input, 0.5 of vdda
+xholdreplica compareout replica comparetail vddh sg13_hv_pmos w=4u l=1u ng=1 $ replica input
+xholddiode comparemirror comparemirror vss vss sg13_hv_nmos w=2u l=1u ng=1 $ mirror load
+xholdmirror compareout comparemirror vss vss sg13_hv_nmos w=2u l=1u ng=1 $ compareout high while the replica is low
 xholdload holdgate pbias vddh vddh sg13_hv_pmos w=4u l=1u ng=1     $ 12.5 uA, second stage
-xholddown holdgate hc vss vss sg13_hv_nmos w=2u l=0.45u ng=1       $ beats the load from hc near 1 V
+xholddown holdgate compareout vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ beats the load from compareout near 1 V
 xhold hold holdgate vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1        $ source gate within 0.4 V of vddh at 200 uA
 xholdingup holding holdgate vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ buffer, minimum size
 xholdingdown holding holdgate vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ buffer, minimum size
@@ -90,13 +90,14 @@ xka da pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ park switch, small for lit
 xkd db pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ park switch, small for little kick
 xkr vrail pdh vss vss sg13_hv_nmos w=1u l=0.45u ng=1     $ pulls vrail to vss, small for little kick
 xkq replica pdl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ holds the sense low, so it does not kick the amplifier at release
-* hc is parked high, so at release holddown holds holdgate at vss against the kicks of the waking comparator, which
-* would otherwise pull it below vss, where the hold switch would see more than vddh from gate to source. Both parks
-* turn off slowly, so their channel charge drains to their sources. holdgate's own park serves with vdda absent.
-xholdparkres pdh holdpark vss rppd w=0.5u l=190u b=0              $ 100 kohm
+* compareout is parked high, so at release xholddown holds holdgate at vss against the kicks of the waking
+* comparator, which would otherwise pull it below vss, where the hold switch would see more than vddh from gate to
+* source. Both parks turn off slowly, so their channel charge drains to their sources. holdgate's own park serves
+* with vdda absent.
+xholdparkres pdh holdpark vss rppd w=0.5u l=190u b=0               $ 100 kohm
 xholdparkcap holdpark vss cap_cmim w=5u l=5u                       $ 37 fF, tau 4 ns
 xholdpark holdgate holdpark vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hold asserted asleep
-xcomparepark hc holdpark vdda vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ to vdda, where the tap sits asleep, so no path
+xcomparepark compareout holdpark vdda vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ to vdda, where the tap sits asleep, so no path
 
 * WIRES
 cwr vrail vss 20f                                        $ estimated wire load
