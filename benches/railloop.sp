@@ -24,7 +24,8 @@ irail vdda irail 100u
 
 xbuf inp inn bp bn ibuf pdl pdhb vdda 0 ricsel_inbuf
 xpre bp bn sp sn ipre vrail pdl pdhb vdda 0 ricsel_preamp
-* The park level is vdda, as the bias block passes it while vdda is present.
+* The park level is vdda, as the bias block passes it while vdda is present. The bench has no driver, so the
+* source hold goes to vddh, where it draws nothing, and the driver's park outputs are left open.
 xrail bp bn vrail irail vddh driverpark driverlevel pdl pdh pdhb vdda vdda vddh 0 ricsel_rail
 cdp sp 0 150f
 cdn sn 0 150f
