@@ -24,3 +24,11 @@ canode anode 0 850f
 vjunction anode junction 0
 bjunction junction 0 i=(max(v(junction)-2.2,0)+0.002*ln(1+exp(-abs(v(junction)-2.2)/0.002)))/50
 .ends vcsel
+
+* VCSEL WITH ITS OWN CATHODE
+* As vcsel, returning to a cathode node rather than to ground, for the array's common cathode.
+.subckt vcsel_cathode anode cathode
+canode anode cathode 850f
+vjunction anode junction 0
+bjunction junction cathode i=(max(v(junction,cathode)-2.2,0)+0.002*ln(1+exp(-abs(v(junction,cathode)-2.2)/0.002)))/50
+.ends vcsel_cathode
