@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch eye figures clean
+.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch array eye figures clean
 
 all: build
 
@@ -93,6 +93,30 @@ mismatch-%: build
 	cat build/mismatch/$*.log; \
 	grep -v '^Not a sign-off' build/mismatch/$*.log | sed 's|; see [^ ]*||' > doc/mismatch/$*.txt || status=1; \
 	cp build/mismatch/$*/spec/values.csv doc/mismatch/$*.csv || status=1; \
+	exit $$status
+
+# ARRAY
+# The array's cases outside CI: the coherent pattern, the static victim and a disabled channel at the four sign-off
+# corners, then the array bench at the two corners that CI leaves out. Each run of the extracted array takes 12 to
+# 20 core-minutes. A missed row fails the target only after every figure is written; the figures are copied to
+# doc/array, where the note on the array reads them.
+ARRAY := array/ricsel_array.toml
+ARRAY_CASES := array_coherent array_victim array_disabled
+ARRAY_CASE_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+ARRAY_BENCH_CORNERS ?= tt,ss_cold
+ARRAY_OUT ?= build/array
+
+array: build
+	signoff validate $(ARRAY)
+	mkdir -p $(ARRAY_OUT) doc/array
+	status=0; \
+	signoff sim $(ARRAY) $(ARRAY_CASES) --corner $(ARRAY_CASE_CORNERS) -j $(JOBS) --out $(ARRAY_OUT)/cases > $(ARRAY_OUT)/cases.log || status=1; \
+	signoff sim $(ARRAY) array --corner $(ARRAY_BENCH_CORNERS) -j $(JOBS) --out $(ARRAY_OUT)/bench > $(ARRAY_OUT)/bench.log || status=1; \
+	for part in cases bench; do \
+		cat $(ARRAY_OUT)/$$part.log; \
+		grep -v '^Not a sign-off' $(ARRAY_OUT)/$$part.log | sed 's|; see [^ ]*||' > doc/array/$$part.txt || status=1; \
+		cp $(ARRAY_OUT)/$$part/spec/values.csv doc/array/$$part.csv || status=1; \
+	done; \
 	exit $$status
 
 # EYE

@@ -49,3 +49,70 @@ def test_ripple_stimulus_holds_one_period(tmp_path):
     assert "measured_bits=127" in text
     assert "first_bit=132240p" in text
     assert "* measured bits: " + "".join(map(str, prbs.prbs7())) + "\n" in text
+
+
+# ARRAY
+
+def _array(text):
+    from ricsel import array
+    return array.read_array_stimulus_text(text)
+
+
+def test_array_phases_are_32_bits_apart():
+    parameters, windows = _array(prbs.array_enable())
+    measured = [windows[channel, "measured"][1] for channel in range(4)]
+    base = next(base for base in range(127) if prbs.phased(base, 64) == measured[0])
+    for channel in range(4):
+        assert measured[channel] == prbs.phased(base + 32 * channel, 64)
+        assert prbs.settles_both(measured[channel])
+        assert abs(sum(measured[channel]) - 32) <= 2
+    assert len(set(map(tuple, measured))) == 4
+
+
+def test_array_enable_times():
+    text = prbs.array_enable()
+    parameters, windows = _array(text)
+    bit = prbs.BIT_PERIOD
+    assert parameters["release"] == pytest.approx(2e-9)
+    assert parameters["patterns"] == pytest.approx(122e-9)
+    assert parameters["enable_time"] == pytest.approx(122e-9 + 16 * bit)
+    assert parameters["joined_time"] == pytest.approx(122e-9 + 316 * bit)
+    assert parameters["measured_start"] == pytest.approx(122e-9 + 324 * bit)
+    assert parameters["measured_stop"] - parameters["measured_start"] == pytest.approx(64 * bit)
+    assert parameters["stop_time"] == pytest.approx(122e-9 + 396 * bit)
+    assert windows[0, "measured"][0] == pytest.approx(parameters["measured_start"])
+    assert (1, "disturbed") not in windows
+    assert len(windows[2, "disturbed"][1]) == 316
+    assert "ven1 en1 0 pwl(0 0 127120.000p 0 127220.000p {vdd})" in text
+    assert "ven0 en0 0 {vdd}" in text
+
+
+def test_array_late_channel_stays_low_until_it_joins():
+    text = prbs.array_enable(lead=4, hold=10, preamble=8, measured=64)
+    source = text.split("vdata1 data1 0 pwl(\n")[1].split("+ )")[0].splitlines()
+    first_edge = float(source[1].split()[1][:-1]) * 1e-12
+    start = 122e-9
+    assert source[0].split()[2] == "-1"
+    assert first_edge >= start + 14 * prbs.BIT_PERIOD - 1e-15
+
+
+def test_release_and_wait_move_every_time():
+    parameters, _ = _array(prbs.array_enable(release=5e-9, wait=60e-9))
+    assert parameters["release"] == pytest.approx(5e-9)
+    assert parameters["patterns"] == pytest.approx(65e-9)
+    assert parameters["enable_time"] == pytest.approx(65e-9 + 16 * prbs.BIT_PERIOD)
+
+
+def test_coherent_victim_and_disabled():
+    _, windows = _array(prbs.array_coherent())
+    assert len({tuple(windows[channel, "steady"][1]) for channel in range(4)}) == 1
+    _, windows = _array(prbs.array_victim())
+    assert windows[1, "steady"][1] == [1] * 64 + [0] * 64
+    _, windows = _array(prbs.array_disabled())
+    assert (1, "dark") in windows and (1, "steady") not in windows
+    assert "ven1 en1 0 0" in prbs.array_disabled()
+
+
+def test_phase_without_settled_runs_fails():
+    with pytest.raises(ValueError, match="no phase"):
+        prbs.first_phase(6)

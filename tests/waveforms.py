@@ -38,3 +38,15 @@ def write_table(path, time, **columns):
     names = " ".join(["time", *columns])
     rows = numpy.column_stack([time, *columns.values()])
     numpy.savetxt(path, rows, header=names, comments="")
+
+
+def follow(time, bits, start, one=4.65e-3, zero=1.35e-3, latency=1.3, tau=50e-12, period=prbs.BIT_PERIOD):
+    """A current that follows bits sent from start, through a one-pole filter; before start it holds the first bit."""
+    index = numpy.clip(((time - start - latency * period) // period).astype(int), 0, len(bits) - 1)
+    target = numpy.where(numpy.array(bits)[index] == 1, one, zero)
+    current = numpy.empty_like(time)
+    current[0] = target[0]
+    decay = numpy.exp(-numpy.diff(time) / tau)
+    for n in range(1, len(time)):
+        current[n] = target[n] + (current[n - 1] - target[n]) * decay[n - 1]
+    return current

@@ -1,0 +1,187 @@
+import argparse
+import pathlib
+import re
+import sys
+
+import numpy
+
+from ricsel import measure
+from ricsel.measure import MeasureError
+
+LATE_CHANNEL = 1
+
+
+# INPUTS
+
+def read_array_stimulus(path):
+    """Parameters in seconds, and each window as {(channel, kind): (first bit's start, bits)}, from an array stimulus."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    return read_array_stimulus_text(path.read_text(), path)
+
+
+def read_array_stimulus_text(text, path="the stimulus"):
+    windows = {}
+    for channel, kind, first, bits in re.findall(r"^\* channel (\d) (\w+) bits from ([\d.]+)p: ([01]+)$", text, re.M):
+        windows[int(channel), kind] = (float(first) * 1e-12, [int(bit) for bit in bits])
+    parameters = {}
+    for line in re.findall(r"^\.param (.*)$", text, re.M):
+        for name, value in re.findall(r"(\w+)=([\d.]+)p\b", line):
+            parameters[name] = float(value) * 1e-12
+    if not windows or "bit_period" not in parameters:
+        raise MeasureError(f"{path} is not an array stimulus of ricsel.prbs")
+    return parameters, windows
+
+
+def _window(windows, channel, kind):
+    if (channel, kind) not in windows:
+        raise MeasureError(f"the stimulus has no {kind} bits of channel {channel}")
+    return windows[channel, kind]
+
+
+def _columns(windows):
+    return [f"ivcsel{channel}" for channel in sorted({channel for channel, _ in windows})]
+
+
+# FIGURES
+
+def settled_levels(time, current, bits, period, first):
+    """Settled one and zero levels of a current that follows the bits without an error."""
+    score, _, samples = measure._aligned(time, current, bits, period, first)
+    if score < len(bits):
+        raise MeasureError(f"{len(bits) - score} of {len(bits)} bits are wrong, so the levels cannot be told apart")
+    return measure._settled(bits, samples)
+
+
+def enable_wake(time, current, enable, joined, final):
+    """Time from the enable until the current stays within 5% of the final level up to joined, and the charge above
+    that level in the same span."""
+    if abs(final - measure.DESIGN_ZERO) > measure.FINAL_BAND * measure.DESIGN_ZERO:
+        raise MeasureError(f"the final zero level {final * 1e3:.4g} mA is outside 10% of the design level "
+                           f"{measure.DESIGN_ZERO * 1e3:.4g} mA")
+    span = (time >= enable) & (time <= joined)
+    times, values = time[span], current[span]
+    if len(times) < 2:
+        raise MeasureError("the waveform holds nothing between the enable and the pattern")
+    band = measure.SETTLE_BAND * abs(final)
+    outside = numpy.nonzero(numpy.abs(values - final) > band)[0]
+    charge = measure.stray_charge(times, values, enable, final)
+    if len(outside) == 0:
+        return 0.0, charge
+    last = outside[-1]
+    if last + 1 >= len(times):
+        raise MeasureError("the current is not within 5% of its final level when the pattern begins")
+    edge = final + numpy.copysign(band, values[last] - final)
+    settle = times[last] + (edge - values[last]) / (values[last + 1] - values[last]) * (times[last + 1] - times[last])
+    return float(settle - enable), charge
+
+
+def array_figures(time, columns, parameters, windows):
+    """Figures of the array bench, and the problems that kept any from being measured."""
+    period = parameters["bit_period"]
+    figures, problems = {}, []
+    modulation, mean, errors = {}, {}, 0
+    for channel in range(4):
+        first, bits = _window(windows, channel, "measured")
+        found, problem = measure.pattern(time, columns[f"ivcsel{channel}"], bits, period, first)
+        errors += found["pattern_errors"]
+        figures[f"pattern_errors_{channel}"] = found["pattern_errors"]
+        if "imod_ma" not in found or "imean_ma" not in found:
+            problems.append(f"channel {channel}: {problem}")
+            continue
+        modulation[channel], mean[channel] = found["imod_ma"], found["imean_ma"]
+    figures["pattern_errors"] = errors
+    if len(modulation) == 4:
+        figures.update(imod_min_ma=min(modulation.values()), imod_max_ma=max(modulation.values()),
+                       imean_min_ma=min(mean.values()), imean_max_ma=max(mean.values()))
+    movement = {}
+    for channel in range(4):
+        if channel == LATE_CHANNEL:
+            continue
+        first, bits = _window(windows, channel, "disturbed")
+        try:
+            movement[channel] = max(measure.level_movement(time, columns[f"ivcsel{channel}"], bits, period, first))
+        except MeasureError as error:
+            problems.append(f"channel {channel} while channel {LATE_CHANNEL} wakes: {error}")
+    if len(movement) == 3:
+        figures["disturb_ua"] = max(movement.values()) * 1e6
+    try:
+        first, bits = _window(windows, LATE_CHANNEL, "measured")
+        late = columns[f"ivcsel{LATE_CHANNEL}"]
+        _, zero = settled_levels(time, late, bits, period, first)
+        settle, charge = enable_wake(time, late, parameters["enable_time"], parameters["joined_time"], zero)
+        figures.update(enable_wake_ns=settle * 1e9, enable_stray_pc=charge * 1e12, enable_final_ma=zero * 1e3)
+    except (MeasureError, KeyError) as error:
+        problems.append(f"channel {LATE_CHANNEL}'s enable: {error}")
+    return figures, problems
+
+
+def steady_figures(time, columns, parameters, windows, name):
+    """Peak-to-peak movement of each steady channel's settled levels, the largest as NAME_ua."""
+    period = parameters["bit_period"]
+    figures, problems, largest = {}, [], []
+    for channel in range(4):
+        if (channel, "steady") not in windows:
+            continue
+        first, bits = windows[channel, "steady"]
+        try:
+            one, zero = measure.level_movement(time, columns[f"ivcsel{channel}"], bits, period, first)
+        except MeasureError as error:
+            problems.append(f"channel {channel}: {error}")
+            continue
+        figures[f"{name}_one_ua_{channel}"] = one * 1e6
+        figures[f"{name}_zero_ua_{channel}"] = zero * 1e6
+        largest.append(max(one, zero))
+    if largest and not problems:
+        figures[f"{name}_ua"] = max(largest) * 1e6
+    errors = 0
+    for channel in range(4):
+        if (channel, "measured") not in windows:
+            continue
+        first, bits = windows[channel, "measured"]
+        found, problem = measure.pattern(time, columns[f"ivcsel{channel}"], bits, period, first)
+        errors += found["pattern_errors"]
+        if "imod_ma" not in found:
+            problems.append(f"channel {channel}: {problem}")
+    if any(kind == "measured" for _, kind in windows):
+        figures["pattern_errors"] = errors
+    for channel in range(4):
+        if (channel, "dark") not in windows:
+            continue
+        first, bits = windows[channel, "dark"]
+        inside = (time >= first) & (time <= first + len(bits) * period)
+        if not numpy.any(inside):
+            problems.append(f"channel {channel}: the waveform holds nothing in its dark bits")
+            continue
+        figures["dark_ua"] = float(numpy.max(numpy.abs(columns[f"ivcsel{channel}"][inside]))) * 1e6
+    return figures, problems
+
+
+# COMMANDS
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="print an array bench's figures as name = value lines")
+    parser.add_argument("bench", choices=["array", "coherent", "victim", "disabled"])
+    parser.add_argument("waveform")
+    parser.add_argument("stimulus")
+    arguments = parser.parse_args(argv)
+    try:
+        parameters, windows = read_array_stimulus(arguments.stimulus)
+        time, columns = measure.read_table(arguments.waveform, _columns(windows))
+        if arguments.bench == "array":
+            figures, problems = array_figures(time, columns, parameters, windows)
+        else:
+            figures, problems = steady_figures(time, columns, parameters, windows, arguments.bench)
+    except MeasureError as error:
+        print(f"ricsel.array: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    for problem in problems:
+        print(f"not measured: {problem}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
