@@ -9,6 +9,7 @@ from ricsel import measure
 from ricsel.measure import MeasureError
 
 LATE_CHANNEL = 1
+FINAL_WINDOW = 20e-9  # the last part of the hold, whose mean is the final level
 
 
 # INPUTS
@@ -46,35 +47,50 @@ def _columns(windows):
 
 # FIGURES
 
-def settled_levels(time, current, bits, period, first):
-    """Settled one and zero levels of a current that follows the bits without an error."""
-    score, _, samples = measure._aligned(time, current, bits, period, first)
-    if score < len(bits):
-        raise MeasureError(f"{len(bits) - score} of {len(bits)} bits are wrong, so the levels cannot be told apart")
-    return measure._settled(bits, samples)
+def enable_wake(centres, values, enable, period):
+    """Time from the enable until the current, read at its bit centres, stays within 5% of its final level, the charge
+    above that level, and the level itself, over the bits from the enable until the channel's pattern begins.
 
-
-def enable_wake(time, current, enable, joined, final):
-    """Time from the enable until the current stays within 5% of the final level up to joined, and the charge above
-    that level in the same span."""
+    The final level is the mean over the last FINAL_WINDOW of those bits, as in the wakeup bench; it must lie within
+    10% of the design zero level and be still there. Reading at the bit centres leaves out the other channels'
+    edges, which kick the current between them.
+    """
+    if len(centres) < 2:
+        raise MeasureError("no bit lies between the enable and the pattern")
+    tail = centres >= centres[-1] - FINAL_WINDOW
+    if centres[-1] - centres[0] < 2 * FINAL_WINDOW:
+        raise MeasureError("the hold is too short to judge a final level")
+    final = float(numpy.mean(values[tail]))
     if abs(final - measure.DESIGN_ZERO) > measure.FINAL_BAND * measure.DESIGN_ZERO:
-        raise MeasureError(f"the final zero level {final * 1e3:.4g} mA is outside 10% of the design level "
+        raise MeasureError(f"the final current {final * 1e3:.4g} mA is outside 10% of the design zero level "
                            f"{measure.DESIGN_ZERO * 1e3:.4g} mA")
-    span = (time >= enable) & (time <= joined)
-    times, values = time[span], current[span]
-    if len(times) < 2:
-        raise MeasureError("the waveform holds nothing between the enable and the pattern")
     band = measure.SETTLE_BAND * abs(final)
+    halves = numpy.array_split(values[tail], 2)
+    if numpy.max(numpy.abs(values[tail] - final)) > band or abs(halves[1].mean() - halves[0].mean()) > measure.STILL_DRIFT * abs(final):
+        raise MeasureError(f"the current still moves over the last {FINAL_WINDOW * 1e9:g} ns before the pattern")
+    charge = float(numpy.sum(numpy.clip(values - final, 0, None)) * period)
     outside = numpy.nonzero(numpy.abs(values - final) > band)[0]
-    charge = measure.stray_charge(times, values, enable, final)
     if len(outside) == 0:
-        return 0.0, charge
+        return 0.0, charge, final
     last = outside[-1]
-    if last + 1 >= len(times):
-        raise MeasureError("the current is not within 5% of its final level when the pattern begins")
     edge = final + numpy.copysign(band, values[last] - final)
-    settle = times[last] + (edge - values[last]) / (values[last + 1] - values[last]) * (times[last + 1] - times[last])
-    return float(settle - enable), charge
+    settle = centres[last] + (edge - values[last]) / (values[last + 1] - values[last]) * (centres[last + 1] - centres[last])
+    return float(settle - enable), charge, final
+
+
+def late_channel_wake(time, current, parameters, first, bits):
+    """enable_wake of the late channel, read at the bit centres that its measured bits show."""
+    period, start = parameters["bit_period"], parameters["patterns"]
+    score, delay, _ = measure._aligned(time, current, bits, period, first)
+    if score < len(bits):
+        raise MeasureError(f"{len(bits) - score} of {len(bits)} bits are wrong, so its bit centres are not known")
+    enable = parameters["enable_time"]
+    read_first = int(numpy.floor((enable - start - delay) / period - 0.5)) + 1  # the first bit read after the enable
+    joined = round((parameters["joined_time"] - start) / period)
+    centres = start + delay + (numpy.arange(read_first, joined) + 0.5) * period
+    if len(centres) and centres[-1] > time[-1]:
+        raise MeasureError("the waveform ends before the pattern begins")
+    return enable_wake(centres, numpy.interp(centres, time, current), enable, period)
 
 
 def array_figures(time, columns, parameters, windows):
@@ -108,9 +124,7 @@ def array_figures(time, columns, parameters, windows):
         figures["disturb_ua"] = max(movement.values()) * 1e6
     try:
         first, bits = _window(windows, LATE_CHANNEL, "measured")
-        late = columns[f"ivcsel{LATE_CHANNEL}"]
-        _, zero = settled_levels(time, late, bits, period, first)
-        settle, charge = enable_wake(time, late, parameters["enable_time"], parameters["joined_time"], zero)
+        settle, charge, zero = late_channel_wake(time, columns[f"ivcsel{LATE_CHANNEL}"], parameters, first, bits)
         figures.update(enable_wake_ns=settle * 1e9, enable_stray_pc=charge * 1e12, enable_final_ma=zero * 1e3)
     except (MeasureError, KeyError) as error:
         problems.append(f"channel {LATE_CHANNEL}'s enable: {error}")

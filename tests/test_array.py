@@ -113,18 +113,42 @@ def test_slow_enable_reads_its_settling_and_charge(enable_case):
     late[rising] = 1.35e-3 * (1 - numpy.exp(-(time[rising] - enable - 5e-9) / tau))
     found, problems = figures(enable_case, columns)
     assert problems == []
-    assert found["enable_wake_ns"] == pytest.approx(5 + 3 * math.log(20), abs=0.02)
-    assert found["enable_stray_pc"] == pytest.approx((3.5 - 1.35) * 5, rel=0.01)
+    assert found["enable_wake_ns"] == pytest.approx(5 + 3 * math.log(20), abs=0.05)
+    assert found["enable_stray_pc"] == pytest.approx((3.5 - 1.35) * 5, abs=0.7)
+    assert found["enable_final_ma"] == pytest.approx(1.35, abs=0.001)
 
 
-def test_enable_not_settled_when_the_pattern_begins_fails(enable_case):
+def test_final_level_is_the_held_level_not_the_pattern_zero(enable_case):
     time, _, parameters, _ = enable_case
     columns = copy(enable_case)
     late = columns["ivcsel1"]
-    late[(time >= parameters["enable_time"]) & (time < parameters["joined_time"])] = 1.0e-3
+    late[(time >= parameters["enable_time"]) & (time < parameters["joined_time"] + 2e-9)] = 1.45e-3
+    found, problems = figures(enable_case, columns)
+    assert problems == []
+    assert found["enable_final_ma"] == pytest.approx(1.45, abs=0.001)
+    assert found["enable_wake_ns"] == 0
+    assert found["enable_stray_pc"] < 0.01
+
+
+def test_enable_still_moving_when_the_pattern_begins_fails(enable_case):
+    time, _, parameters, _ = enable_case
+    columns = copy(enable_case)
+    late = columns["ivcsel1"]
+    hold = (time >= parameters["enable_time"]) & (time < parameters["joined_time"])
+    late[hold] = 1.35e-3 * (0.9 + 0.2 * (time[hold] - time[hold][0]) / (time[hold][-1] - time[hold][0]))
     found, problems = figures(enable_case, columns)
     assert "enable_wake_ns" not in found and "enable_stray_pc" not in found
-    assert any("not within 5%" in problem for problem in problems)
+    assert any("still moves" in problem for problem in problems)
+
+
+def test_enable_at_a_wrong_level_fails(enable_case):
+    time, _, parameters, _ = enable_case
+    columns = copy(enable_case)
+    late = columns["ivcsel1"]
+    late[(time >= parameters["enable_time"]) & (time < parameters["joined_time"])] = 4.65e-3
+    found, problems = figures(enable_case, columns)
+    assert "enable_wake_ns" not in found
+    assert any("outside 10%" in problem for problem in problems)
 
 
 def test_inverted_channel_is_counted(enable_case):
