@@ -123,6 +123,7 @@ More jobs keep their records in doc/. All but the first stay outside CI:
 | `make -j 2 mismatch JOBS=2` | match at 300 fixed-seed samples at ss_hot and at ff_hot | the mismatch note, doc/mismatch |
 | `make eye` | the Verilog-A model, fitted at tt, on a whole PRBS15 and on the wake-up bench | the model note, doc/eye.png and doc/wakeup.png |
 | `make figures` | `make eye` and the layout's picture, the datasheet's three pictures | the datasheet |
+| `make array JOBS=2` | the array's coherent pattern, static victim and disabled channel at the four sign-off corners, and the array bench at tt and ss_cold | the array note, doc/array |
 
 ## Tools
 
@@ -137,13 +138,14 @@ More jobs keep their records in doc/. All but the first stay outside CI:
 
 | folder | contents |
 |---|---|
-| circuit | one SPICE subcircuit a block, and the top ricsel that wires them |
+| circuit | one SPICE subcircuit a block, the top ricsel that wires one channel and ricsel4 that wires four with their decoupling |
 | layout | the klayout.db script that draws ricsel_driver, and the one that renders its picture |
-| benches | the ngspice decks that signoff runs, their shared source and load, and the generated stimulus |
+| benches | the ngspice decks that signoff runs, their shared source and load, the array's package model, and the generated stimulus |
 | model | the Verilog-A model of the macro |
-| ricsel | Python: the PRBS stimulus generator, the waveform measures, the model's fit-and-compare bench and its pictures |
+| ricsel | Python: the PRBS stimulus generator, the waveform measures and the array's figures, the model's fit-and-compare bench and its pictures |
 | signoff | the two configurations (the whole macro, and the drawn driver alone), their locked limits and the pending list |
 | crossings | the configuration of the crossings, which CI does not run |
+| array | the configuration of the array's cases that CI does not run |
 | tests | pytest tests of the Python and of the bench's tail probe, and the planted faults in tests/faults |
 | doc | the datasheet, the design review, the layout, crossings, mismatch and model notes, and the notes on design failures |
 
