@@ -78,6 +78,20 @@ def enable_wake(centres, values, enable, period):
     return float(settle - enable), charge, final
 
 
+def held_movement(time, current, bits, period, first):
+    """Peak-to-peak movement of a channel's held level, read at every bit centre of the window."""
+    if len(set(bits)) != 1:
+        raise MeasureError("the window's bits are not one held level")
+    centres = first + (numpy.arange(len(bits)) + 0.5) * period
+    if centres[0] < time[0] or centres[-1] > time[-1]:
+        raise MeasureError("the waveform does not cover the held bits")
+    values = numpy.interp(centres, time, current)
+    middle, held = (measure.DESIGN_ONE + measure.DESIGN_ZERO) / 2, float(numpy.mean(values))
+    if (held > middle) != bool(bits[0]) or held < measure.DESIGN_ZERO / 2:
+        raise MeasureError(f"the held level {held * 1e3:.4g} mA is not the channel's {'one' if bits[0] else 'zero'} level")
+    return float(numpy.ptp(values))
+
+
 def late_channel_wake(time, current, parameters, first, bits):
     """enable_wake of the late channel, read at the bit centres that its measured bits show."""
     period, start = parameters["bit_period"], parameters["patterns"]
@@ -115,9 +129,9 @@ def array_figures(time, columns, parameters, windows):
     for channel in range(4):
         if channel == LATE_CHANNEL:
             continue
-        first, bits = _window(windows, channel, "disturbed")
+        first, bits = _window(windows, channel, "held")
         try:
-            movement[channel] = max(measure.level_movement(time, columns[f"ivcsel{channel}"], bits, period, first))
+            movement[channel] = held_movement(time, columns[f"ivcsel{channel}"], bits, period, first)
         except MeasureError as error:
             problems.append(f"channel {channel} while channel {LATE_CHANNEL} wakes: {error}")
     if len(movement) == 3:

@@ -93,6 +93,11 @@ def match_pattern():
 CHANNELS = 4
 PHASE = 32
 WAIT = AWAKE - RELEASE
+# While channel 1 wakes, the others hold their data, two high and one low, so that their level movement is the
+# enable's own and not their patterns', and the run takes about a third of the time points. Four taps settle the
+# master lines in up to 132 ns at ss_hot, and still data costs few points, so the enable bench waits 200 ns.
+HELD_LEVELS = {0: 1, 2: 0, 3: 1}
+ENABLE_WAIT = 200e-9
 ENABLE_EDGE = 100e-12
 LATE_CHANNEL = 1  # the channel enabled, held or disabled while the others run
 
@@ -157,19 +162,20 @@ def array_stimulus(channels, enables, windows, times, comment, release=RELEASE, 
     return "\n".join(lines)
 
 
-def array_enable(lead=16, hold=300, preamble=8, measured=64, trailer=8, release=RELEASE, wait=WAIT):
-    """Channel 1 enabled with data low after lead bits of the others, held low for hold bits, then every channel's
-    own phase, with measured bits common to all four."""
+def array_enable(lead=16, hold=400, preamble=8, measured=64, trailer=8, release=RELEASE, wait=ENABLE_WAIT):
+    """Channel 1 enabled with data low lead bits after the others' levels are read, while the others hold their data
+    for hold bits, then every channel's own phase, with measured bits common to all four."""
     joined = lead + hold
     first = joined + preamble
     count = first + measured + trailer
     base = first_phase(measured) - first
     channels = [phased(base + PHASE * channel, count) for channel in range(CHANNELS)]
-    channels[LATE_CHANNEL][:joined] = [0] * joined
+    for channel in range(CHANNELS):
+        channels[channel][:joined] = [HELD_LEVELS.get(channel, 0)] * joined
     windows = [(channel, "measured", first, measured) for channel in range(CHANNELS)]
-    windows += [(channel, "disturbed", 0, joined) for channel in range(CHANNELS) if channel != LATE_CHANNEL]
-    comment = (f"channel {LATE_CHANNEL} enabled with data low {lead} bits after the others begin, its own phase "
-               f"after {hold} bits more, then {measured} measured bits of every channel")
+    windows += [(channel, "held", lead, hold) for channel in range(CHANNELS) if channel != LATE_CHANNEL]
+    comment = (f"channel {LATE_CHANNEL} enabled with data low {lead} bits after the others' levels are read, the others "
+               f"holding their data {hold} bits more, then every channel's own phase and {measured} measured bits")
     times = {"enable_time": lead, "joined_time": joined, "measured_start": first, "measured_stop": first + measured}
     return array_stimulus(channels, {LATE_CHANNEL: lead}, windows, times, comment, release, wait)
 

@@ -253,3 +253,19 @@ def test_one_wrong_bit_is_counted(enable_case):
     found, _ = figures(enable_case, columns)
     assert found["pattern_errors"] == 1
     assert found["pattern_errors_3"] == 1
+
+
+# HELD LEVELS
+
+def test_held_movement_reads_a_step_and_refuses_a_wrong_level():
+    period = prbs.BIT_PERIOD
+    time = numpy.arange(0, 40e-9, STEP)
+    level = numpy.where(time > 20e-9, 4.70e-3, 4.65e-3)
+    assert array.held_movement(time, level, [1] * 100, period, 1e-9) == pytest.approx(50e-6, rel=1e-6)
+    assert array.held_movement(time, level - 3.3e-3, [0] * 100, period, 1e-9) == pytest.approx(50e-6, rel=1e-6)
+    with pytest.raises(measure.MeasureError, match="not the channel's one level"):
+        array.held_movement(time, level - 3.3e-3, [1] * 100, period, 1e-9)
+    with pytest.raises(measure.MeasureError, match="not the channel's zero level"):
+        array.held_movement(time, numpy.zeros_like(time), [0] * 100, period, 1e-9)
+    with pytest.raises(measure.MeasureError, match="does not cover"):
+        array.held_movement(time, level, [1] * 200, period, 1e-9)

@@ -74,24 +74,35 @@ def test_array_enable_times():
     parameters, windows = _array(text)
     bit = prbs.BIT_PERIOD
     assert parameters["release"] == pytest.approx(2e-9)
-    assert parameters["patterns"] == pytest.approx(122e-9)
-    assert parameters["enable_time"] == pytest.approx(122e-9 + 16 * bit)
-    assert parameters["joined_time"] == pytest.approx(122e-9 + 316 * bit)
-    assert parameters["measured_start"] == pytest.approx(122e-9 + 324 * bit)
+    assert parameters["patterns"] == pytest.approx(202e-9)
+    assert parameters["enable_time"] == pytest.approx(202e-9 + 16 * bit)
+    assert parameters["joined_time"] == pytest.approx(202e-9 + 416 * bit)
+    assert parameters["measured_start"] == pytest.approx(202e-9 + 424 * bit)
     assert parameters["measured_stop"] - parameters["measured_start"] == pytest.approx(64 * bit)
-    assert parameters["stop_time"] == pytest.approx(122e-9 + 396 * bit)
+    assert parameters["stop_time"] == pytest.approx(202e-9 + 496 * bit)
     assert windows[0, "measured"][0] == pytest.approx(parameters["measured_start"])
-    assert (1, "disturbed") not in windows
-    assert len(windows[2, "disturbed"][1]) == 316
-    assert "ven1 en1 0 pwl(0 0 127120.000p 0 127220.000p {vdd})" in text
+    assert (1, "held") not in windows
+    assert windows[2, "held"][0] == pytest.approx(parameters["enable_time"])
+    assert windows[2, "held"][1] == [0] * 400
+    assert windows[0, "held"][1] == windows[3, "held"][1] == [1] * 400
+    assert "ven1 en1 0 pwl(0 0 207120.000p 0 207220.000p {vdd})" in text
     assert "ven0 en0 0 {vdd}" in text
+
+
+def test_array_others_hold_their_data_until_the_join():
+    text = prbs.array_enable(lead=4, hold=10, preamble=8, measured=64)
+    for channel, level in ((0, "+1"), (2, "-1"), (3, "+1")):
+        source = text.split(f"vdata{channel} data{channel} 0 pwl(\n")[1].split("+ )")[0].splitlines()
+        assert source[0].split()[2] == level
+        first_edge = float(source[1].split()[1][:-1]) * 1e-12
+        assert first_edge >= 202e-9 + 14 * prbs.BIT_PERIOD - 1e-15
 
 
 def test_array_late_channel_stays_low_until_it_joins():
     text = prbs.array_enable(lead=4, hold=10, preamble=8, measured=64)
     source = text.split("vdata1 data1 0 pwl(\n")[1].split("+ )")[0].splitlines()
     first_edge = float(source[1].split()[1][:-1]) * 1e-12
-    start = 122e-9
+    start = 202e-9
     assert source[0].split()[2] == "-1"
     assert first_edge >= start + 14 * prbs.BIT_PERIOD - 1e-15
 
