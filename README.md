@@ -94,6 +94,8 @@ tap_modulation_reference.
 
 ## Ports
 
+One channel, ricsel:
+
 | port | direction | domain | function |
 |---|---|---|---|
 | inp, inn | input | vdda | CML data, 50 ohm to vdda on each pin, 400 to 800 mVppd; inp above inn lights the VCSEL |
@@ -104,16 +106,29 @@ tap_modulation_reference.
 | vddh | supply | | 3.135 to 3.465 V |
 | vss | ground | | also the VCSEL cathode |
 
+Four channels, ricsel4 (SPICE names inp0 to inp3 and so on):
+
+| port | direction | domain | function |
+|---|---|---|---|
+| inp[k], inn[k] | input | vdda | CML data of channel k, as in one channel |
+| en[k] | input | vdda | channel k enabled, asserted high |
+| pd | input | vdda | power-down of the whole array, asserted high |
+| iref | input | vdda | one 50 uA reference for the array |
+| out[k] | output | vddh | anode of VCSEL k; the common cathode goes to vss |
+| vdda, vddh, vss | supply | | shared by the four channels |
+
 ## Use
 
 Two commands on a fresh machine of this project's kind:
 
 ```
-make sim      # the prbs bench at the typical corner, printing its figures
+make sim      # the prbs bench at the typical corner: its figures, then which rows met and which missed
 bash .ci/run  # installs what the tests use, then builds, runs pytest and signoff run on every configuration
 ```
 
-`make sim CORNER=ss_cold` runs the same bench at another corner. `make test` is the test command that CI runs.
+`make sim CORNER=ss_cold` runs the same bench at another corner. It ends in an error only when the bench could not
+run or a row of the specification missed; a missed row of the project's own is named with whether signoff/pending
+holds it open. `make test` is the test command that CI runs.
 More jobs keep their records in doc/. All but the first stay outside CI:
 
 | command | what it runs | record |
@@ -122,7 +137,8 @@ More jobs keep their records in doc/. All but the first stay outside CI:
 | `make crossings JOBS=2` | each block's shortest bench at nine crossings of the specification's ranges | the crossings note, doc/crossings |
 | `make -j 2 mismatch JOBS=2` | match at 300 fixed-seed samples at ss_hot and at ff_hot | the mismatch note, doc/mismatch |
 | `make eye` | the Verilog-A model, fitted at tt, on a whole PRBS15 and on the wake-up bench | the model note, doc/eye.png and doc/wakeup.png |
-| `make figures` | `make eye` and the layout's picture, the datasheet's three pictures | the datasheet |
+| `make figures` | `make eye`, the layout's picture and the PRBS7 eye of the whole circuit at tt and ss_hot from the prbs bench | the datasheet, doc/eye_tt.png and doc/eye_ss_hot.png |
+| `make states` | the macro released at tt and settled, whose nets become the nodesets that prbs, match and ripple start from | benches/states/ricsel.inc, after a change of the circuit's nets |
 | `make array JOBS=2` | the array's coherent pattern, static victim and disabled channel at the four sign-off corners, and the array bench at tt and ss_cold | the array note, doc/array |
 
 ## Tools
@@ -132,7 +148,7 @@ More jobs keep their records in doc/. All but the first stay outside CI:
   prints.
 - ngspice, KLayout and OpenVAF with the SG13G2 kit under `$PDK_ROOT` (the machine brings all four), Python 3 with
   NumPy and pytest, patch and make.
-- `make eye` also needs matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
+- `make eye` and `make figures` also need matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
 
 ## Layout of the project
 
@@ -146,9 +162,10 @@ More jobs keep their records in doc/. All but the first stay outside CI:
 | signoff | the two configurations (the whole macro, and the drawn driver alone), their locked limits and the pending list |
 | crossings | the configuration of the crossings, which CI does not run |
 | array | the configuration of the array's cases that CI does not run |
+| states | the configuration of `make states`, which CI does not run |
 | tests | pytest tests of the Python and of the bench's tail probe, and the planted faults in tests/faults |
 | doc | the datasheet, the design review, the layout, crossings, mismatch and model notes, and the notes on design failures |
 
-The tests build most of their waveforms in tests/waveforms.py. The one input file that the project writes for them,
-a tanh table with a known fit, is in tests/cases, and nothing is taken from elsewhere, so there is no
-tests/fixtures.
+The tests build most of their waveforms in tests/waveforms.py. The input files that the project writes for them are
+in tests/cases (a tanh table with a known fit, and a two-point ngspice raw file for the nodeset writer), and nothing
+is taken from elsewhere, so there is no tests/fixtures.
