@@ -46,9 +46,9 @@ xcd vrail vss cap_cmim w=28u l=28u                       $ 1.2 pF decoupling
 
 * SOURCE HOLD
 * Until the replica passes half of vdda the steering pair cannot steer, so hold keeps the PMOS source's gate at vddh
-* and a channel woken with data low stays dark. park keeps the driver parked about 10 ns past that, on the preset
-* level below. vcn charges only from a 50 uA branch on the source's gate, so without the preset it would trail the
-* source by some 40 ns, and the steering pair would leak light until it came up.
+* and a channel woken with data low stays dark. vcn charges only from a 50 uA branch on the source's gate, so it
+* sags while the source is held and would then trail the source by some 40 ns, and the steering pair would leak light
+* until it came up. park therefore puts vcn on the preset level below before the source is released.
 xholdtail comparetail pbias vddh vddh sg13_hv_pmos w=4u l=1u ng=1  $ 12.5 uA, a quarter of the amplifier tail
 xholdtap comparemirror t2 comparetail vddh sg13_hv_pmos w=4u l=1u ng=1 $ tap input, 0.5 of vdda
 xholdreplica compareout replica comparetail vddh sg13_hv_pmos w=4u l=1u ng=1 $ replica input
@@ -56,27 +56,43 @@ xholddiode comparemirror comparemirror vss vss sg13_hv_nmos w=2u l=1u ng=1 $ mir
 xholdmirror compareout comparemirror vss vss sg13_hv_nmos w=2u l=1u ng=1 $ compareout high while the replica is low
 xholdload holdgate pbias vddh vddh sg13_hv_pmos w=4u l=1u ng=1     $ 12.5 uA, second stage
 xholddown holdgate compareout vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ beats the load from compareout near 1 V
-xhold hold holdgate vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1        $ source gate within 0.4 V of vddh at 200 uA
 xholdingup holding holdgate vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ buffer, minimum size
 xholdingdown holding holdgate vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ buffer, minimum size
 xreleasedup released holding vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ buffer, minimum size
 xreleaseddown released holding vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ buffer, minimum size
-xdelayres released delayed vss rppd w=0.5u l=190u b=0              $ 100 kohm
-xdelaycap delayed vss cap_cmim w=8u l=8u                           $ 0.1 pF, tau 10 ns
-* pdhb takes park high at assertion without the delay.
-xparkdelayedup park delayed vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 $ drives the driver's three park gates
+
+* Once the replica is up, park takes vcn to the preset level, the source is released about 14 ns later, and park
+* falls about 14 ns after that. The driver stays unparked while the rail starts, because parked awake it
+* loses vcp's pull-up, and vcp, decoupled with 6 pF, then needs some 200 ns to come back.
+xsourcedelayres released sourcedelayed vss rppd w=0.5u l=380u b=0  $ 200 kohm
+xsourcedelaycap sourcedelayed vss cap_cmim w=8u l=8u               $ 0.1 pF, tau 20 ns
+xsourcebufferup sourcebuffer sourcedelayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ buffer, minimum size
+xsourcebufferdown sourcebuffer sourcedelayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ buffer, minimum size
+xholdswitchup holdswitch sourcebuffer vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 $ buffer
+xholdswitchdown holdswitch sourcebuffer vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ buffer
+xhold hold holdswitch vddh vddh sg13_hv_pmos w=4u l=0.4u ng=1      $ source gate within 0.4 V of vddh at 200 uA
+xparkdelayres released parkdelayed vss rppd w=0.5u l=380u b=0      $ 200 kohm
+xparkdelaycap parkdelayed vss cap_cmim w=11.3u l=11.3u             $ 0.2 pF, tau 40 ns
+xparkbufferup parkbuffer parkdelayed vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ low while parkdelayed is high
+xparkbufferdown parkbuffer parkdelayed vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum size
+xwindowupa windowb released vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ nand of released and parkbuffer
+xwindowupb windowb parkbuffer vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1 $ minimum size
+xwindowdowna windowb released windowmid vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum size
+xwindowdownb windowmid parkbuffer vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum size
+* park is the nand of pdhb and windowb, so pdhb takes it high at assertion without the delay.
+xparkwindowup park windowb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1 $ drives the driver's three park gates
 xparkawakeup park pdhb vddh vddh sg13_hv_pmos w=2u l=0.4u ng=1     $ as its partner
-xparkdelayeddown park delayed parkmid vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as its partner
+xparkwindowdown park windowb parkmid vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as its partner
 xparkawakedown parkmid pdhb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 $ as its partner
 
 * PARK LEVEL PRESET
 * While the driver is parked awake, its park level is a copy of vcn instead of vpark, so vcn and vcp start near their
-* own levels when park falls. Two copies of the driver's vcn leg and the driver's own leg share 175 uA.
+* own levels when park falls. Two copies of the driver's vcn leg, the driver's own leg and its vcp sink share 200 uA.
 xpresetupa presetb park vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1    $ nand of park and pdhb, minimum size
 xpresetupb presetb pdhb vddh vddh sg13_hv_pmos w=1u l=0.4u ng=1    $ minimum size
 xpresetdowna presetb park presetmid vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum size
 xpresetdownb presetmid pdhb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 $ minimum size
-xpresetsource presetfeed pbias vddh vddh sg13_hv_pmos w=56u l=1u ng=14 $ 175 uA, 3.5 times the diode
+xpresetsource presetfeed pbias vddh vddh sg13_hv_pmos w=64u l=1u ng=16 $ 200 uA, 4 times the diode
 xpresetswitch preset presetb presetfeed vddh sg13_hv_pmos w=20u l=0.4u ng=2 $ cuts the source once park falls
 xpresetres preset presetleg vss rppd w=2u l=67u b=0               $ two of the driver's vcn resistor
 xpresetdiode presetleg presetleg vss vss sg13_hv_nmos w=3u l=0.45u ng=2 $ two of the driver's vcn replica
@@ -103,7 +119,7 @@ xcomparepark compareout holdpark vdda vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ to 
 cwr vrail vss 20f                                        $ estimated wire load
 cwi irail vss 5f                                         $ estimated wire load
 cwc level vss 5f                                         $ estimated wire load
-cwh hold vss 20f                                         $ estimated wire load, to the driver
+cwh holdswitch vss 20f                                   $ estimated wire load, the hold switch sits at the driver
 cwp park vss 20f                                         $ estimated wire load, to the driver
 cwl parklevel vss 20f                                    $ estimated wire load, to the driver
 .ends ricsel_rail
