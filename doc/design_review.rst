@@ -259,9 +259,9 @@ Minor
        stands in signoff/pending as switch_drain_stress.
    * - With data low at release, the VCSEL carries the one level while the rail starts (58.7 to 60.2 pC above the
        zero level over the corners in the run of ``make test`` at commit d0973ac).
-     - The rail holds the PMOS source's gate at vddh until its replica passes half of vdda, and keeps the driver
-       parked on a copy of vcn for about 10 ns more (the note "Stray light at a wake-up with data low").
+     - The rail holds the PMOS source's gate at vddh until its replica passes half of vdda, and around the release
+       parks the driver on a copy of vcn (the note "Stray light at a wake-up with data low").
      - wakeup prints the stray charge, held to 10 pC at every corner by the row dark_wake. Runs in CI at every
-       corner. ``signoff sim signoff/ricsel.toml wakeup`` at commit 7d59e52, with the driver extracted, gave 0.03 to
-       1.35 pC (ff_hot) and a data-high wake-up of 62.7 to 74.8 ns (ss_hot). The datasheet and the README still
+       corner. ``signoff sim signoff/ricsel.toml wakeup`` at commit 8afca23, with the driver extracted, gave 0.03 to
+       0.10 pC (ss_hot) and a data-high wake-up of 72.8 to 92.4 ns (ss_hot). The datasheet and the README still
        give the figures of the clean-clone CI run at a10dee9, from before the fix.

@@ -10,3 +10,5 @@ Cause: holdgate floats between the release and the comparator's first decision, 
 Fix: compareout parks to vdda, so xholddown holds holdgate at vss from the release until the comparator takes over,
 and both parks turn off through a 4 ns RC. holdgate now stays within 1 mV of vss after release at ff_hot and
 ss_cold, from a scratch copy of the wakeup bench that saved holdgate, at the circuit of commit 7d59e52.
+
+Since commit 8afca23 the hold switch is driven by a buffer after the release delay, and holdgate only drives that delay.
