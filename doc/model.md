@@ -146,22 +146,22 @@ wake-up was compared at tt only.
 Since then the rail holds the PMOS source until sp and sn are up (the note "Stray light at a wake-up with data
 low"), and the model's source stage waits for the rail's threshold too. The driver's own wake-up is now fitted
 with its source reference already flowing into the parked gate, as it is when the rail releases the source. We ran
-the model bench at tt at commit b3237d6 (`signoff sim signoff/ricsel.toml model --corner tt`, 0.25% against the
-transistors), then the model alone on benches/wakeup.sp with the wake-up part of ricsel.eye from a scratch script,
-since the plotting package is not installed on this machine. The transistors come from `signoff sim
-signoff/ricsel.toml wakeup --corner tt` at commit 7d59e52, with the driver extracted.
+the model bench at tt with the circuit of commit 8afca23 and the model of commit b3237d6 (`signoff sim
+signoff/ricsel.toml model --corner tt`, 0.31% against the transistors), then the model alone on benches/wakeup.sp
+with the wake-up part of ricsel.eye from a scratch script, since the plotting package is not installed on this
+machine. The transistors come from `signoff sim signoff/ricsel.toml wakeup --corner tt` at commit 8afca23, with
+the driver extracted.
 
 | figure | model | transistors |
 |---|---|---|
-| wake_ns, data high | 81.1 ns | 65.8 ns |
-| wake_low_ns, data low | 92.3 ns | 70.0 ns |
-| charge above the zero level with data low | under 0.001 pC | 0.08 pC |
+| wake_ns, data high | 82.1 ns | 79.7 ns |
+| wake_low_ns, data low | 93.3 ns | 85.0 ns |
+| charge above the zero level with data low | under 0.001 pC | 0.05 pC |
 
-The model now wakes 15 to 22 ns later than the transistors. Its source stage is fitted on the driver alone, parked
-on vpark, where vcp starts near vdda and the source's last 10% takes some 20 ns, while in the macro the rail parks
-the driver on a copy of vcn and vcp starts near its own level. The pictures below were not redrawn and still show
-the model of commit 1a39d16. The eye was not compared with the transistors at all, since a whole PRBS15 on
-them is the record that the model exists to avoid.
+With data low the model's zero level waits for its source's last few percent, which its two sections approach
+more slowly than the transistors do. The pictures below were not redrawn and still show the model of commit
+1a39d16. The eye was not compared with the transistors at all, since a whole PRBS15 on them is the record that the
+model exists to avoid.
 
 ![Eye of the model, PRBS15 at tt](eye.png)
 
