@@ -97,39 +97,42 @@ array top with its decoupling, and the benches as committed).
 | bench | corner | command | time on one thread |
 |---|---|---|---|
 | array | ss_hot | `signoff sim signoff/ricsel.toml array --corner ss_hot` | 57 minutes |
+| array | ff_hot | `signoff sim signoff/ricsel.toml array --corner ff_hot` | 58 minutes |
 | array_coherent | ss_hot | `signoff sim array/ricsel_array.toml array_coherent --corner ss_hot` | 21 minutes |
 
-The array bench at ss_hot:
+The array bench at the two corners that CI runs:
 
-| figure | value | row | limit | status |
-|---|---|---|---|---|
-| pattern_errors | 0 | array_function | 0 bits | met |
-| imod_min_ma | 3.081 mA (channel 2) | array_modulation_low | at least 3.135 mA | missed |
-| imod_max_ma | 3.202 mA (channel 1) | array_modulation_high | at most 3.465 mA | met |
-| imean_min_ma | 2.827 mA (channel 3) | array_mean_low | at least 2.7 mA | met |
-| imean_max_ma | 2.981 mA (channel 1) | array_mean_high | at most 3.3 mA | met |
-| disturb_ua | 196.8 uA (channel 2's zero) | array_enable_disturb | at most 100 uA | missed |
-| enable_wake_ns | not measured | array_enable_wake | at most 200 ns | fails |
-| enable_stray_pc | not measured | array_enable_stray_charge | at most 10 pC | fails |
-| power_mw | 127.3 mW | | | |
-| die's vddh less vss over the measured bits | 31.2 mV pp | | | |
+| figure | ss_hot | ff_hot | row | limit | status |
+|---|---|---|---|---|---|
+| pattern_errors | 0 | 0 | array_function | 0 bits | met |
+| imod_min_ma | 3.081 mA (channel 2) | 3.254 mA | array_modulation_low | at least 3.135 mA | missed at ss_hot |
+| imod_max_ma | 3.202 mA (channel 1) | 3.386 mA | array_modulation_high | at most 3.465 mA | met |
+| imean_min_ma | 2.827 mA (channel 3) | 2.925 mA | array_mean_low | at least 2.7 mA | met |
+| imean_max_ma | 2.981 mA (channel 1) | 3.078 mA | array_mean_high | at most 3.3 mA | met |
+| disturb_ua | 196.8 uA (channel 2's zero) | 180.4 uA (channel 3's one) | array_enable_disturb | at most 100 uA | missed |
+| enable_wake_ns | not measured | not measured | array_enable_wake | at most 200 ns | fails |
+| enable_stray_pc | not measured | not measured | array_enable_stray_charge | at most 10 pC | fails |
+| power_mw | 127.3 mW | 150.2 mW | | | |
+| die's vddh less vss over the measured bits | 31.2 mV pp | 25.4 mV pp | | | |
 
 The running channels' levels move about twice the budget, and that movement does not come from channel 1's wake-up
 (the note "Array: running channels' levels move 200 uA through the package"). Channel 1's own held zero level moves
-202 uA peak to peak over the last 20 ns of its hold for the same reason, more than the 5% band, so its wake-up and
-stray charge are not measured. Read by hand from the same waveform with the band test left out, channel 1 stays dark
-for about 7 ns after its enable, then lights to 3.8 mA with data low for about 20 ns before it falls to its zero
-level, and carries 29.6 pC above the mean of the hold's last 20 ns (1.372 mA), all of it in the first 60 ns. That is
-the light of a channel woken with data low before its rail is up, which the design review's case D1 holds to 10 pC;
-the change that keeps such a channel dark had not landed when this ran.
+202 uA (ss_hot) and 150 uA (ff_hot) peak to peak over the last 20 ns of its hold for the same reason, more than the
+5% band, so its wake-up and stray charge are not measured. Read by hand from the same waveforms with the band test
+left out, channel 1 stays dark for 7 to 8 ns after its enable, then lights to 3.8 mA (ss_hot) or 3.6 mA (ff_hot) with
+data low for about 15 to 20 ns before it falls toward its zero level, which it reaches about 50 ns (ss_hot) and 60 ns
+(ff_hot) after the enable. It carries 29.6 pC (ss_hot) and 25.3 pC (ff_hot) above the mean of the hold's last 20 ns
+(1.372 and 1.398 mA), nearly all of it in the first 60 ns. That is the light of a channel woken with data low before
+its rail is up, which the design review's case D1 holds to 10 pC; the change that keeps such a channel dark had not
+landed when this ran.
 
 The coherent pattern at ss_hot moved each channel's settled one level 40.9 uA and its zero level 77.6 uA peak to peak
 over one PRBS7 period (coherent_ua = 77.6 uA, within 100 uA), with 39.1 mV peak to peak on the die's supply and
 125.9 mW. The four channels read alike, since their circuits and pattern are the same and no mismatch was drawn.
 
 The run time is the other finding. The plan costs one array run at 18 core-minutes with the driver extracted; at
-ss_hot it took 57 minutes on one thread, about 26 core-seconds a simulated nanosecond while the channels run, so the
-two CI runs would take about 100 core-minutes against the 45 that the array's benches are allowed.
+ss_hot it took 57 minutes on one thread and at ff_hot 58, about 26 core-seconds a simulated nanosecond while the
+channels run, so the two CI runs take about 115 core-minutes against the 45 that the array's benches are allowed.
 
-Not run yet: the array bench at ff_hot, tt and ss_cold, the coherent pattern at tt, ss_cold and ff_hot, and the static
+Not run yet: the array bench at tt and ss_cold, the coherent pattern at tt, ss_cold and ff_hot, and the static
 victim and the disabled channel at every corner. `make array` has not been run whole.
