@@ -3,7 +3,8 @@
 The first run of the array bench at ss_hot (`signoff sim signoff/ricsel.toml array --corner ss_hot`, commit f0ce287,
 driver extracted, the other blocks as schematics) decided every bit of the four channels, but the settled levels of
 channels 0, 2 and 3 moved 111 to 197 uA peak to peak between the start of their patterns and channel 1's pattern
-(disturb_ua = 196.8 uA against 100 uA), and the least modulation over 64 bits was 3.081 mA against 3.135 mA.
+(disturb_ua = 196.8 uA against 100 uA), and the least modulation over 64 bits was 3.081 mA against 3.135 mA. At ff_hot the same bench gave 180.4 uA, with
+the modulation inside its rows.
 
 ## Cause
 
