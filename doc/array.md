@@ -134,5 +134,7 @@ The run time is the other finding. The plan costs one array run at 18 core-minut
 ss_hot it took 57 minutes on one thread and at ff_hot 58, about 26 core-seconds a simulated nanosecond while the
 channels run, so the two CI runs take about 115 core-minutes against the 45 that the array's benches are allowed.
 
-Not run yet: the array bench at tt and ss_cold, the coherent pattern at tt, ss_cold and ff_hot, and the static
+The array bench at tt (`signoff sim array/ricsel_array.toml array --corner tt`) and the disabled channel at ff_hot
+(`signoff sim array/ricsel_array.toml array_disabled --corner ff_hot`) were stopped unfinished after 55 and 32
+minutes, so the power row at tt has no figure yet. Not run yet: the array bench at ss_cold, the coherent pattern at tt, ss_cold and ff_hot, and the static
 victim and the disabled channel at every corner. `make array` has not been run whole.
