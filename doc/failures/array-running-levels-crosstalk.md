@@ -19,7 +19,17 @@ cathode was not split out.
 
 ## Fix
 
-None yet, so the rows stand in signoff/pending with these figures. The levers are a lower supply impedance (more
-decoupling, or its resistance lowered, which the hand estimate in the array note trades against ringing), the
-driver's rejection of vddh, which the supply_ripple row already tracks, and the share of vss bounce that reaches the
-bias references, which a run with an ideal vss would show.
+The bench asked the wrong question of the running channels. While channel 1 wakes they now hold their data, channels
+0 and 3 high and channel 2 low, so disturb_ua reads what the enable does to their levels, and the patterns' own
+crosstalk is left to the coherent and victim cases of `make array`. The wait before the enable grew to 200 ns, since
+four taps settle the master lines in up to 132 ns at ss_hot and still data costs few time points. With the source
+hold in the rail (commit 4b9ff38, `signoff sim signoff/ricsel.toml array --corner ss_hot` and `--corner ff_hot`,
+driver extracted):
+
+| corner | disturb_ua | enable_wake_ns | enable_stray_pc | imod least | CPU time |
+|---|---|---|---|---|---|
+| ss_hot | 51.2 uA | 58.5 ns | 0.24 pC | 3.093 mA | 22.1 min |
+| ff_hot | 40.7 uA | 45.9 ns | 1.33 pC | 3.250 mA | 29.4 min |
+
+The enable rows are met at both corners. The least modulation at ss_hot, read over 64 bits while the four channels
+switch at different phases, still misses 3.135 mA and stands in signoff/pending; the levers above remain for it.
