@@ -94,7 +94,7 @@ Every figure below comes from `signoff sim` on one bench at one corner, with the
 layout, extracted for capacitance only, and the core, taps, rails, input buffers, pre-amplifiers and the decoupling
 as schematics with the kit's junction areas and estimated wire loads, each on one thread.
 
-The array bench as it stands, at commit 4b9ff38 (`signoff sim signoff/ricsel.toml array --corner ss_hot` and
+The array bench as it stands, at commit adb92aa (`signoff sim signoff/ricsel.toml array --corner ss_hot` and
 `--corner ff_hot`), at the two corners that CI runs:
 
 | figure | ss_hot | ff_hot | row | limit | status |

@@ -23,7 +23,7 @@ The bench asked the wrong question of the running channels. While channel 1 wake
 0 and 3 high and channel 2 low, so disturb_ua reads what the enable does to their levels, and the patterns' own
 crosstalk is left to the coherent and victim cases of `make array`. The wait before the enable grew to 200 ns, since
 four taps settle the master lines in up to 132 ns at ss_hot and still data costs few time points. With the source
-hold in the rail (commit 4b9ff38, `signoff sim signoff/ricsel.toml array --corner ss_hot` and `--corner ff_hot`,
+hold in the rail (commit adb92aa, `signoff sim signoff/ricsel.toml array --corner ss_hot` and `--corner ff_hot`,
 driver extracted):
 
 | corner | disturb_ua | enable_wake_ns | enable_stray_pc | imod least | CPU time |
