@@ -3,7 +3,9 @@
 RICSEL is one channel of VCSEL driver for the illuminator of a time-of-flight depth sensor, in IHP SG13G2. It takes
 CML data at 3.125 Gb/s on the 1.2 V core and drives a common-cathode VCSEL from 3.3 V with 3.3 mApp of modulation on
 a 3.0 mA mean. Between frames a power-down pin puts the whole macro to sleep. The VCSEL is modelled as a 2.2 V
-forward drop with 50 ohm in series and 850 fF at the anode.
+forward drop with 50 ohm in series and 850 fF at the anode. RICSEL4 (circuit/ricsel4.sp) is the four-channel array
+of the same channels on one core, with a per-channel enable, one power-down and its own vddh decoupling. A channel
+woken or enabled with data low stays dark, since its rail holds the PMOS source until the steering pair can steer.
 
 The architecture follows the published 0.11 um CMOS driver "A 4-channel 3.125-Gb/s/ch common-cathode VCSEL diode
 driver array in 0.11-um CMOS" (Hong and Park, translated title). A resistor-loaded CML buffer with 50 ohm
@@ -25,12 +27,19 @@ edge (the original's feed-forward).
 
 ## Results
 
-All figures below come from one run of `bash .ci/run` on a clean clone on 2026-12-21 at commit a10dee9, which took
-26 minutes on 8 cores. The main driver is simulated from its drawn layout, extracted for capacitance only; the input
-buffer, pre-amplifier, rail and bias are schematics with the kit's junction areas and estimated wire loads. "Worst"
-is the worst value over the corners tt, ss_cold, ss_hot and ff_hot, and the next column names where it fell. Open
-rows have their reasons and attempts in signoff/pending, which CI prints. The datasheet gives minimum, typical and
-maximum of each figure.
+The figures below come from one run of `bash .ci/run` on a clean clone on 2026-12-21 at commit 4bf60b6 (run B),
+which took @CI_MIN@ minutes on 8 cores and @CI_CORE@ core-minutes of user and system time, against the 30 minutes and
+200 core-minutes that CI is held to (the overrun is listed in signoff/pending). That run failed: the sequence bench
+stopped with a step too small at ff_hot, in its vdda-absent case. Commit @FIX@ gave the bench a 2 ns largest step,
+and its sequence figures at ff_hot come from `signoff sim signoff/ricsel.toml sequence --corner ff_hot` at that
+commit (run C); the other three corners were rerun there too and agree with run B. The whole CI has not been rerun
+since.
+
+The main driver is simulated from its drawn layout, extracted for capacitance only; the input buffer, pre-amplifier,
+rail, core, taps and decoupling are schematics with the kit's junction areas and estimated wire loads. "Worst" is the
+worst value over the corners tt, ss_cold, ss_hot and ff_hot, and the next column names where it fell. Open rows have
+their reasons and attempts in signoff/pending, which CI prints. The datasheet gives minimum, typical and maximum of
+each figure.
 
 Rows of the specification (locked):
 
@@ -39,58 +48,75 @@ Rows of the specification (locked):
 | pattern errors, PRBS7, typical | 0 bits | 0 | tt | driver extracted | met |
 | pattern errors, PRBS7, every corner | 0 bits | 0 | all | driver extracted | met |
 | modulation current | 2.97 to 3.63 mA | 3.168 mA | ss_cold | driver extracted | met |
-| mean VCSEL current | 2.7 to 3.3 mA | 2.898 mA | ss_hot | driver extracted | met |
-| rise time, 20-80% | at most 140 ps | 105.2 ps | ss_hot | driver extracted | met |
-| fall time, 80-20% | at most 140 ps | 78.8 ps | ff_hot | driver extracted | met |
-| wake-up, data high | at most 200 ns | 67.1 ns | ss_hot | driver extracted | met |
-| rail start-up, data low | at most 200 ns | 79.3 ns | ss_hot | driver extracted | met |
-| power-down current | at most 2 uA | 0.025 uA | ff_hot | driver extracted | met |
-| active power | at most 60 mW | 35.2 mW | tt | driver extracted | met |
-| rail loop phase margin | at least 45 deg | 69.2 deg | ff_hot | schematic (no driver in the bench) | met |
-| modulation sigma over 30 mismatch samples (stretch) | at most 3% | 0.87% | tt | driver extracted | met |
-| model agreement on modulation | at most 5% | 0.84% | ff_hot | model against the whole circuit, driver extracted | met |
+| mean VCSEL current | 2.7 to 3.3 mA | 2.897 mA | ss_hot | driver extracted | met |
+| rise time, 20-80% | at most 140 ps | 105.3 ps | ss_hot | driver extracted | met |
+| fall time, 80-20% | at most 140 ps | 78.6 ps | ff_hot | driver extracted | met |
+| wake-up, data high | at most 200 ns | 86.3 ns | ss_hot | driver extracted | met |
+| rail start-up, data low | at most 200 ns | 91.4 ns | ss_hot | driver extracted | met |
+| power-down current | at most 2 uA | 0.028 uA | ff_hot | driver extracted | met |
+| active power | at most 60 mW | 35.3 mW | tt | driver extracted | met |
+| rail loop phase margin | at least 45 deg | 68.9 deg | ff_hot | schematic (no driver in the bench) | met |
+| modulation sigma over 30 mismatch samples (stretch) | at most 3% | 0.84% | tt | driver extracted | met |
+| model agreement on modulation | at most 5% | 0.87% | ff_hot | model against the whole circuit, driver extracted | met |
 | driver alone, modulation | 2.97 to 3.63 mA | 3.028 mA | ss_cold | driver extracted | met |
 
 The drawn driver passes the kit's DRC with no error and matches its schematic in LVS. It takes 195.1 um by
 100.0 um, 19,512 um2 against the 0.02 mm2 budget (the layout note).
 
-Rows of the project's own:
+Rows of the project's own, one channel:
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
 | pattern errors at 800 mVppd | 0 bits | 0 | all | driver extracted | met |
-| modulation current at 800 mVppd | 2.97 to 3.63 mA | 3.416 mA | ff_hot | driver extracted | met |
+| modulation current at 800 mVppd | 2.97 to 3.63 mA | 3.415 mA | ff_hot | driver extracted | met |
 | modulation within 5%, 400 mVppd | 3.135 to 3.465 mA | 3.168 mA | ss_cold | driver extracted | met |
-| modulation within 5%, 800 mVppd | 3.135 to 3.465 mA | 3.416 mA | ff_hot | driver extracted | met |
-| rise time, edge budget | at most 120 ps | 105.2 ps | ss_hot | driver extracted | met |
-| fall time, edge budget | at most 120 ps | 78.8 ps | ff_hot | driver extracted | met |
-| duty-cycle distortion, 400 mVppd | within 10 ps | -26.7 ps | ss_hot | driver extracted | open |
-| duty-cycle distortion, 800 mVppd | within 10 ps | -27.8 ps | ss_hot | driver extracted | open |
+| modulation within 5%, 800 mVppd | 3.135 to 3.465 mA | 3.415 mA | ff_hot | driver extracted | met |
+| rise time, edge budget | at most 120 ps | 105.3 ps | ss_hot | driver extracted | met |
+| fall time, edge budget | at most 120 ps | 78.6 ps | ff_hot | driver extracted | met |
+| duty-cycle distortion, 400 mVppd | within 10 ps | -26.8 ps | ss_hot | driver extracted | open |
+| duty-cycle distortion, 800 mVppd | within 10 ps | -27.9 ps | ss_hot | driver extracted | open |
 | anode capacitance, VCSEL included | at most 1.70 pF | 1.181 pF | ss_hot | driver extracted | met |
-| mean current of each of 30 mismatch samples, each corner | 2.7 to 3.3 mA | 2.853 mA | ss_hot | driver extracted | met |
-| supply ripple, movement of the settled levels | at most 100 uA | 105.9 uA | ss_hot | driver extracted | open |
+| mean current of each of 30 mismatch samples, each corner | 2.7 to 3.3 mA | 2.852 mA | ss_hot | driver extracted | met |
+| supply ripple, movement of the settled levels | at most 100 uA | 97.9 uA | ss_hot | driver extracted | met |
 | load impedance rise at the top of the swing | above 0 dB | 0.31 dB | ss_cold | driver extracted | met |
 | pre-amplifier load VDS less Vdsat | at least 50 mV | -239 mV | ss_hot | driver extracted | open |
-| modulation tail VDS less Vdsat | at least 50 mV | 82 mV | ss_hot | driver extracted | met |
+| modulation tail VDS less Vdsat | at least 50 mV | 84 mV | ss_hot | driver extracted | met |
 | replica output less pre-amplifier common mode | within 15 mV | 0.003 mV | ff_hot | schematic (no driver in the bench) | met |
 | model's own modulation | 2.97 to 3.63 mA | 3.134 mA | ss_cold | model, fitted to the blocks with the driver extracted | met |
-| vddh current, vdda absent from the start | at most 2 uA | 0.599 uA | ff_hot | driver extracted | met |
-| VCSEL current, vdda absent from the start | at most 1 uA | under 0.001 uA | ff_hot | driver extracted | met |
-| VCSEL current before vdda is lost, data high | 4.185 to 5.115 mA | 4.403 mA | ss_hot | driver extracted | met |
-| vddh current, vdda lost while awake | at most 2 uA | 0.575 uA | ff_hot | driver extracted | met |
-| VCSEL current, vdda lost while awake | at most 1 uA | under 0.001 uA | ss_cold | driver extracted | met |
-| dummy cascode drain to gate once parked without vdda | at most 3.3 V | 2.92 V | ff_hot | driver extracted | met |
+| stray charge at release, data low | at most 10 pC | 0.11 pC | ss_hot | driver extracted | met |
+| vddh current, vdda absent from the start | at most 2 uA | @SEQ_AH@ uA | @SEQ_AH_W@ | driver extracted | met |
+| VCSEL current, vdda absent from the start | at most 1 uA | under 0.001 uA | all | driver extracted | met |
+| VCSEL current before vdda is lost, data high | 4.185 to 5.115 mA | 4.399 mA | ss_hot | driver extracted | met |
+| vddh current, vdda lost while awake | at most 2 uA | @SEQ_LH@ uA | @SEQ_LH_W@ | driver extracted | met |
+| VCSEL current, vdda lost while awake | at most 1 uA | under 0.001 uA | all | driver extracted | met |
+| dummy cascode drain to gate once parked without vdda | at most 3.3 V | @SEQ_ST@ V | @SEQ_ST_W@ | driver extracted | met |
+| tap outputs, disabled outputs and shared-line steps (five rows) | the tap bench's windows | met | all | schematic (no driver in the bench) | met |
 
-The prbs bench also prints the off switch's share of the tail at 400 mVppd, 0.50 to 0.72% at tt, ss_cold and
-ss_hot and 2.18% at ff_hot, against the 0.5% of the plan's budget, and the rise exceeds the fall by 21.5 to 30.6 ps
-against its 15 ps. Both stand in signoff/pending, and so do the modulation at three crossings (3.073 to 3.545 mA,
-outside 5% and inside 10%), which the crossings note records, and two stress cases (the rail's release and an lv switch
-drain with vdda lost). Three planted faults are caught: the rail
-replica's load drawn with two fingers (by replica_tracking), the modulation reference drawn with half its fingers
-(by the model's own modulation row) and a via left out on the anode in the layout script (by LVS). Since that run
-the bias block has been split into ricsel_core, one for the array, and ricsel_tap, one a channel, and the reference
-fault now sits in the tap; a fourth fault, the tap's modulation dump switch gated from the wrong phase, is caught by
-tap_modulation_reference.
+Rows of the project's own, four channels (ricsel4 through the package model; the array bench runs at ss_hot and
+ff_hot, the array's power-down at every corner):
+
+| row | limit | worst | where | netlist | status |
+|---|---|---|---|---|---|
+| pattern errors of the four channels | 0 bits | @A_ERR@ | both | driver extracted | met |
+| least modulation of the four channels | at least 3.135 mA | @A_MODL@ mA | ss_hot | driver extracted | open |
+| largest modulation of the four channels | at most 3.465 mA | @A_MODH@ mA | ff_hot | driver extracted | met |
+| least mean current | at least 2.7 mA | @A_MEANL@ mA | ss_hot | driver extracted | met |
+| largest mean current | at most 3.3 mA | @A_MEANH@ mA | ff_hot | driver extracted | met |
+| running channels' level movement while channel 1 wakes | at most 100 uA | @A_DIST@ uA | @A_DIST_W@ | driver extracted | met |
+| channel 1's wake-up from en, data low | at most 200 ns | @A_WAKE@ ns | @A_WAKE_W@ | driver extracted | met |
+| channel 1's charge above its zero level | at most 10 pC | @A_STRAY@ pC | @A_STRAY_W@ | driver extracted | met |
+| power-down current of the array | at most 2 uA | 0.105 uA | ff_hot | driver extracted | met |
+
+The array prints its power (@A_PW_SH@ mW at ss_hot, @A_PW_FH@ mW at ff_hot). The prbs bench also prints the delay from
+the input pins to the VCSEL current, 140.3 ps at tt, growing by 12.1 ps from ss_cold to ss_hot, and the off switch's
+share of the tail at 400 mVppd, 0.49 to 0.71% at tt, ss_cold and ss_hot and 2.15% at ff_hot, against the 0.5% of the
+plan's budget, and the rise exceeds the fall by 21 to 31 ps against its 15 ps. Both stand in signoff/pending, and so
+do the modulation at three crossings, two stress cases (the rail's release and an lv switch drain with vdda lost),
+the array's CI time, the array's wake-up from pd, the record of `make array` and the power control, which is not
+built yet. Four planted faults are caught: the rail replica's load drawn with two fingers (by replica_tracking), the
+modulation reference in the tap drawn with half its fingers (by the model's own modulation row), the tap's
+modulation dump switch gated from the wrong phase (by the tap bench) and a via left out on the anode in the layout
+script (by LVS).
 
 ## Ports
 

@@ -2,8 +2,8 @@
 
 RICSEL is one channel of VCSEL driver for the illuminator of a time-of-flight depth sensor, in IHP SG13G2. It takes
 CML data at 3.125 Gb/s on the 1.2 V core and drives a common-cathode VCSEL from 3.3 V with 3.3 mApp of modulation on
-a 3.0 mA mean. A power-down pin puts the whole macro to sleep between frames, where it draws at most 25 nA. Nothing is
-trimmed.
+a 3.0 mA mean. A power-down pin puts the whole macro to sleep between frames, where it draws at most 28 nA. Nothing is
+trimmed. RICSEL4 is four such channels on one core, with an enable for each channel (the section Four channels).
 
 ## Block diagram
 
@@ -53,44 +53,57 @@ currents, among them the 200 uA references of the driver, and makes the channel'
 
 ## Electrical characteristics
 
-Runs: A is `bash .ci/run` on a clean clone at commit a10dee9 (2026-12-21), whose signoff runs of signoff/ricsel.toml
-and signoff/ricsel_driver.toml cover the corners tt, ss_cold, ss_hot and ff_hot. "Extracted" means the whole circuit
-with the driver simulated from its drawn layout (capacitance only) and the other blocks as schematics with junction
-areas and estimated wire loads. Typical is tt; minimum and maximum are taken over the four corners. The input swing
-is 400 mVppd at the pins unless a row says otherwise.
+Runs: B is `bash .ci/run` on a clean clone at commit 4bf60b6 (2026-12-21), whose signoff runs of signoff/ricsel.toml
+and signoff/ricsel_driver.toml cover the corners tt, ss_cold, ss_hot and ff_hot; its sequence bench stopped at ff_hot
+(below), and the sequence figures at ff_hot come from run C, `signoff sim signoff/ricsel.toml sequence --corner ff_hot`
+at the commit that mended it. A is the earlier clean-clone run at commit a10dee9, kept where B has no figure.
+"Extracted" means the whole circuit with the driver simulated from its drawn layout (capacitance only) and the other
+blocks as schematics with junction areas and estimated wire loads. Typical is tt; minimum and maximum are taken over
+the four corners. The input swing is 400 mVppd at the pins unless a row says otherwise. The pattern benches start
+awake and settled; the wake-up bench starts asleep.
 
 | quantity | condition | minimum | typical | maximum | unit | run, netlist |
 |---|---|---|---|---|---|---|
-| pattern errors | PRBS7, 400 and 800 mVppd | 0 | 0 | 0 | bits | A, extracted |
-| modulation current | PRBS7, 400 mVppd | 3.167 | 3.313 | 3.313 | mA | A, extracted |
-| modulation current | PRBS7, 800 mVppd | 3.194 | 3.351 | 3.415 | mA | A, extracted |
-| mean VCSEL current | PRBS7, 400 mVppd | 2.898 | 2.986 | 2.990 | mA | A, extracted |
-| mean VCSEL current | PRBS7, 800 mVppd | 2.886 | 2.974 | 2.980 | mA | A, extracted |
-| rise time, 20-80% | PRBS7, after the longest runs | 94.3 | 94.3 | 105.2 | ps | A, extracted |
-| fall time, 80-20% | PRBS7, after the longest runs | 66.8 | 68.8 | 78.8 | ps | A, extracted |
-| duty-cycle distortion | mean rising less mean falling crossing | -26.7 | -23.0 | -17.8 | ps | A, extracted |
-| active power | vdda and vddh, PRBS7, VCSEL included | 32.3 | 35.2 | 38.1 | mW | A, extracted |
-| wake-up | from pd release, data high, to within 5% | 49.9 | 55.0 | 67.1 | ns | A, extracted |
-| rail start-up | from pd release, data low, to within 5% | 52.7 | 64.8 | 79.3 | ns | A, extracted |
-| stray charge at release | data low, charge above the zero level | 58.7 | 60.2 | 60.2 | pC | A, extracted |
-| power-down current | vdda and vddh, pd high | 0.004 | 0.005 | 0.025 | uA | A, extracted |
-| supply ripple | movement of the settled levels, 50 mV on vddh and 30 mV on vdda | 63.9 | 80.8 | 105.9 | uApp | A, extracted |
-| anode capacitance | VCSEL's 850 fF included, at 1 GHz | 1.080 | 1.096 | 1.181 | pF | A, extracted |
-| rail loop phase margin | | 69.2 | 69.9 | 74.4 | deg | A, schematic |
-| vrail | | 2.20 | 2.21 | 2.28 | V | A, schematic |
-| pre-amplifier bandwidth | loaded by the driver | 3.57 | 4.48 | 4.61 | GHz | A, extracted |
-| modulation sigma over mismatch | 30 fixed-seed samples, tt | | 0.87 | | % | A, extracted |
-| mean current over mismatch | 30 fixed-seed samples at each corner | 2.853 | | 3.005 | mA | A, extracted |
+| pattern errors | PRBS7, 400 and 800 mVppd | 0 | 0 | 0 | bits | B, extracted |
+| modulation current | PRBS7, 400 mVppd | 3.168 | 3.312 | 3.312 | mA | B, extracted |
+| modulation current | PRBS7, 800 mVppd | 3.194 | 3.350 | 3.415 | mA | B, extracted |
+| mean VCSEL current | PRBS7, 400 mVppd | 2.897 | 2.990 | 2.999 | mA | B, extracted |
+| mean VCSEL current | PRBS7, 800 mVppd | 2.886 | 2.978 | 2.989 | mA | B, extracted |
+| rise time, 20-80% | PRBS7, after the longest runs | 93.9 | 93.9 | 105.3 | ps | B, extracted |
+| fall time, 80-20% | PRBS7, after the longest runs | 66.8 | 68.5 | 78.6 | ps | B, extracted |
+| duty-cycle distortion | mean rising less mean falling crossing | -26.8 | -23.0 | -17.8 | ps | B, extracted |
+| delay, input pins to VCSEL current | mean of the mid-level crossings | 140.3 | 140.3 | 153.3 | ps | B, extracted |
+| active power | vdda and vddh, PRBS7, VCSEL included | 32.3 | 35.3 | 38.1 | mW | B, extracted |
+| wake-up | from pd release, data high, to within 5% | 64.4 | 71.4 | 86.3 | ns | B, extracted |
+| rail start-up | from pd release, data low, to within 5% | 70.7 | 76.7 | 91.4 | ns | B, extracted |
+| stray charge at release | data low, charge above the zero level | 0.03 | 0.05 | 0.11 | pC | B, extracted |
+| power-down current | vdda and vddh, pd high | 0.005 | 0.006 | 0.028 | uA | B, extracted |
+| supply ripple | movement of the settled levels, 50 mV on vddh and 30 mV on vdda | 65.5 | 75.4 | 97.9 | uApp | B, extracted |
+| anode capacitance | VCSEL's 850 fF included, at 1 GHz | 1.080 | 1.096 | 1.181 | pF | B, extracted |
+| rail loop phase margin | | 68.9 | 69.5 | 74.2 | deg | B, schematic |
+| vrail | | 2.20 | 2.21 | 2.28 | V | B, schematic |
+| pre-amplifier bandwidth | loaded by the driver | 3.57 | 4.48 | 4.61 | GHz | B, extracted |
+| modulation sigma over mismatch | 30 fixed-seed samples at each corner | 0.70 | 0.84 | 0.94 | % | B, extracted |
+| mean current over mismatch | 30 fixed-seed samples at each corner | 2.852 | | 3.010 | mA | B, extracted |
 | driver alone, modulation | sp and sn from a source at the balanced level | 3.028 | 3.221 | 3.352 | mA | A, extracted |
-| vddh current, vdda absent | from the start, and after vdda was lost awake | 0.275 | 0.402 to 0.421 | 0.599 | uA | A, extracted |
-| VCSEL current, vdda absent | as above | | | 0.001 | uA | A, extracted |
-| model against transistors | modulation, match pattern | 0.18 | 0.26 | 0.84 | % | A, model and extracted |
-| model's modulation | match pattern | 3.134 | 3.289 | 3.289 | mA | A, model |
-| driver area | | | 19,512 | | um2 | A, layout |
+| vddh current, vdda absent | from the start, and after vdda was lost awake | 0.289 | 0.421 to 0.423 | 0.486 | uA | B and C, extracted |
+| VCSEL current, vdda absent | as above | | | 0.001 | uA | B and C, extracted |
+| model against transistors | modulation, match pattern | 0.24 | 0.24 | 0.87 | % | B, model and extracted |
+| model's modulation | match pattern | 3.134 | 3.289 | 3.289 | mA | B, model |
+| driver area | | | 19,512 | | um2 | B, layout |
 
 Every row of the specification is met at every corner, with the model's agreement included. The macro's whole
 record at each corner is in the README's results, and nine crossings of the specification's ranges are in the
-crossings note.
+crossings note (run on an earlier circuit).
+
+The delay from the input pins to the light sets the depth offset of a time-of-flight sensor, and its drift with
+temperature reads as depth. Over the same process and supplies (ss, vdda 1.14 V, vddh 3.135 V), from -20 C to 85 C
+the delay grows from 141.3 to 153.3 ps at 400 mVppd (12.1 ps, 1.8 mm of light's round trip) and from 141.5 to
+151.7 ps at 800 mVppd (10.2 ps), in run B. At tt it is 140.3 ps and at ff_hot 143.5 ps.
+
+![PRBS7 eye of the whole circuit, driver extracted, tt](eye_tt.png)
+
+![PRBS7 eye of the whole circuit, driver extracted, ss_hot](eye_ss_hot.png)
 
 ## Power-down and wake-up
 
@@ -99,14 +112,13 @@ footer, the lv mirror gates park to vss, the PMOS source's gate parks to vddh, v
 park to vpark, which the core holds at vdda while vdda is present. The reference pin is cut, so the 50 uA source only needs compliance to sit at vdda. The macro then draws
 at most 0.025 uA from both supplies together at ff_hot.
 
-At release the bias tree starts first and the driver's mirror gates follow it, so the VCSEL current with data held
-high settles within 5% of its final value in 67.1 ns at the slowest corner. With data held low the pre-amplifier
-holds sp and sn low until vrail is up, neither switch of the steering pair conducts, and the VCSEL carries the PMOS
-source's one level for the first tens of nanoseconds. That light is the stray charge of the table (58.7 to
-60.2 pC above the final zero level), and the current then settles at the zero level within 79.3 ns at worst
-(ss_hot). A system
-that must not emit before a frame should hold data high or keep the VCSEL's own supply off until the wake-up has
-passed. At assertion the PMOS source parks on pdh, and pdl, which cuts the modulation tail, is taken from pdh, so
+At release the bias tree starts first and the driver's mirror gates follow it. The rail holds the PMOS source's gate
+at vddh until its replica output has passed half of vdda, and keeps the driver parked on a copy of vcn for about
+14 ns around the source's release, so the steering pair can steer before the source lights the VCSEL. With data held
+high the current settles within 5% of its final value in 86.3 ns at the slowest corner (ss_hot). With data held low
+the VCSEL stays dark: the charge above the final zero level is 0.03 to 0.11 pC over the corners, and the current
+settles at the zero level within 91.4 ns (run B). A channel of the array enabled with data low behaves the same way
+(below). At assertion the PMOS source parks on pdh, and pdl, which cuts the modulation tail, is taken from pdh, so
 the source parks first and the VCSEL does not rise above the one level while the macro falls asleep.
 
 With vddh present and vdda absent the level shifter falls into power-down, whether vdda never came or was lost while
@@ -121,6 +133,52 @@ The input is CML at vdda common mode, 50 ohm to vdda on each pin. The rows hold 
 which a 50 ohm source swinging 200 to 400 mV each way open circuit delivers. Below 400 mVppd the steering pair no
 longer switches the whole tail and the modulation falls. iref is 50 uA sunk by the macro from vdda; the modulation
 and the source current are ratios of it, so its error moves both one to one.
+
+## Four channels (RICSEL4)
+
+ricsel4 holds four channels on one core: one reference, one power-down and one set of supply pins. Each channel keeps
+its own input buffer, pre-amplifier, rail and driver, and its own tap, which mirrors the core's master lines into the
+channel's currents. A tap's mirrors conduct whenever pd is low and are steered by en, at their cascodes' drains,
+between the channel and a dump at the channel diode's level, so enabling or disabling a channel switches nothing on
+a line that the channels share. ricsel is the same core with one tap and one channel.
+
+| port | direction | domain | function |
+|---|---|---|---|
+| inp[k], inn[k] | input | vdda | CML data of channel k, as in one channel |
+| en[k] | input | vdda | channel k enabled, asserted high |
+| pd | input | vdda | power-down of the whole array, asserted high |
+| iref | input | vdda | one 50 uA reference for the array |
+| out[k] | output | vddh | anode of VCSEL k; the common cathode goes to vss |
+| vdda, vddh, vss | supply | | shared by the four channels |
+
+A channel is awake while pd is low and its en is high. A disabled channel is parked exactly as in power-down, and the
+core stays awake while pd is low, even with every en low. Enabling a channel is a wake-up of that channel alone: its
+rail holds its source until the rail is up, so a channel enabled with data low stays dark. pd puts the whole array
+to sleep, and with vdda absent every channel falls into power-down.
+
+The array carries its own vddh-to-vss decoupling, ricsel_decap: nine MIM capacitors of 75 um by 75 um, each behind
+23 ohm of rsil, 75.9 pF behind 2.57 ohm at typical (at least 68.3 pF at the low corner), 0.051 mm2. It is sized for
+the 17.5 mA step of four channels at the top code of the power control to come, and its resistance damps the
+resonance with the package's bond wires. The array's benches feed it through a package model (benches/package.inc):
+vddh and vss through two bond wires each, 0.5 nH and 0.2 ohm a wire, vdda through one, and the VCSELs' common cathode
+to the bench's ground through 0.5 nH.
+
+| quantity | condition | ss_hot | ff_hot | limit | run, netlist |
+|---|---|---|---|---|---|
+| pattern errors | four channels on PRBS7 phases 32 bits apart, 64 bits | @AE_SH@ | @AE_FH@ | 0 bits | B, extracted |
+| modulation, least and largest channel | as above | @AM_SH@ | @AM_FH@ | 3.135 to 3.465 mA | B, extracted |
+| mean current, least and largest channel | as above | @AN_SH@ | @AN_FH@ | 2.7 to 3.3 mA | B, extracted |
+| running channels' level movement while channel 1 wakes | channels 0 and 3 holding a one, channel 2 a zero | @AD_SH@ | @AD_FH@ | at most 100 uA | B, extracted |
+| channel 1's wake-up from en, data low | to within 5% of its zero level | @AW_SH@ | @AW_FH@ | at most 200 ns | B, extracted |
+| channel 1's charge above its zero level after en | data low | @AS_SH@ | @AS_FH@ | at most 10 pC | B, extracted |
+| power, four channels | PRBS7 | @AP_SH@ | @AP_FH@ | | B, extracted |
+| power-down current, whole array | pd high, every en high | @S4_SH@ | @S4_FH@ | at most 2 uA | B, extracted |
+
+The power-down current of the array is 0.017 uA at ss_cold and 0.023 uA at tt. The least modulation at ss_hot misses
+the 5% window that the project holds (3.135 mA) while staying inside the specification's 10%: the die's supply
+bounces about 31 mV through the package while the four channels switch, and the levels follow it (the array note).
+The four channels on one pattern moved their settled levels 77.6 uA at ss_hot on an earlier bench (the array note);
+the static victim, the disabled channel and the power at tt, which the plan holds to 140 mW, have not run yet.
 
 ## Changes from the original
 
@@ -140,15 +198,17 @@ These figures stand open in signoff/pending, each with its best figure and the a
 
 | figure | target | best and worst | reason |
 |---|---|---|---|
-| duty-cycle distortion | within 10 ps | -17.8 ps (ff_hot) to -27.8 ps (ss_hot, 800 mVppd) | the tail node dips at each crossing and its capacitance starves both switches there; three attempts moved it by at most 4 ps |
+| duty-cycle distortion | within 10 ps | -17.8 ps (ff_hot) to -27.9 ps (ss_hot, 800 mVppd) | the tail node dips at each crossing and its capacitance starves both switches there; three attempts moved it by at most 4 ps |
 | rise to fall gap | within 15 ps | 21.5 to 30.6 ps | as duty-cycle distortion, while rise and fall each stay within 120 ps |
-| supply ripple | at most 100 uApp | 63.9 uA (ff_hot) to 105.9 uA (ss_hot) | at vddh 3.135 V the PMOS source sits at the edge of triode and rejects vddh least; three attempts of decoupling to vddh |
 | pre-amplifier load headroom | at least 50 mV | -154 to -239 mV | the hv loads run in triode at the top of the swing, as in the original; what they must keep, a rising impedance, is held (0.31 dB at least) |
 | off switch share | at most 0.5% of the tail | 0.50 to 2.18% (ff_hot) | the smallest sp/sn swing at ff_hot; modulation still meets 5% at every corner |
 | tail flatness | within 3% over its drain range | about 5.5% per 100 mV | the lv tail; an hv tail held 2.6% but does not fit the driver's area as drawn |
 | modulation within 5% at the crossings | 3.135 to 3.465 mA | 3.073 to 3.545 mA | the tail's slope and the off switch at three passives crossings, inside the specification's 10% |
 | rail release stress | hv device at most vddh | 3.513 V, 48 mV over vddh for about 1 ns at ff_hot | the pre-amplifier outputs pull vrail below vss about 20 ns after release |
 | lv switch drain with vdda lost | at most 1.5 V | up to 1.66 V (ss_cold) | the dummy-side switch drain is left charged when vdda falls while awake |
+| array modulation within 5% | 3.135 to 3.465 mA | 3.093 mA (ss_hot, an earlier run at commit adb92aa) | the die's supply bounces through the package while four channels switch |
+| array benches' CI time | 45 CPU minutes | 51.5 CPU minutes | the bond wires ring at every edge of four channels |
+| power control | built | not built | the monitor-photodiode loop of the plan is the next work |
 
 ## Layout
 
