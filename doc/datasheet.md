@@ -221,14 +221,16 @@ The driver is drawn by layout/ricsel_driver.py with the kit's PCells and extract
 The Verilog-A model (model/ricsel.va, the model note) holds the input stage and pre-amplifier as limiting gains with
 their poles, the steering pair as a tanh of sp less sn, the PMOS source, the feed-forward and the anode, and the
 wake-up as the settling of the bias, the mirrors and the rail. Every parameter is fitted at the corner from block
-simulations, and its modulation agrees with the transistors within 0.84% (run A). It runs a whole PRBS15 eye and
+simulations, and its modulation agrees with the transistors within 0.87% (run B). It runs a whole PRBS15 eye and
 the wake-up, which the transistors cannot run in CI time.
 
 ![Eye of the model, PRBS15 at tt](eye.png)
 
 ![Wake-up of the model at tt, data high and data low](wakeup.png)
 
-The three pictures are made by `make figures` (ricsel/eye.py for the model's eye and wake-up, layout/render.py for
-the layout). The model leaves out the rise-to-fall asymmetry, the duty-cycle distortion, supply ripple, noise and
-mismatch, so the eye is more symmetric than the transistors' and the transistors' figures above are the ones that
-count.
+The model's two pictures and the layout's are made by `make figures` (ricsel/eye.py for the model's eye and wake-up,
+layout/render.py for the layout), at commit 4c5b55d for the model's, which `make figures` redrew with the source
+hold. The same target draws the transistor eyes of the section Electrical characteristics (ricsel/circuit_eye.py)
+from the prbs bench at tt and ss_hot. The model leaves out the rise-to-fall asymmetry, the duty-cycle distortion,
+supply ripple, noise and mismatch, so its eye is more symmetric than the transistors', and the transistors' figures
+above are the ones that count.
