@@ -37,10 +37,12 @@ bpd_lost pd_lost 0 v=v(vdda_lost)*v(pd_control)
 xlost inp_lost inn_lost pd_lost iref_lost out_lost vdda_lost vddh_lost 0 ricsel
 xvcsel_lost out_lost vcsel
 
-* Nothing switches but the release and the loss, so the largest step is 2 ns. 10 ns stopped on a step too small
-* 0.12 us after the vddh ramp at ff_hot once the taps took the absent signal; 2 ns ran there in 306 s and gave the
-* figures of a run with reltol 1e-3 and of one with trapezoidal integration within 3%.
-.tran 1n {stop} 0 2n
+* Nothing switches but the release and the loss, so the largest step is 10 ns. At tt it gave the figures of a 1 ns
+* step within 0.1% in 40% of the time. Gear integration stopped on a step too small after the vddh ramp at ff_hot,
+* and with a 2 ns step at tt as vdda fell, once the taps took the absent signal, so this bench integrates by the
+* trapezoidal rule, which ran both and gave the figures of a run with reltol 1e-3 within 3% at ff_hot.
+.option method=trap
+.tran 1n {stop} 0 10n
 
 * FIGURES
 * Currents drawn are positive. The cascode figures are the dummy cascode's drain to gate voltage and the lower of
