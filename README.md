@@ -28,12 +28,13 @@ edge (the original's feed-forward).
 ## Results
 
 The figures below come from one run of `bash .ci/run` on a clean clone on 2026-12-21 at commit 4bf60b6 (run B),
-which took @CI_MIN@ minutes on 8 cores and @CI_CORE@ core-minutes of user and system time, against the 30 minutes and
-200 core-minutes that CI is held to (the overrun is listed in signoff/pending). That run failed: the sequence bench
-stopped with a step too small at ff_hot, in its vdda-absent case. Commit @FIX@ gave the bench a 2 ns largest step,
-and its sequence figures at ff_hot come from `signoff sim signoff/ricsel.toml sequence --corner ff_hot` at that
-commit (run C); the other three corners were rerun there too and agree with run B. The whole CI has not been rerun
-since.
+which took 54 minutes on 8 cores and 205 core-minutes of user and system time, against the 30 minutes and
+200 core-minutes that CI is held to (the overrun is listed in signoff/pending). That run failed in two places. The sequence bench stopped with a step too small at ff_hot, in its vdda-absent
+case; commit e3d8e5d integrates that bench by the trapezoidal rule, and its figures below come from
+`signoff sim signoff/ricsel.toml sequence --corner tt,ss_cold,ss_hot,ff_hot` at that commit (run C). The planted
+fault in the tap's modulation reference was not caught, since under it the model bench's front-end deck stopped at
+ss_cold instead of missing its row; commit @FAULT@ draws that slip with twelve fingers instead of eight, checked by
+hand at ss_cold. The whole CI has not been rerun since.
 
 The main driver is simulated from its drawn layout, extracted for capacitance only; the input buffer, pre-amplifier,
 rail, core, taps and decoupling are schematics with the kit's junction areas and estimated wire loads. "Worst" is the
@@ -84,12 +85,12 @@ Rows of the project's own, one channel:
 | replica output less pre-amplifier common mode | within 15 mV | 0.003 mV | ff_hot | schematic (no driver in the bench) | met |
 | model's own modulation | 2.97 to 3.63 mA | 3.134 mA | ss_cold | model, fitted to the blocks with the driver extracted | met |
 | stray charge at release, data low | at most 10 pC | 0.11 pC | ss_hot | driver extracted | met |
-| vddh current, vdda absent from the start | at most 2 uA | @SEQ_AH@ uA | @SEQ_AH_W@ | driver extracted | met |
+| vddh current, vdda absent from the start | at most 2 uA | 0.604 uA | ff_hot | driver extracted, run C | met |
 | VCSEL current, vdda absent from the start | at most 1 uA | under 0.001 uA | all | driver extracted | met |
 | VCSEL current before vdda is lost, data high | 4.185 to 5.115 mA | 4.399 mA | ss_hot | driver extracted | met |
-| vddh current, vdda lost while awake | at most 2 uA | @SEQ_LH@ uA | @SEQ_LH_W@ | driver extracted | met |
+| vddh current, vdda lost while awake | at most 2 uA | 0.486 uA | ss_hot | driver extracted, run C | met |
 | VCSEL current, vdda lost while awake | at most 1 uA | under 0.001 uA | all | driver extracted | met |
-| dummy cascode drain to gate once parked without vdda | at most 3.3 V | @SEQ_ST@ V | @SEQ_ST_W@ | driver extracted | met |
+| dummy cascode drain to gate once parked without vdda | at most 3.3 V | 3.154 V | ff_hot | driver extracted, run C | met |
 | tap outputs, disabled outputs and shared-line steps (five rows) | the tap bench's windows | met | all | schematic (no driver in the bench) | met |
 
 Rows of the project's own, four channels (ricsel4 through the package model; the array bench runs at ss_hot and
@@ -97,17 +98,17 @@ ff_hot, the array's power-down at every corner):
 
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
-| pattern errors of the four channels | 0 bits | @A_ERR@ | both | driver extracted | met |
-| least modulation of the four channels | at least 3.135 mA | @A_MODL@ mA | ss_hot | driver extracted | open |
-| largest modulation of the four channels | at most 3.465 mA | @A_MODH@ mA | ff_hot | driver extracted | met |
-| least mean current | at least 2.7 mA | @A_MEANL@ mA | ss_hot | driver extracted | met |
-| largest mean current | at most 3.3 mA | @A_MEANH@ mA | ff_hot | driver extracted | met |
-| running channels' level movement while channel 1 wakes | at most 100 uA | @A_DIST@ uA | @A_DIST_W@ | driver extracted | met |
-| channel 1's wake-up from en, data low | at most 200 ns | @A_WAKE@ ns | @A_WAKE_W@ | driver extracted | met |
-| channel 1's charge above its zero level | at most 10 pC | @A_STRAY@ pC | @A_STRAY_W@ | driver extracted | met |
+| pattern errors of the four channels | 0 bits | 0 | both | driver extracted | met |
+| least modulation of the four channels | at least 3.135 mA | 3.087 mA | ss_hot | driver extracted | open |
+| largest modulation of the four channels | at most 3.465 mA | 3.385 mA | ff_hot | driver extracted | met |
+| least mean current | at least 2.7 mA | 2.822 mA | ss_hot | driver extracted | met |
+| largest mean current | at most 3.3 mA | 3.079 mA | ff_hot | driver extracted | met |
+| running channels' level movement while channel 1 wakes | at most 100 uA | 52.2 uA | ss_hot | driver extracted | met |
+| channel 1's wake-up from en, data low | at most 200 ns | 74.8 ns | ss_hot | driver extracted | met |
+| channel 1's charge above its zero level | at most 10 pC | 0.29 pC | ss_hot | driver extracted | met |
 | power-down current of the array | at most 2 uA | 0.105 uA | ff_hot | driver extracted | met |
 
-The array prints its power (@A_PW_SH@ mW at ss_hot, @A_PW_FH@ mW at ff_hot). The prbs bench also prints the delay from
+The array prints its power (127.4 mW at ss_hot, 150.4 mW at ff_hot). The prbs bench also prints the delay from
 the input pins to the VCSEL current, 140.3 ps at tt, growing by 12.1 ps from ss_cold to ss_hot, and the off switch's
 share of the tail at 400 mVppd, 0.49 to 0.71% at tt, ss_cold and ss_hot and 2.15% at ff_hot, against the 0.5% of the
 plan's budget, and the rise exceeds the fall by 21 to 31 ps against its 15 ps. Both stand in signoff/pending, and so

@@ -54,9 +54,10 @@ currents, among them the 200 uA references of the driver, and makes the channel'
 ## Electrical characteristics
 
 Runs: B is `bash .ci/run` on a clean clone at commit 4bf60b6 (2026-12-21), whose signoff runs of signoff/ricsel.toml
-and signoff/ricsel_driver.toml cover the corners tt, ss_cold, ss_hot and ff_hot; its sequence bench stopped at ff_hot
-(below), and the sequence figures at ff_hot come from run C, `signoff sim signoff/ricsel.toml sequence --corner ff_hot`
-at the commit that mended it. A is the earlier clean-clone run at commit a10dee9, kept where B has no figure.
+and signoff/ricsel_driver.toml cover the corners tt, ss_cold, ss_hot and ff_hot. Its sequence bench stopped at
+ff_hot, so the sequence figures come from run C, `signoff sim signoff/ricsel.toml sequence` at the four corners at
+commit e3d8e5d, which integrates that bench by the trapezoidal rule. A is the earlier clean-clone run at commit
+a10dee9, kept where B has no figure.
 "Extracted" means the whole circuit with the driver simulated from its drawn layout (capacitance only) and the other
 blocks as schematics with junction areas and estimated wire loads. Typical is tt; minimum and maximum are taken over
 the four corners. The input swing is 400 mVppd at the pins unless a row says otherwise. The pattern benches start
@@ -86,8 +87,8 @@ awake and settled; the wake-up bench starts asleep.
 | modulation sigma over mismatch | 30 fixed-seed samples at each corner | 0.70 | 0.84 | 0.94 | % | B, extracted |
 | mean current over mismatch | 30 fixed-seed samples at each corner | 2.852 | | 3.010 | mA | B, extracted |
 | driver alone, modulation | sp and sn from a source at the balanced level | 3.028 | 3.221 | 3.352 | mA | A, extracted |
-| vddh current, vdda absent | from the start, and after vdda was lost awake | 0.289 | 0.421 to 0.423 | 0.486 | uA | B and C, extracted |
-| VCSEL current, vdda absent | as above | | | 0.001 | uA | B and C, extracted |
+| vddh current, vdda absent | from the start, and after vdda was lost awake | 0.245 | 0.421 to 0.423 | 0.604 | uA | C, extracted |
+| VCSEL current, vdda absent | as above | | | 0.001 | uA | C, extracted |
 | model against transistors | modulation, match pattern | 0.24 | 0.24 | 0.87 | % | B, model and extracted |
 | model's modulation | match pattern | 3.134 | 3.289 | 3.289 | mA | B, model |
 | driver area | | | 19,512 | | um2 | B, layout |
@@ -122,10 +123,10 @@ settles at the zero level within 91.4 ns (run B). A channel of the array enabled
 the source parks first and the VCSEL does not rise above the one level while the macro falls asleep.
 
 With vddh present and vdda absent the level shifter falls into power-down, whether vdda never came or was lost while
-awake. vpark then comes from a ladder on vddh at 0.55 to 0.69 V, so the dummy cascode holds at most 2.92 V from
-drain to gate once parked, and vddh draws at most 0.60 uA while the VCSEL carries under a nanoampere (bench
-sequence). In the 1.2 to 2.5 us between the loss of vdda and the park, the dummy cascode reaches 3.33 V at ff_hot,
-and with vdda lost the dummy side's lv switch drain stays at up to 1.66 V (below, unmet).
+awake. vpark then comes from a ladder on vddh at 0.55 to 0.69 V, so the dummy cascode holds at most 3.15 V from
+drain to gate once parked (ff_hot, vdda lost), and vddh draws at most 0.60 uA while the VCSEL carries under a
+nanoampere (bench sequence, run C). In the 1.2 to 2.5 us between the loss of vdda and the park, the dummy cascode
+reaches 3.46 V at ff_hot, and with vdda lost the dummy side's lv switch drain stays at up to 1.65 V (below, unmet).
 
 ## Input range and reference
 
@@ -165,14 +166,14 @@ to the bench's ground through 0.5 nH.
 
 | quantity | condition | ss_hot | ff_hot | limit | run, netlist |
 |---|---|---|---|---|---|
-| pattern errors | four channels on PRBS7 phases 32 bits apart, 64 bits | @AE_SH@ | @AE_FH@ | 0 bits | B, extracted |
-| modulation, least and largest channel | as above | @AM_SH@ | @AM_FH@ | 3.135 to 3.465 mA | B, extracted |
-| mean current, least and largest channel | as above | @AN_SH@ | @AN_FH@ | 2.7 to 3.3 mA | B, extracted |
-| running channels' level movement while channel 1 wakes | channels 0 and 3 holding a one, channel 2 a zero | @AD_SH@ | @AD_FH@ | at most 100 uA | B, extracted |
-| channel 1's wake-up from en, data low | to within 5% of its zero level | @AW_SH@ | @AW_FH@ | at most 200 ns | B, extracted |
-| channel 1's charge above its zero level after en | data low | @AS_SH@ | @AS_FH@ | at most 10 pC | B, extracted |
-| power, four channels | PRBS7 | @AP_SH@ | @AP_FH@ | | B, extracted |
-| power-down current, whole array | pd high, every en high | @S4_SH@ | @S4_FH@ | at most 2 uA | B, extracted |
+| pattern errors | four channels on PRBS7 phases 32 bits apart, 64 bits | 0 | 0 | 0 bits | B, extracted |
+| modulation, least and largest channel | as above | 3.087 to 3.194 mA | 3.251 to 3.385 mA | 3.135 to 3.465 mA | B, extracted |
+| mean current, least and largest channel | as above | 2.822 to 2.982 mA | 2.926 to 3.079 mA | 2.7 to 3.3 mA | B, extracted |
+| running channels' level movement while channel 1 wakes | channels 0 and 3 holding a one, channel 2 a zero | 52.2 uA | 37.7 uA | at most 100 uA | B, extracted |
+| channel 1's wake-up from en, data low | to within 5% of its zero level | 74.8 ns | 61.6 ns | at most 200 ns | B, extracted |
+| channel 1's charge above its zero level after en | data low | 0.29 pC | 0.10 pC | at most 10 pC | B, extracted |
+| power, four channels | PRBS7 | 127.4 mW | 150.4 mW | | B, extracted |
+| power-down current, whole array | pd high, every en high | 0.022 uA | 0.105 uA | at most 2 uA | B, extracted |
 
 The power-down current of the array is 0.017 uA at ss_cold and 0.023 uA at tt. The least modulation at ss_hot misses
 the 5% window that the project holds (3.135 mA) while staying inside the specification's 10%: the die's supply
@@ -205,9 +206,10 @@ These figures stand open in signoff/pending, each with its best figure and the a
 | tail flatness | within 3% over its drain range | about 5.5% per 100 mV | the lv tail; an hv tail held 2.6% but does not fit the driver's area as drawn |
 | modulation within 5% at the crossings | 3.135 to 3.465 mA | 3.073 to 3.545 mA | the tail's slope and the off switch at three passives crossings, inside the specification's 10% |
 | rail release stress | hv device at most vddh | 3.513 V, 48 mV over vddh for about 1 ns at ff_hot | the pre-amplifier outputs pull vrail below vss about 20 ns after release |
-| lv switch drain with vdda lost | at most 1.5 V | up to 1.66 V (ss_cold) | the dummy-side switch drain is left charged when vdda falls while awake |
+| lv switch drain with vdda lost | at most 1.5 V | up to 1.65 V (ss_cold) | the dummy-side switch drain is left charged when vdda falls while awake |
 | array modulation within 5% | 3.135 to 3.465 mA | 3.093 mA (ss_hot, an earlier run at commit adb92aa) | the die's supply bounces through the package while four channels switch |
 | array benches' CI time | 45 CPU minutes | 51.5 CPU minutes | the bond wires ring at every edge of four channels |
+| dummy cascode before the park, vdda lost | at most 3.3 V | 3.46 V (ff_hot, about 1 us) | vcn falls with vdda before the ladder takes over |
 | power control | built | not built | the monitor-photodiode loop of the plan is the next work |
 
 ## Layout
