@@ -262,9 +262,8 @@ Minor
      - The rail holds the PMOS source's gate at vddh until its replica passes half of vdda, and around the release
        parks the driver on a copy of vcn (the note "Stray light at a wake-up with data low").
      - wakeup prints the stray charge, held to 10 pC at every corner by the row dark_wake. Runs in CI at every
-       corner. ``signoff sim signoff/ricsel.toml wakeup`` at commit 8afca23, with the driver extracted, gave 0.03 to
-       0.10 pC (ss_hot) and a data-high wake-up of 72.8 to 92.4 ns (ss_hot). The datasheet and the README still
-       give the figures of the clean-clone CI run at a10dee9, from before the fix.
+       corner. The clean-clone CI run at commit 4bf60b6, with the driver extracted, gave 0.03 to 0.11 pC and a
+       data-high wake-up of 64.4 to 86.3 ns.
 
 Review of the drawn driver and of the plan for four channels
 ============================================================
@@ -290,16 +289,18 @@ the next work starts from them, and signoff/pending lists that part.
        until then. It also keeps the driver parked about 10 ns longer, on a copy of vcn made in the rail, so that vcn
        and vcp start near their levels when the source comes up (the note "Stray light at a wake-up with data low").
        The data-high wake-up grows by 8 to 13 ns.
-     - wakeup prints stray_charge_pc, held by the row dark_wake to 10 pC at every corner. Runs in CI. The array
-       bench prints enable_stray_pc of the channel enabled while the others run, held to 10 pC at ss_hot and
-       ff_hot. Runs in CI.
+     - wakeup prints stray_charge_pc, held by the row dark_wake to 10 pC at every corner, and the array bench
+       prints enable_stray_pc of the channel enabled while the others run, held to 10 pC at ss_hot and ff_hot. Both
+       run in CI; the clean-clone run at commit 4bf60b6 gave 0.03 to 0.11 pC and 0.10 to 0.29 pC.
    * - D2
      - CI took about 158 core-minutes, 80 of them in 120 runs of match, so a 2-core machine would need about 80 of
        CI's 120 minutes before the array was added.
      - The pattern benches (prbs, match and ripple) start awake from nodesets of the settled macro instead of waiting
        120 ns after a release (the note "Whole-circuit operating point fails with pd low"). A match run at tt fell from
        39.6 to 23.5 CPU seconds. The array benches still start asleep, since their operating point did not converge.
-     - The README gives the clean-clone CI run's time on 8 cores and its user plus system time.
+     - The README gives the clean-clone CI run's time on 8 cores and its user plus system time: 54 minutes and
+       205 core-minutes at commit 4bf60b6, over both bounds, since the array bench's two runs take about 52 CPU
+       minutes and start last. signoff/pending holds it as array_ci_time.
    * - A1
      - The logic's 25 MHz clock would keep running in power-down, about 30 uA from vdda for 45 flip-flops against
        the 2 uA of power-down.
@@ -314,7 +315,8 @@ the next work starts from them, and signoff/pending lists that part.
      - The tap bench (the core and one tap, en high, low and high again) holds every output within its window and
        every disabled output to a few nanoamperes at every corner, and prints the shared lines' excursions while en
        toggles. The array bench prints disturb_ua, the running channels' level movement while channel 1 wakes, held
-       to 100 uA at ss_hot and ff_hot. Both run in CI.
+       to 100 uA at ss_hot and ff_hot. Both run in CI; the clean-clone run at commit 4bf60b6 met every tap row and
+       gave 37.7 to 52.2 uA of disturbance.
    * - A3
      - The DAC ran out at the hot end and the source lacked headroom for 6.15 mA at vddh 3.135 V.
      - DAC range 0.75 to 1.41, nominal at code 24, and the source resized for 6.2 mA.
@@ -327,8 +329,8 @@ the next work starts from them, and signoff/pending lists that part.
      - The array's and the loop's benches as first planned added about 370 core-minutes.
      - One array bench in CI at ss_hot and ff_hot, with the enable and the four patterns in one run; the coherent
        pattern, the static victim, disabling and the other corners by ``make array``.
-     - The array bench runs in CI at ss_hot and ff_hot. ``make array`` and its record are in the note "Four
-       channels".
+     - The array bench runs in CI at ss_hot and ff_hot. ``make array`` has not been run whole; what has run is in
+       the note "Four channels: decoupling, package and the array's benches", and signoff/pending lists the rest.
 
 Minor
 -----
