@@ -114,8 +114,8 @@ share of the tail at 400 mVppd, 0.49 to 0.71% at tt, ss_cold and ss_hot and 2.15
 plan's budget, and the rise exceeds the fall by 21 to 31 ps against its 15 ps. Both stand in signoff/pending, and so
 do the modulation at three crossings, two stress cases (the rail's release and an lv switch drain with vdda lost),
 the array's CI time, the array's wake-up from pd, the record of `make array` and the power control, which is not
-built yet. Four planted faults are caught: the rail replica's load drawn with two fingers (by replica_tracking), the
-modulation reference in the tap drawn with half its fingers (by the model's own modulation row), the tap's
+built yet. Four planted faults are built; run B caught three of them, and the fourth is mended as said above: the rail replica's load drawn with two fingers (by replica_tracking), the
+modulation reference in the tap drawn with twelve of its sixteen fingers (by the model's own modulation row), the tap's
 modulation dump switch gated from the wrong phase (by the tap bench) and a via left out on the anode in the layout
 script (by LVS).
 

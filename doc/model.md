@@ -107,7 +107,7 @@ The fitted parameters of the same run:
 | rail threshold, % | 94.88 | 93.64 | 89.91 | 92.07 |
 
 The locked row model_agreement holds the error to 5%, and the row model_modulation holds the model's modulation to
-the specification's 2.97 to 3.63 mA. The planted fault tests/faults/bias_modulation_reference_fingers.patch draws the
+the specification's 2.97 to 3.63 mA. The planted fault tests/faults/bias_modulation_reference_fingers.patch first drew the
 modulation reference with the master's eight fingers, halving imod_ref. Applied to a copy of the project at commit
 1a39d16, when that mirror sat in the bias block, it moved the model's modulation to 1.750 mA at tt and 1.794 mA at
 ff_hot (`signoff sim signoff/ricsel.toml model --corner tt,ff_hot -j 2` in the patched copy), so model_modulation
@@ -115,7 +115,13 @@ fails there, while the model still followed the transistors within 0.98%. Before
 bias block, the same check at all four corners gave 1.636 to 1.795 mA. The mirror now sits in ricsel_tap, and the
 patch with it. Applied to a copy at commit 9c5c7f0, it gave 1.750 mA at tt against 1.761 mA from the transistors
 (`signoff sim signoff/ricsel.toml model --corner tt` in the patched copy, driver extracted); ff_hot was not rerun.
-The unpatched bench at the same commit gave 3.289 mA. CI runs the fault at every corner.
+The unpatched bench at the same commit gave 3.289 mA. In the clean-clone CI run at commit 4bf60b6 that fault gave
+1.674 to 1.794 mA at three corners, but at ss_cold the model bench's front-end deck stopped on a step too small in
+its operating point, so the row errored instead of missing and signoff did not count the fault as caught. The patch
+now draws the reference with twelve fingers (imod_ref 150 uA); in a patched copy at commit e3d8e5d
+(`signoff sim signoff/ricsel.toml model --corner ss_cold`) the bench ran and gave 2.389 mA, so model_modulation
+misses, with the model within 0.70% of the transistors. The other three corners were not rerun with twelve fingers.
+CI runs the fault at every corner.
 
 ## What the model leaves out
 
