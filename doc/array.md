@@ -111,6 +111,11 @@ The array bench as it stands, at commit adb92aa (`signoff sim signoff/ricsel.tom
 | die's vddh less vss over the measured bits | 31.2 mV pp | 25.2 mV pp | | | |
 | time on one thread | 25.1 minutes (22.1 CPU) | 35.1 minutes (29.4 CPU) | | | |
 
+The clean-clone CI run at commit 4bf60b6, with the rail's final source hold, gave at ss_hot and ff_hot: no pattern
+error, modulation 3.087 to 3.194 mA and 3.251 to 3.385 mA, mean 2.822 to 2.982 mA and 2.926 to 3.079 mA, disturb_ua
+52.2 and 37.7 uA, enable_wake_ns 74.8 and 61.6 ns, enable_stray_pc 0.29 and 0.10 pC, and 127.4 and 150.4 mW.
+sleep4 gave 0.017 to 0.105 uA over the four corners, at most at ff_hot.
+
 The least modulation at ss_hot misses by 42 uA and stands in signoff/pending; the one channel alone gives 3.172 mA
 there, and the note "Array: running channels' levels move 200 uA through the package" traces the loss to the die's
 supply bounce. Two thirds of the time points fall in the 80 bits where the four channels switch, since the bond
