@@ -5,7 +5,7 @@ import pytest
 from ricsel import state
 from tests.test_benches import ROOT
 
-CASE = ROOT / "tests/cases/state.raw"
+CASE = ROOT / "tests/cases/two_point_state.txt"
 
 
 def test_last_point_of_a_raw_file():

@@ -194,5 +194,5 @@ More jobs keep their records in doc/. All but the first stay outside CI:
 | doc | the datasheet, the design review, the layout, crossings, mismatch and model notes, and the notes on design failures |
 
 The tests build most of their waveforms in tests/waveforms.py. The input files that the project writes for them are
-in tests/cases (a tanh table with a known fit, and a two-point ngspice raw file for the nodeset writer), and nothing
+in tests/cases (a tanh table with a known fit, and a hand-written two-point file in ngspice's ASCII raw format for the nodeset writer), and nothing
 is taken from elsewhere, so there is no tests/fixtures.
