@@ -33,8 +33,8 @@ which took 54 minutes on 8 cores and 205 core-minutes of user and system time, a
 case; commit e3d8e5d integrates that bench by the trapezoidal rule, and its figures below come from
 `signoff sim signoff/ricsel.toml sequence --corner tt,ss_cold,ss_hot,ff_hot` at that commit (run C). The planted
 fault in the tap's modulation reference was not caught, since under it the model bench's front-end deck stopped at
-ss_cold instead of missing its row; commit 1a1eeb4 draws that slip with twelve fingers instead of eight, checked by
-hand at ss_cold. The whole CI has not been rerun since.
+ss_cold instead of missing its row; commit 1a1eeb4 draws that slip with twelve fingers instead of eight, and a patched
+copy's model bench missed the row at all four corners (2.389 to 2.543 mA). The whole CI has not been rerun since.
 
 The main driver is simulated from its drawn layout, extracted for capacitance only; the input buffer, pre-amplifier,
 rail, core, taps and decoupling are schematics with the kit's junction areas and estimated wire loads. "Worst" is the

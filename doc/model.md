@@ -120,7 +120,8 @@ The unpatched bench at the same commit gave 3.289 mA. In the clean-clone CI run 
 its operating point, so the row errored instead of missing and signoff did not count the fault as caught. The patch
 now draws the reference with twelve fingers (imod_ref 150 uA); in a patched copy at commit e3d8e5d
 (`signoff sim signoff/ricsel.toml model --corner ss_cold`) the bench ran and gave 2.389 mA, so model_modulation
-misses, with the model within 0.70% of the transistors. The other three corners were not rerun with twelve fingers.
+misses, with the model within 0.70% of the transistors; at tt, ss_hot and ff_hot the same copy gave 2.418 to
+2.543 mA, within 0.23 to 0.78% of the transistors (`--corner tt,ss_hot,ff_hot`).
 CI runs the fault at every corner.
 
 ## What the model leaves out

@@ -10,4 +10,4 @@ when a row goes from pass to fail, and an error is neither.
 
 The slip is now drawn with twelve fingers, imod_ref 150 uA instead of 200 uA. In a patched copy at commit e3d8e5d the
 model bench ran at ss_cold and gave 2.389 mA against the row's 2.97 mA (`signoff sim signoff/ricsel.toml model
---corner ss_cold`). Why the front-end deck fails at half the tail current at ss_cold was not traced.
+--corner ss_cold`), and 2.418 to 2.543 mA at tt, ss_hot and ff_hot. Why the front-end deck fails at half the tail current at ss_cold was not traced.
