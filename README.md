@@ -27,14 +27,15 @@ edge (the original's feed-forward).
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone on 2026-12-21 at commit 4bf60b6 (run B),
-which took 54 minutes on 8 cores and 205 core-minutes of user and system time, against the 30 minutes and
-200 core-minutes that CI is held to (the overrun is listed in signoff/pending). That run failed in two places. The sequence bench stopped with a step too small at ff_hot, in its vdda-absent
-case; commit e3d8e5d integrates that bench by the trapezoidal rule, and its figures below come from
-`signoff sim signoff/ricsel.toml sequence --corner tt,ss_cold,ss_hot,ff_hot` at that commit (run C). The planted
-fault in the tap's modulation reference was not caught, since under it the model bench's front-end deck stopped at
-ss_cold instead of missing its row; commit 1a1eeb4 draws that slip with twelve fingers instead of eight, and a patched
-copy's model bench missed the row at all four corners (2.389 to 2.543 mA). The whole CI has not been rerun since.
+The figures below come from one run of `bash .ci/run` on a clean clone on 2026-12-21 at commit 4bf60b6 (run B), which
+took 54 minutes on 8 cores and 205 core-minutes of user and system time, against the 30 minutes and 200 core-minutes
+that CI is held to (the overrun is listed in signoff/pending). That run failed in two places. The sequence bench
+stopped with a step too small at ff_hot, in its vdda-absent case; commit e3d8e5d integrates that bench by the
+trapezoidal rule, and its figures below come from `signoff sim signoff/ricsel.toml sequence --corner
+tt,ss_cold,ss_hot,ff_hot` at that commit (run C). The planted fault in the tap's modulation reference was not caught,
+since under it the model bench's front-end deck stopped at ss_cold instead of missing its row; commit 1a1eeb4 draws
+that slip with twelve fingers instead of eight, and a patched copy's model bench missed the row at all four corners
+(2.389 to 2.543 mA). The whole CI has not been rerun since.
 
 The main driver is simulated from its drawn layout, extracted for capacitance only; the input buffer, pre-amplifier,
 rail, core, taps and decoupling are schematics with the kit's junction areas and estimated wire loads. "Worst" is the
