@@ -107,6 +107,32 @@ def late_channel_wake(time, current, parameters, first, bits):
     return enable_wake(centres, numpy.interp(centres, time, current), enable, period)
 
 
+def pd_wake(time, columns, parameters, windows):
+    """Wake-up from pd's release of each channel that holds its data from the release, and the charge of each that
+    holds a zero above its final level, as {channel: (seconds, coulombs)}.
+
+    Nothing switches between the release and the late channel's enable, so the currents are read whole. The final
+    level is the mean over the last FINAL_WINDOW before that enable, within 10% of the design level and still.
+    """
+    release, enable = parameters["release"], parameters["enable_time"]
+    if time[0] > release or time[-1] < enable:
+        raise MeasureError("the waveform does not cover the time from pd's release to the enable")
+    before = time <= enable
+    found = {}
+    for channel in range(4):
+        if (channel, "held") not in windows:
+            continue
+        held = windows[channel, "held"][1][0]
+        current = columns[f"ivcsel{channel}"][before]
+        settle, final = measure.wake(time[before], current, release, measure.DESIGN_ONE if held else measure.DESIGN_ZERO,
+                                     window=FINAL_WINDOW)
+        charge = 0.0 if held else measure.stray_charge(time[before], current, release, final)
+        found[channel] = (settle, charge)
+    if not found:
+        raise MeasureError("no channel holds its data from pd's release")
+    return found
+
+
 def array_figures(time, columns, parameters, windows):
     """Figures of the array bench, and the problems that kept any from being measured."""
     period = parameters["bit_period"]
@@ -136,6 +162,14 @@ def array_figures(time, columns, parameters, windows):
             problems.append(f"channel {channel} while channel {LATE_CHANNEL} wakes: {error}")
     if len(movement) == 3:
         figures["disturb_ua"] = max(movement.values()) * 1e6
+    try:
+        woken = pd_wake(time, columns, parameters, windows)
+        for channel, (settle, _) in woken.items():
+            figures[f"pd_wake_ns_{channel}"] = settle * 1e9
+        figures["pd_wake_ns"] = max(settle for settle, _ in woken.values()) * 1e9
+        figures["pd_stray_pc"] = max(charge for _, charge in woken.values()) * 1e12
+    except (MeasureError, KeyError) as error:
+        problems.append(f"the wake-up from pd: {error}")
     try:
         first, bits = _window(windows, LATE_CHANNEL, "measured")
         settle, charge, zero = late_channel_wake(time, columns[f"ivcsel{LATE_CHANNEL}"], parameters, first, bits)

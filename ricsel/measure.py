@@ -280,21 +280,22 @@ def pattern(time, current, bits, period, first, dummy_drop=None, difference=None
 
 # WAKE-UP
 
-def wake(time, current, release, design):
+def wake(time, current, release, design, window=STILL_WINDOW):
     """Time from release until the current stays within 5% of its final value, in seconds.
 
-    The final value is the mean of the last 100 ns; it must lie within 10% of the design level and be still there.
+    The final value is the mean of the last window (100 ns unless given); it must lie within 10% of the design level
+    and be still there.
     """
-    if time[-1] - release < 2 * STILL_WINDOW:
+    if time[-1] - release < 2 * window:
         raise MeasureError("the run ends too soon after the release to judge a final value")
-    tail = time >= time[-1] - STILL_WINDOW
+    tail = time >= time[-1] - window
     final = float(numpy.mean(current[tail]))
     if abs(final - design) > FINAL_BAND * design:
         raise MeasureError(f"the final current {final * 1e3:.4g} mA is outside 10% of the design level {design * 1e3:.4g} mA")
     halves = numpy.array_split(current[tail], 2)
     if (numpy.max(numpy.abs(current[tail] - final)) > SETTLE_BAND * abs(final)
             or abs(halves[1].mean() - halves[0].mean()) > STILL_DRIFT * abs(final)):
-        raise MeasureError("the current still moves over the last 100 ns")
+        raise MeasureError(f"the current still moves over the last {window * 1e9:g} ns")
     after = time >= release
     outside = numpy.nonzero(numpy.abs(current[after] - final) > SETTLE_BAND * abs(final))[0]
     if len(outside) == 0:

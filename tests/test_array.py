@@ -7,6 +7,7 @@ from ricsel import array, measure, prbs
 from tests import waveforms
 
 STEP = 2e-12
+WAKE_STEP = 50e-12  # while nothing switches
 HOLD = 130  # bits, so that the disturbed bits span a whole PRBS7 period; the bench holds 300
 
 
@@ -18,17 +19,18 @@ def stimulus(tmp_path, text, name="array.inc"):
 
 @pytest.fixture(scope="module")
 def enable_case(tmp_path_factory):
-    """Stimulus and clean currents of an enable bench with a short hold: channel 1 dark until its enable, then at its
-    zero level at once."""
+    """Stimulus and clean currents of an enable bench with a short hold: every channel dark until pd's release, the
+    others at their held levels at once, and channel 1 dark until its enable, then at its zero level at once."""
     folder = tmp_path_factory.mktemp("enable")
     parameters, windows = stimulus(folder, prbs.array_enable(hold=HOLD))
     text = (folder / "array.inc").read_text()
     start = parameters["patterns"]
-    time = numpy.arange(start - 10e-9, parameters["stop_time"], STEP)
+    time = numpy.concatenate([numpy.arange(0, start - 10e-9, WAKE_STEP), numpy.arange(start - 10e-9, parameters["stop_time"], STEP)])
     columns = {}
     for channel in range(4):
         bits = channel_bits(text, channel)
         columns[f"ivcsel{channel}"] = waveforms.follow(time, bits, start)
+        columns[f"ivcsel{channel}"][time < parameters["release"]] = 0.0
     late = columns["ivcsel1"]
     late[time < parameters["enable_time"]] = 0.0
     return time, columns, parameters, windows
@@ -68,6 +70,8 @@ def test_clean_array_reads_its_levels(enable_case):
     assert found["disturb_ua"] < 1
     assert found["enable_wake_ns"] == pytest.approx(0, abs=0.01)
     assert found["enable_stray_pc"] == pytest.approx(0, abs=0.01)
+    assert found["pd_wake_ns"] == pytest.approx(0, abs=0.06)
+    assert found["pd_stray_pc"] == pytest.approx(0, abs=0.01)
 
 
 @pytest.mark.parametrize("low,high", [(2, 3), (3, 2)])
@@ -76,8 +80,10 @@ def test_modulation_extremes_in_either_order(enable_case, low, high):
     columns = copy(enable_case)
     start = parameters["patterns"]
     text = prbs.array_enable(hold=HOLD)
-    columns[f"ivcsel{low}"] = waveforms.follow(time, channel_bits(text, low), start, one=4.35e-3)
-    columns[f"ivcsel{high}"] = waveforms.follow(time, channel_bits(text, high), start, one=5.25e-3)
+    patterns = time >= parameters["joined_time"] - 10e-9
+    for channel, one in ((low, 4.35e-3), (high, 5.25e-3)):
+        followed = waveforms.follow(time, channel_bits(text, channel), start, one=one)
+        columns[f"ivcsel{channel}"][patterns] = followed[patterns]
     found, problems = figures(enable_case, columns)
     assert problems == []
     assert found["imod_min_ma"] == pytest.approx(3.0, abs=0.005)
@@ -269,3 +275,77 @@ def test_held_movement_reads_a_step_and_refuses_a_wrong_level():
         array.held_movement(time, numpy.zeros_like(time), [0] * 100, period, 1e-9)
     with pytest.raises(measure.MeasureError, match="does not cover"):
         array.held_movement(time, level, [1] * 200, period, 1e-9)
+
+
+# WAKE-UP FROM PD
+
+def approach(time, start, level, tau, begin=0.0):
+    """A current from begin at start, settling to level with one time constant."""
+    return level + (begin - level) * numpy.exp(-numpy.clip(time - start, 0, None) / tau)
+
+
+@pytest.mark.parametrize("slow,fast", [(0, 3), (3, 0)])
+def test_pd_wake_reads_the_latest_channel_in_either_order(enable_case, slow, fast):
+    time, _, parameters, _ = enable_case
+    columns = copy(enable_case)
+    release = parameters["release"]
+    awake = (time >= release) & (time < parameters["patterns"])
+    for channel, tau in ((slow, 20e-9), (fast, 8e-9)):
+        columns[f"ivcsel{channel}"][awake] = approach(time[awake], release, 4.65e-3, tau)
+    found, problems = figures(enable_case, columns)
+    assert problems == []
+    assert found["pd_wake_ns"] == pytest.approx(20 * math.log(20), abs=0.1)
+    assert found[f"pd_wake_ns_{slow}"] == pytest.approx(20 * math.log(20), abs=0.1)
+    assert found[f"pd_wake_ns_{fast}"] == pytest.approx(8 * math.log(20), abs=0.1)
+    assert found["pd_stray_pc"] == pytest.approx(0, abs=0.01)
+
+
+def test_pd_stray_charge_counts_the_held_zero_above_its_level(enable_case):
+    time, _, parameters, _ = enable_case
+    columns = copy(enable_case)
+    release = parameters["release"]
+    zero = columns["ivcsel2"]
+    zero[(time >= release) & (time < release + 5e-9)] = 3.5e-3
+    found, problems = figures(enable_case, columns)
+    assert problems == []
+    assert found["pd_stray_pc"] == pytest.approx((3.5 - 1.35) * 5, abs=0.15)
+    assert found["pd_wake_ns_2"] == pytest.approx(5, abs=0.06)
+
+
+def test_pd_stray_charge_leaves_out_a_dip_below_the_level(enable_case):
+    time, _, parameters, _ = enable_case
+    columns = copy(enable_case)
+    release = parameters["release"]
+    columns["ivcsel2"][(time >= release) & (time < release + 5e-9)] = 0.0
+    found, problems = figures(enable_case, columns)
+    assert problems == []
+    assert found["pd_stray_pc"] == pytest.approx(0, abs=0.01)
+    assert found["pd_wake_ns"] == pytest.approx(5, abs=0.06)
+
+
+def test_pd_wake_still_moving_at_the_enable_fails(enable_case):
+    time, _, parameters, _ = enable_case
+    columns = copy(enable_case)
+    awake = (time >= parameters["release"]) & (time < parameters["patterns"])
+    columns["ivcsel3"][awake] = approach(time[awake], parameters["release"], 4.65e-3, 150e-9)
+    found, problems = figures(enable_case, columns)
+    assert "pd_wake_ns" not in found and "pd_stray_pc" not in found
+    assert any("wake-up from pd" in problem for problem in problems)
+
+
+def test_pd_wake_of_a_dark_channel_fails(enable_case):
+    time, _, parameters, _ = enable_case
+    columns = copy(enable_case)
+    columns["ivcsel0"][time < parameters["patterns"]] = 0.0
+    found, problems = figures(enable_case, columns)
+    assert "pd_wake_ns" not in found
+    assert any("outside 10% of the design level" in problem for problem in problems)
+
+
+def test_pd_wake_needs_the_waveform_from_the_release(enable_case):
+    time, _, parameters, windows = enable_case
+    late = time >= parameters["release"] + 1e-9
+    columns = {name: values[late] for name, values in copy(enable_case).items()}
+    found, problems = array.array_figures(time[late], columns, parameters, windows)
+    assert "pd_wake_ns" not in found
+    assert any("does not cover" in problem for problem in problems)
