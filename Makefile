@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch array eye figures circuit-eyes states clean
+.PHONY: all build layout layout-png model stimulus sim test pytest signoff crossings mismatch array array-cases array-bench array-cathode eye figures circuit-eyes states clean
 
 all: build
 
@@ -105,26 +105,31 @@ mismatch-%: build
 
 # ARRAY
 # The array's cases outside CI: the coherent pattern, the static victim and a disabled channel at the four sign-off
-# corners, then the array bench at the two corners that CI leaves out. Each run of the extracted array takes 12 to
-# 20 core-minutes. A missed row fails the target only after every figure is written; the figures are copied to
-# doc/array, where the note on the array reads them.
+# corners, the array bench at the two corners that CI leaves out, and the static victim with the common cathode's
+# inductance swept below the package model's 0.5 nH. Each run of the extracted array takes 12 to 30 core-minutes, so
+# the three parts are targets of their own that make -j 3 runs side by side. A missed row fails a part only after
+# every figure is written; the figures are copied to doc/array, where the note on the array reads them.
 ARRAY := array/ricsel_array.toml
 ARRAY_CASES := array_coherent array_victim array_disabled
 ARRAY_CASE_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
 ARRAY_BENCH_CORNERS ?= tt,ss_cold
+ARRAY_CATHODE ?= 0.1n,0.2n
 ARRAY_OUT ?= build/array
 
-array: build
+array: array-cases array-bench array-cathode
+
+array-cases: ARRAY_RUN = $(ARRAY_CASES) --corner $(ARRAY_CASE_CORNERS)
+array-bench: ARRAY_RUN = array --corner $(ARRAY_BENCH_CORNERS)
+array-cathode: ARRAY_RUN = array_victim --corner $(ARRAY_CASE_CORNERS) --at cathode_inductance=$(ARRAY_CATHODE)
+
+array-cases array-bench array-cathode: build
 	signoff validate $(ARRAY)
 	mkdir -p $(ARRAY_OUT) doc/array
-	status=0; \
-	signoff sim $(ARRAY) $(ARRAY_CASES) --corner $(ARRAY_CASE_CORNERS) -j $(JOBS) --out $(ARRAY_OUT)/cases > $(ARRAY_OUT)/cases.log || status=1; \
-	signoff sim $(ARRAY) array --corner $(ARRAY_BENCH_CORNERS) -j $(JOBS) --out $(ARRAY_OUT)/bench > $(ARRAY_OUT)/bench.log || status=1; \
-	for part in cases bench; do \
-		cat $(ARRAY_OUT)/$$part.log; \
-		grep -v '^Not a sign-off' $(ARRAY_OUT)/$$part.log | sed 's|; see [^ ]*||' > doc/array/$$part.txt || status=1; \
-		cp $(ARRAY_OUT)/$$part/spec/values.csv doc/array/$$part.csv || status=1; \
-	done; \
+	status=0; part=$(@:array-%=%); \
+	signoff sim $(ARRAY) $(ARRAY_RUN) -j $(JOBS) --out $(ARRAY_OUT)/$$part > $(ARRAY_OUT)/$$part.log || status=1; \
+	cat $(ARRAY_OUT)/$$part.log; \
+	grep -v '^Not a sign-off' $(ARRAY_OUT)/$$part.log | sed 's|; see [^ ]*||' > doc/array/$$part.txt || status=1; \
+	cp $(ARRAY_OUT)/$$part/spec/values.csv doc/array/$$part.csv || status=1; \
 	exit $$status
 
 # EYE
