@@ -41,6 +41,10 @@ xvcsel_lost out_lost vcsel
 * step within 0.1% in 40% of the time. Gear integration stopped on a step too small after the vddh ramp at ff_hot,
 * and with a 2 ns step at tt as vdda fell, once the taps took the absent signal, so this bench integrates by the
 * trapezoidal rule, which ran both and gave the figures of a run with reltol 1e-3 within 3% at ff_hot.
+* The tolerance stays at reltol 1e-4, since every looser one tried stopped on a step too small at two corners
+* (commit 98b48ad): reltol 3e-4 at tt and ff_hot, 1e-3 at tt and ss_cold, chgtol 1e-13 at tt and ff_hot. Where
+* they ran, reltol 3e-4 and chgtol 1e-13 moved every figure by at most 0.3% for 14 to 34% less CPU time, and
+* reltol 1e-3 moved the vddh current after the loss by 4.1% and the lost instance's switch drain by 5.9% at ff_hot.
 .option method=trap
 .tran 1n {stop} 0 10n
 

@@ -32,6 +32,13 @@ set wr_singlescale
 set wr_vecnames
 * 330 ns leaves a wake-up at the 200 ns limit its 100 ns of still current before the end. Against a 0.2 ns step,
 * a 1 ns step moved both wake times by 0.03 ns at tt in 60% of the time.
+* The tolerance stays at reltol 1e-4, since every looser one tried moves the stray charge by more than 0.5%.
+* Change at tt and at ss_hot, commit 98b48ad (two runs at 1e-4 differed by 15% in CPU time on the shared machine):
+*   reltol 2e-4   stray charge 1.1 and 0.3%, wake times at most 0.08%, final levels 0.001%, 16 and 10% less CPU time
+*   reltol 3e-4   stray charge 2.0 and 0.3%, wake times at most 0.08%, final levels 0.001%, 36 and 34% less
+*   reltol 1e-3   stray charge 2.4 and 1.9%, wake times at most 0.05 and 0.31%, final levels 0.002%, 51 and 44% less
+*   trtol 14      stray charge 1.1 and 0.2%, wake times at most 0.08%, final levels 0.001%, 10 and 10% less
+*   chgtol 1e-13  stray charge 0.2 and 1.5%, wake times at most 0.05%, final levels unchanged, 37 and 34% less
 tran 10p 330n 0 1n
 let ihigh = i(v.xvcsel_high.vjunction)
 let ilow = i(v.xvcsel_low.vjunction)
