@@ -14,6 +14,7 @@ SETTLED_RUN = 4  # a level counts as settled at the last bit of a run this long
 DECISION_MARGIN = 0.1  # of the eye's height, each side of the threshold
 LEAST_SWING = 0.3e-3  # below this the pattern is not decided at all
 LAGS = range(4)  # whole bits of delay that the decision may assume
+LEVEL_FIGURES = ("pattern_errors", "imod_ma", "imean_ma")
 SETTLE_BAND = 0.05
 FINAL_BAND = 0.10
 STILL_WINDOW = 100e-9
@@ -347,6 +348,8 @@ def run_pattern(arguments):
     names = ["ivcsel"] + ["dummy_drop"] * arguments.off_switch + ["input"] * arguments.delay
     time, columns = read_table(arguments.waveform, names)
     figures, problem = pattern(time, columns["ivcsel"], bits, period, first, columns.get("dummy_drop"), columns.get("input"))
+    if arguments.levels:
+        figures = {name: value for name, value in figures.items() if name in LEVEL_FIGURES}
     _print(figures)
     if problem:
         print(f"pattern not measured: {problem}")
@@ -387,6 +390,7 @@ def main(argv=None):
     one.add_argument("stimulus")
     one.add_argument("--off-switch", action="store_true", help="also read dummy_drop and print off_switch_pct")
     one.add_argument("--delay", action="store_true", help="also read input, the pins' difference, and print delay_ps")
+    one.add_argument("--levels", action="store_true", help="print the errors, modulation and mean alone, not the edges")
     one.set_defaults(handler=run_pattern)
     two = commands.add_parser("wake", help="wake-up times with data high and data low")
     two.add_argument("waveform")

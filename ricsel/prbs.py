@@ -222,7 +222,7 @@ ARRAY_PATTERNS = {
 }
 
 PATTERNS = {
-    "prbs": lambda: (prbs7()[-32:], prbs7() * 2, "PRBS7 from an all-ones register: its last 32 bits settle the chain, then two whole periods"),
+    "prbs": lambda: (prbs7()[-32:], prbs7(), "PRBS7 from an all-ones register: its last 32 bits settle the chain, then one whole period"),
     "match": lambda: (match_pattern(), match_pattern(), "a sixteen-bit pattern, sent twice; the second copy is measured"),
     "ripple": lambda: (prbs7()[-32:], prbs7(), "PRBS7 from an all-ones register: its last 32 bits settle the chain, then one whole period"),
 }

@@ -240,6 +240,17 @@ def test_command_prints_figures(tmp_path, capsys):
     assert "imod_ma = 3.3" in out
 
 
+def test_command_prints_levels_alone(tmp_path, capsys):
+    prbs.main([str(tmp_path)])
+    time, current, _, _ = waveforms.single_pole(BITS)
+    shift = measure.read_stimulus(tmp_path / "prbs.inc")[1] - (prbs.START + 8 * prbs.BIT_PERIOD)
+    waveforms.write_table(tmp_path / "wave.txt", time + shift, ivcsel=current)
+    assert measure.main(["pattern", str(tmp_path / "wave.txt"), str(tmp_path / "prbs.inc"), "--levels"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"pattern_errors", "imod_ma", "imean_ma"}
+    assert float(printed["imod_ma"]) == pytest.approx(3.3, abs=0.01)
+
+
 def test_command_reads_the_dummy_drop(tmp_path, capsys):
     prbs.main([str(tmp_path)])
     time, current, _, _ = waveforms.single_pole(BITS)
