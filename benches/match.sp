@@ -22,19 +22,17 @@ xdut inp inn pd iref out vdda vddh 0 ricsel
 .save i(v.xvcsel.vjunction)
 .csparam stop_time={stop_time}
 
+* Levels and the mean hold at reltol 1e-3. Against 1e-4, over the 30 paired samples at commit 98b48ad, modulation
+* moved by at most 0.13% at tt and 0.11% at ss_hot, the mean by 0.11 and 0.12%, and the modulation's sigma by 0.3% of
+* itself, for 13 and 44% less CPU time. The edges moved by up to 8.6 ps, which is why match prints none.
+.option reltol=1e-3
+
 .control
 set wr_singlescale
 set wr_vecnames
-* match judges levels and the mean, not edges, so the largest step is left to the truncation error. Against a 100 ps
-* step, modulation moved by 0.12% at tt and 0.08% at ss_hot and the mean by 0.01%, in about half the time.
-* The tolerance stays at reltol 1e-4, since every looser one tried moves the printed edges by more than 0.5 ps.
-* Largest change over the 30 paired samples at tt and at ss_hot, commit 98b48ad:
-*   reltol 3e-4   modulation 0.06 and 0.06%, mean 0.04 and 0.04%, rise 0.4 and 0.3 ps, fall 2.7 and 3.2 ps,
-*                 duty cycle 1.4 and 1.3 ps, modulation sigma 0.3 and 0.4% of itself, 8 and 23% less CPU time
-*   reltol 1e-3   modulation 0.13 and 0.11%, mean 0.11 and 0.12%, rise 2.4 and 2.3 ps, fall 7.4 and 8.6 ps,
-*                 duty cycle 2.8 and 3.2 ps, modulation sigma 0.3 and 0.3%, 13 and 44% less
-*   chgtol 1e-13  at tt only: modulation 0.09%, mean 0.06%, rise 1.9 ps, fall 3.9 ps, duty cycle 0.9 ps,
-*                 modulation sigma 0.4%, 25% less
+* match judges levels and the mean, not edges, so it prints those alone and leaves the largest step to the truncation
+* error. Against a 100 ps step, modulation moved by 0.12% at tt and 0.08% at ss_hot and the mean by 0.01%, in about
+* half the time.
 tran 1p $&stop_time 0 2n
 let ivcsel = i(v.xvcsel.vjunction)
 wrdata match_wave.txt ivcsel
