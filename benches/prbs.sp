@@ -48,7 +48,7 @@ set wr_vecnames
 * The largest step is left to the truncation error. Against a 20 ps step at tt
 * the extracted run moved modulation by 0.08%, fall by 0.6 ps and the rest by less, in under half the time.
 * One whole PRBS7 period is measured after the 32 settling bits. The first period of a two-period run at commit
-* 98b48ad (tt and ss_hot, driver extracted) gave every figure of both periods within 0.06 ps and 0.02%.
+* 98b48ad (tt and ss_hot, driver extracted) gave every figure of both periods within 0.1 ps and 0.02%.
 tran 1p $&stop_time 0 1n
 let ivcsel = i(v.xvcsel.vjunction)
 let dummy_drop = v(vddh)-v(xdut.xdriver.dummy)
