@@ -2,15 +2,11 @@
 
 * MODULATION TAIL
 * The lv tail moves 6% per 150 mV of drain at 0.8 um and still 3 to 5% at several um, and its 25 mV footer
-* degenerates it a little. The tail node sits about 0.1 V below the gate line at ss_hot and 0.13 V above it at
-* ff_hot. A triode device on vdda in the reference's drain drops 0.12 V at ss_hot and 0.05 V at ff_hot, so the
-* reference's drain follows the tail node part of the way. The prbs bench reads the tail's headroom through an lv
-* probe of this length.
-xmodref modref_d imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA, the tail 15.64 times wider
-xmodshift imod vdda modref_d vss sg13_lv_nmos w=4u l=0.13u ng=1 $ narrow, so its drop falls from ss to ff
+* degenerates it a little. The prbs bench reads its headroom through an lv probe of this length.
+xmodref imod imod modref_s vss sg13_lv_nmos w=50u l=0.8u ng=5 $ 200 uA diode, the tail 15.84 times wider
 xmodref_foot modref_s pdhb vss vss sg13_hv_nmos w=12.66u l=0.45u ng=2 $ tail footer density
-xtail tail imod tail_s vss sg13_lv_nmos w=782.1u l=0.8u ng=79 $ 3.13 mA, the feed-forward adds to the modulation
-xtail_foot tail_s pdhb vss vss sg13_hv_nmos w=197.5u l=0.45u ng=20 $ 25 mV, degenerates the tail
+xtail tail imod tail_s vss sg13_lv_nmos w=792u l=0.8u ng=80 $ 3.17 mA, the feed-forward adds to the modulation
+xtail_foot tail_s pdhb vss vss sg13_hv_nmos w=200u l=0.45u ng=20 $ 25 mV, degenerates the tail
 xmodpark imod pdl vss vss sg13_lv_nmos w=2u l=0.13u $ park switch, no current
 
 * STEERING PAIR
@@ -75,7 +71,7 @@ xvcp_switch vcp_s pdh vddh vddh sg13_hv_pmos w=12u l=0.4u ng=1 $ cuts the vcp br
 xvcp_top vcp_s vcp_t vss rppd w=1u l=23u b=0 $ 0.3 V at 50 uA
 xvcp_replica vcp vcp vcp_t vddh sg13_hv_pmos w=5.1u l=0.4u ng=1 $ one cascode finger
 xvcp_casc vcp vcn vcp_d vss sg13_hv_nmos w=2u l=0.45u ng=1 $ keeps the sink's drain low
-xvcp_sink vcp_d imod vcp_f vss sg13_lv_nmos w=11.96u l=0.8u ng=2 $ 50 uA, the shift lifts the gate line
+xvcp_sink vcp_d imod vcp_f vss sg13_lv_nmos w=12.5u l=0.8u ng=2 $ 50 uA, tail density
 xvcp_foot vcp_f pdhb vss vss sg13_hv_nmos w=3.16u l=0.45u ng=1 $ tail footer density
 xvcp_park vpark pdh vcp vss sg13_hv_nmos w=1u l=2u ng=1 $ weak, so the source gate parks first
 * vcp is decoupled hard because the anode kicks it through the cascode, and the source in triode turns 1 mV into 0.3%.

@@ -12,11 +12,10 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 # that sets a bias keeps the schematic's finger width. The footers are drawn in fingers of 2.50 to 2.53 um, one under
 # each tail, sink or diode finger, and the switches in shorter fingers. A finger's width is rounded to 10 nm.
 DEVICES = {
-    "modref": ("nmos", 50, 0.8, 5, "modref_d", "imod", "modref_s"),
-    "modshift": ("nmos", 4, 0.13, 1, "imod", "vdda", "modref_d"),
+    "modref": ("nmos", 50, 0.8, 5, "imod", "imod", "modref_s"),
     "modref_foot": ("nmosHV", 12.66, 0.45, 5, "modref_s", "pdhb", "vss"),
-    "tail": ("nmos", 782.1, 0.8, 79, "tail", "imod", "tail_s"),
-    "tail_foot": ("nmosHV", 197.5, 0.45, 79, "tail_s", "pdhb", "vss"),
+    "tail": ("nmos", 792, 0.8, 80, "tail", "imod", "tail_s"),
+    "tail_foot": ("nmosHV", 200, 0.45, 80, "tail_s", "pdhb", "vss"),
     "ff_sink": ("nmos", 50, 0.8, 5, "ff_sink_d", "imod", "ff_sink_s"),
     "ff_sink_foot": ("nmosHV", 12.66, 0.45, 5, "ff_sink_s", "pdhb", "vss"),
     "ff_shield": ("nmosHV", 10, 0.45, 1, "ff_bias", "vpark", "ff_sink_d"),
@@ -45,7 +44,7 @@ DEVICES = {
     "vcp_switch": ("pmosHV", 12, 0.4, 2, "vcp_s", "pdh", "vddh"),
     "vcp_replica": ("pmosHV", 5.1, 0.4, 1, "vcp", "vcp", "vcp_t"),
     "vcp_casc": ("nmosHV", 2, 0.45, 1, "vcp", "vcn", "vcp_d"),
-    "vcp_sink": ("nmos", 11.96, 0.8, 2, "vcp_d", "imod", "vcp_f"),
+    "vcp_sink": ("nmos", 12.5, 0.8, 2, "vcp_d", "imod", "vcp_f"),
     "vcp_foot": ("nmosHV", 3.16, 0.45, 1, "vcp_f", "pdhb", "vss"),
     "vcp_park": ("nmosHV", 1, 2.0, 1, "vpark", "pdh", "vcp"),
 }
@@ -83,13 +82,13 @@ ROWS = [
     ("psource", "D", ["dummy", "ff_source:1/2", "ff_ref:1/2", "source:1/2", "source_ref", "source:2/2", "ff_ref:2/2",
                       "ff_source:2/2", "dummy"]),
 ]
-# Uneven halves put the reference on the centroid of the tail's fingers, with the feed-forward sink beside it.
-HALVES = {"tail": (37, 42), "tail_foot": (37, 42)}
+# Uneven halves put the diode on the centroid of the tail's fingers, with the feed-forward sink beside it.
+HALVES = {"tail": (38, 42), "tail_foot": (38, 42)}
 UNDER = {"footer": "tail"}
-SIDE = ["modpark", "modshift", "vcp_sink", "vcn_foot", "vcp_foot", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park"]
+SIDE = ["modpark", "vcp_sink", "vcn_foot", "vcp_foot", "vcn_replica", "vcp_casc", "vcn_park", "vcp_park"]
 WELLS = [["vcp_replica", "vcn_casc", "vcn_source"], ["vcp_switch", "vgp_park", "ff_park"]]
-TRACKS = ["vcn", "vcp", "vss", "vcn_f", "vcp_f", "pdhb", "vcp_d", "imod", "modref_d", "pdl", "pdlb", "vcn_r", "vdda",
-          "vpark", "pdh", "vcp_t", "vcn_s", "vcp_s", "ff_bias", "ibias", "vddh"]
+TRACKS = ["vcn", "vcp", "vss", "vcn_f", "vcp_f", "pdhb", "vcp_d", "imod", "pdl", "pdlb", "vcn_r", "vdda", "vpark",
+          "pdh", "vcp_t", "vcn_s", "vcp_s", "ff_bias", "ibias", "vddh"]
 
 # LAYERS
 layout = db.Layout()
@@ -387,7 +386,7 @@ def resistor(name, x, y):
 # the tail, and the small feed-forward plate beside the steering pair. The feed-forward bias plate hangs from the
 # vddh bus right of the dummy's, over the source row's right half, its top plate reached from the bias rail below.
 LEFT_Y = BUS + 2.6  # lower end of the resistors under the tracks
-SIDE_TOP = 97.1  # the side column's height, checked where it is placed
+SIDE_TOP = 95.0  # the side column's height, checked where it is placed
 top_y = max(psource[3] + 3.0, LEFT_Y + RESISTORS["vcn_r"][1] + 1.0, SIDE_TOP)
 plate_top = top_y + BUS - 1.0
 vss_x = track_x["vss"][0]
@@ -403,7 +402,8 @@ plates["ff_dec"] = (dummy_stack + 3.0, plate_top - 50)  # over the source row's 
 gate_left = span["psource"][0] - 2.0  # feed-forward gate escapes
 gate_right = span["psource"][1] + 1.2
 ff_r_x = gate_right + 9.0
-x_right = max(x_max + 4.5, ff_r_x + 7.0, dummy_stack + 2.5)
+imod_x = x_max + 1.5
+x_right = max(imod_x + 3.0, ff_r_x + 7.0, dummy_stack + 2.5)
 x_left = track_x[TRACKS[0]][0] - 2.0
 
 # SUPPLY BUSES
@@ -480,19 +480,17 @@ for x1, x2, a, b, net in bands["psource"]["high"]:
         for layer in ("m3", "m4"):
             box(layer, left, b, right, top_y + BUS - 1.0)
 
-# MODULATION REFERENCE DRAIN
-# The modulation reference's drain rises on Metal4 through the steering pair's row, clear of the sn wire, and runs
-# left on Metal5 between the vcn and vcp plates to its track, where the shift device in the side column meets it.
-x1, x2, a, b, net = band("tail", "high", "modref_d")[0]
+# DIODE DRAIN
+# The diode's drain leaves on Metal4 along the tail's drain band to a rail right of the row, which comes down to
+# the gate.
+x1, x2, a, b, net = band("tail", "high", "imod")[0]
 via("m2", "m4", x1 + 0.3, a, x2 - 0.3, b)
-riser = (x2 - 2.3, x2 - 1.3)
-shift_y = (29.5, 30.5)
-box("m4", riser[0], a, riser[1], shift_y[1])
-via("m4", "m5", riser[0], shift_y[0], riser[1], shift_y[1])
-t1, t2 = track_x["modref_d"]
-box("m5", t1, shift_y[0], riser[1], shift_y[1])
-via("m4", "m5", t1, shift_y[0], t2, shift_y[1])
-track_y["modref_d"] += list(shift_y)
+box("m4", x1 + 0.3, a, imod_x + 0.8, b)
+gate_y = tail[2] - 0.8
+last = [m for e, m in tail[1] if e != "dummy"][-1]
+box("m2", last.fingers[-1][0], gate_y, imod_x + 0.8, gate_y + 0.55)
+via("m2", "m4", imod_x, gate_y, imod_x + 0.8, gate_y + 0.55)
+box("m4", imod_x, gate_y, imod_x + 0.8, b)
 
 # LEFT TAIL DRAINS
 # The left half of the tail ends under the steering pair's edge, beside the sink, so a Metal3 sheet of its own joins
