@@ -167,13 +167,14 @@ More jobs keep their records in doc/. All but the first stay outside CI:
 | `make eye` | the Verilog-A model, fitted at tt, on a whole PRBS15 and on the wake-up bench | the model note, doc/eye.png and doc/wakeup.png |
 | `make figures` | `make eye`, the layout's picture and the PRBS7 eye of the whole circuit at tt and ss_hot from the prbs bench | the datasheet, doc/eye_tt.png and doc/eye_ss_hot.png |
 | `make states` | the macro released at tt and settled, whose nets become the nodesets that prbs, match and ripple start from | benches/states/ricsel.inc, after a change of the circuit's nets |
-| `make array JOBS=2` | the array's coherent pattern, static victim and disabled channel at the four sign-off corners, and the array bench at tt and ss_cold | the array note, doc/array |
+| `make -j 3 array JOBS=2` | the array's coherent pattern, static victim and disabled channel at the four sign-off corners, the array bench at tt and ss_cold, and the static victim with the common cathode's inductance at 0.1 and 0.2 nH, as three parts side by side (array-cases, array-bench, array-cathode) | the array note, doc/array |
 
 ## Tools
 
 - `signoff` is the project's sign-off and is required. Its last line is the verdict, and only SIGNOFF PASS is
   signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI
-  prints.
+  prints. The test target starts `signoff run` on the three configurations side by side, each on all the machine's
+  cores, so that the array's long runs begin at once.
 - ngspice, KLayout and OpenVAF with the SG13G2 kit under `$PDK_ROOT` (the machine brings all four), Python 3 with
   NumPy and pytest, patch and make.
 - `make eye` and `make figures` also need matplotlib (`python3 -m pip install matplotlib`), which CI does not install.
@@ -187,7 +188,7 @@ More jobs keep their records in doc/. All but the first stay outside CI:
 | benches | the ngspice decks that signoff runs, their shared source and load, the array's package model, and the generated stimulus |
 | model | the Verilog-A model of the macro |
 | ricsel | Python: the PRBS stimulus generator, the waveform measures and the array's figures, the model's fit-and-compare bench and its pictures |
-| signoff | the two configurations (the whole macro, and the drawn driver alone), their locked limits and the pending list |
+| signoff | the three configurations (one channel, the four-channel array, and the drawn driver alone), their limits and the pending list |
 | crossings | the configuration of the crossings, which CI does not run |
 | array | the configuration of the array's cases that CI does not run |
 | states | the configuration of `make states`, which CI does not run |

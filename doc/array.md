@@ -15,13 +15,58 @@ wire is 0.5 nH and 0.2 ohm, and mutual inductance is left out.
 | vdda | one | 0.5 nH, 0.2 ohm |
 | vddh | two in parallel | 0.25 nH, 0.1 ohm |
 | vss | two in parallel | 0.25 nH, 0.1 ohm |
-| common cathode of the four VCSELs to the bench's ground | one | 0.5 nH |
+| common cathode of the four VCSELs to the bench's ground | one | 0.5 nH (the parameter cathode_inductance), 0.2 ohm |
 
 Each VCSEL (vcsel_cathode in benches/parts.inc) is the single-channel model, 2.2 V and 50 ohm blocking reverse
 current with 850 fF at the anode, whose branch and capacitor both return to the common cathode node. The
 single-channel benches keep their VCSEL returning to ground. The reference current comes from the bench's own vdda,
 ahead of the wire, and pd, en and the data legs are driven against the bench's ground, so they see the die's vss
 move.
+
+We sized each element from the part's physics. A 25 um gold wire has 0.05 ohm a mm at DC. Its skin depth is 2.5 um
+at 1 GHz and 1.1 um at 5 GHz, which gives 0.14 and 0.29 ohm a mm, and 0.5 nH is about 0.65 mm of wire, so the 0.2 ohm
+of each wire holds up to 5 GHz. The cathode's return had no resistance until commit 4f0e4b7, which gave it the same
+wire's 0.2 ohm (a VCSEL die's bottom contact alone would be about 0.04 ohm). That lifts the cathode by 2.4 mV under
+the four channels' 12 mA and moved no figure of a shortened array bench by more than 5 uA at ss_hot and ff_hot.
+Three things are left out on purpose:
+
+- The bond pads' capacitance, 25 to 75 fF for the kit's 80 um pad, beside 76 pF on vddh and vss and about 2.4 pF of
+  devices on vdda.
+- Mutual inductance. Neighbouring wires couple with k near 0.44, so a pair is 0.33 to 0.36 nH rather than 0.25 nH,
+  and the supply loop 0.27 to 0.40 nH, depending on pad order, against the model's 0.5 nH. The model errs high.
+- A bond wire and a pad on each anode. A VCSEL bonded to its out pad adds about 0.5 nH in series with its anode,
+  which rings with the 850 fF near 7.7 GHz, and 25 to 75 fF on the anode. The package subcircuit does not reach the
+  anodes, and no bench of the project models them yet.
+
+### What sets the time step
+
+The array bench spends about 40 time points a bit while its four channels switch. A shortened copy of the bench (all
+four channels on their own phases for 44 measured bits, commit 98b48ad, ss_hot, driver extracted, one thread) split
+the cause by shrinking one part of the package at a time to 1 pH:
+
+| variant at ss_hot | time points a bit | CPU time | cathode bounce | die's vddh less vss |
+|---|---|---|---|---|
+| package as it was | 39.9 | 552 s | 204.9 mV pp | 30.4 mV pp |
+| cathode wire at 1 pH | 37.5 | 499 s | 0.3 mV pp | 30.8 mV pp |
+| vddh and vss wires at 1 pH | 39.7 | 524 s | 211.2 mV pp | 1.7 mV pp |
+| vdda wire at 1 pH | 39.6 | 574 s | 200.7 mV pp | 30.3 mV pp |
+| all three at 1 pH | 36.7 | 482 s | 0.3 mV pp | 1.7 mV pp |
+
+The package's resonances are these:
+
+| resonance | L | C | frequency | Q |
+|---|---|---|---|---|
+| common cathode, through the VCSELs' 850 fF and the anodes' capacitance to the die | 0.5 nH | 1.9 pF at ss_hot, 1.45 pF at ff_hot | 5.2 GHz at ss_hot, 5.9 GHz at ff_hot | 2.1 and 3.0, set by the four VCSELs' 50 ohm |
+| the die's vddh to vss with the decoupling | 0.5 nH | 76 pF behind 2.6 ohm | 0.82 to 0.86 GHz | 0.9 to 1.0 |
+| the die's vdda, with no decoupling of its own | 0.5 nH | about 2.4 pF of devices | about 4.6 GHz | not resolved |
+
+The first two were fitted to v(cathode) after one isolated edge and computed, the third fitted roughly. So the
+package's rings are not what sets the step: with every wire at 1 pH the bench still takes 36.7 points a bit. Each
+channel's own edge sets it, about 37 points in any bit that holds an edge, with or without the package. The one
+channel's prbs bench, which has no package, takes 37.2 points in a bit with an edge and 5.1 in a bit without, 22 a
+bit overall at ss_hot. Four channels on their own phases put an edge into about 15 bits of 16, where one PRBS7 puts
+one into every second bit. The lever for the array's CPU time is therefore the number of switching bits or the
+tolerance at the edges, not the package model.
 
 ## Decoupling
 
@@ -52,11 +97,13 @@ Every array bench starts asleep and releases pd at 2 ns. The operating point of 
 from the one channel's nodesets (the note "Whole-circuit operating point fails with pd low"), so the array does not
 start awake as the one channel's pattern benches do. Channel k sends PRBS7 at a phase 32k bits after channel 0's.
 ricsel.prbs writes each stimulus to benches/stimulus (array.inc and array_NAME.inc), with the release time and the
-wait as parameters of the generator, and ricsel.array reads the figures.
+wait as parameters of the generator, and ricsel.array reads the figures. The four decks differ only in their title
+and stimulus: each includes its stimulus and then benches/array_fixture.inc, which holds the array, its package, its
+sources and its VCSELs.
 
 | bench | what runs | figures | where |
 |---|---|---|---|
-| array | after 200 ns, channel 1 enabled with data low while channels 0 and 3 hold a one and channel 2 a zero for 400 bits (128 ns); then every channel on its own phase for 8 bits and 64 measured bits | pattern_errors (all four), imod_min_ma, imod_max_ma, imean_min_ma, imean_max_ma, disturb_ua, enable_wake_ns, enable_stray_pc, power_mw | CI at ss_hot and ff_hot; make array at tt and ss_cold |
+| array | channels 0, 2 and 3 enabled at pd's release, holding a one, a zero and a one; 205 ns after the release, channel 1 enabled with data low while they hold their data for 400 bits (128 ns); then every channel on its own phase for 8 bits and 64 measured bits | pattern_errors (all four), imod_min_ma, imod_max_ma, imean_min_ma, imean_max_ma, pd_wake_ns, pd_stray_pc, disturb_ua, enable_wake_ns, enable_stray_pc, power_mw | CI at ss_hot and ff_hot; make array at tt and ss_cold |
 | array_coherent | every channel on the same phase, 8 bits and one measured period | coherent_ua | make array |
 | array_victim | channel 1 held high for 64 bits, then low for 64, while the others run their own phases | victim_ua, pattern_errors of the others | make array |
 | array_disabled | channel 1 never enabled, its data running, while the others run their own phases for one measured period | dark_ua, disabled_ua | make array |
@@ -65,6 +112,10 @@ The array bench runs 360.7 ns. The figures are:
 
 - pattern_errors, imod and imean: as in the prbs bench, over each channel's 64 measured bits. The phases are chosen
   so that every channel's 64 bits hold runs of four ones and four zeros and 31 to 34 ones.
+- pd_wake_ns and pd_stray_pc: the array's wake-up from pd. Nothing switches until channel 1's enable, so channels
+  0, 2 and 3 are read whole from the release. Each one's final level is the mean over the last 20 ns before the
+  enable, which must be still and within 10% of its design level, and pd_wake_ns is the latest of the three to stay
+  within 5% of it. pd_stray_pc is channel 2's charge above its final zero level.
 - disturb_ua: the largest peak-to-peak movement of the held levels of channels 0, 2 and 3, read at every bit centre
   from channel 1's enable until the patterns begin. Holding their data leaves the enable's own effect; their
   patterns' crosstalk is what the coherent and victim cases measure.
@@ -73,15 +124,20 @@ The array bench runs 360.7 ns. The figures are:
   1.35 mA.
 - power_mw: from the bench's vdda and vddh sources over the measured bits, reference included.
 
-The array rows of CI are in signoff/ricsel.toml. The cases of `make array` and the array bench's rows at tt and
-ss_cold are in array/ricsel_array.toml, which includes the sign-off configuration. `make array` runs the three cases
-at the four sign-off corners and the array bench at tt and ss_cold, and copies the figures to doc/array.
+The array rows of CI are in signoff/ricsel4.toml, with sleep4 and the one channel's four corners, and CI starts
+that configuration beside the one channel's, so the array's two long runs begin at once. The cases of `make array`
+and the array bench's rows at tt and ss_cold are in array/ricsel_array.toml, which includes signoff/ricsel4.toml.
+`make array` has three parts, which `make -j 3 array` runs side by side: array-cases (the three cases at the four
+sign-off corners), array-bench (the array bench at tt and ss_cold) and array-cathode (the static victim at the four
+corners with the cathode's inductance at 0.1 and 0.2 nH). Each copies its figures to doc/array.
 
 | budget | limit | row |
 |---|---|---|
 | levels of four channels on one pattern | 100 uA pp | array_coherent_levels |
 | a victim held high, then low | 100 uA pp | array_victim_levels |
 | running channels while channel 1 wakes | 100 uA pp | array_enable_disturb |
+| the array's wake-up from pd, channels 0, 2 and 3 | 200 ns | array_pd_wake |
+| charge of the zero channel above its level after pd's release | 10 pC | array_pd_stray_charge |
 | channel 1's wake-up from en | 200 ns | array_enable_wake |
 | channel 1's charge above its zero level after en, data low | 10 pC | array_enable_stray_charge |
 | a disabled channel's VCSEL | 1 uA | array_disabled_dark |
