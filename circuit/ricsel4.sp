@@ -5,6 +5,7 @@
 .include ricsel_preamp.sp
 .include ricsel_driver.sp
 .include ricsel_decap.sp
+.include ricsel_vdda_decap.sp
 
 .subckt ricsel4 inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 en0 en1 en2 en3 pd iref out0 out1 out2 out3 vdda vddh vss
 xcore iref pd ngate ncasc pgate pcasc core_pdh core_pdhb delayed kickoff absent vpark vdda vddh vss ricsel_core
@@ -37,6 +38,7 @@ xinbuf3 inp3 inn3 bp3 bn3 ibuf3 pdl3 pdhb3 vdda vss ricsel_inbuf
 xpreamp3 bp3 bn3 sp3 sn3 ipre3 vrail3 pdl3 pdhb3 vdda vss ricsel_preamp
 xdriver3 sp3 sn3 out3 imod3 ibias3 pdl3 pdlb3 driverpark3 pdhb3 driverlevel3 vdda vddh vss ricsel_driver
 
-* VDDH DECOUPLING
+* DECOUPLING
 xdecap vddh vss ricsel_decap
+xvdda_decap vdda vss ricsel_vdda_decap
 .ends ricsel4
