@@ -298,9 +298,8 @@ the next work starts from them, and signoff/pending lists that part.
      - The pattern benches (prbs, match and ripple) start awake from nodesets of the settled macro instead of waiting
        120 ns after a release (the note "Whole-circuit operating point fails with pd low"). A match run at tt fell from
        39.6 to 23.5 CPU seconds. The array benches still start asleep, since their operating point did not converge.
-     - The README gives the clean-clone CI run's time on 8 cores and its user plus system time: 54 minutes and
-       205 core-minutes at commit 4bf60b6, over both bounds, since the array bench's two runs take about 52 CPU
-       minutes and start last. signoff/pending holds it as array_ci_time.
+     - Replaced by E1 of the review of the array. The clean-clone run at commit 4bf60b6 took 54 minutes and
+       205 core-minutes, over both of its bounds, since the array bench's two runs started last.
    * - A1
      - The logic's 25 MHz clock would keep running in power-down, about 30 uA from vdda for 45 flip-flops against
        the 2 uA of power-down.
@@ -329,8 +328,8 @@ the next work starts from them, and signoff/pending lists that part.
      - The array's and the loop's benches as first planned added about 370 core-minutes.
      - One array bench in CI at ss_hot and ff_hot, with the enable and the four patterns in one run; the coherent
        pattern, the static victim, disabling and the other corners by ``make array``.
-     - The array bench runs in CI at ss_hot and ff_hot. ``make array`` has not been run whole; what has run is in
-       the note "Four channels: decoupling, package and the array's benches", and signoff/pending lists the rest.
+     - Replaced by E1 of the review of the array. The array bench runs in CI at ss_hot and ff_hot, and
+       ``make array`` runs the rest.
 
 Minor
 -----
@@ -356,3 +355,55 @@ Minor
      - The first channel rotates each frame, acquisition may continue in the next frame, and a window during which
        en changes gives no decision.
      - Not built.
+
+Review of the array and of the budgets for the power control
+============================================================
+
+The landed array was cloned clean and run whole (36 minutes on 8 cores, 164 core-minutes). The array's wake-up from
+pd, which no bench measured, was run outside the project, and so were a 100 MHz square wave on the array and on one
+channel and the simulation's cost on the prbs bench. The plan's CI budget, the array's configuration, the monitor's
+window and the apc bench were then changed, and one more reader, who saw only the specification and the plan,
+recomputed their budgets by hand. Every case was accepted, and no limit of the specification was eased. D2 and A5 are
+replaced by E1. R3 to R5 belong to the power control, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - CI spent 164 core-minutes and 36 minutes on 8 cores. signoff started the array's two runs about 16 minutes in,
+       after every row before them, and on a 2-core machine the run would take more than 80 of CI's 120 minutes
+       before the power control adds its benches.
+     - The array has its own configuration, signoff/ricsel4.toml, which the test target starts beside the one
+       channel's, both on all cores. Decks whose figures are levels, charge or times in nanoseconds run at a looser
+       tolerance where each figure's measured change stays within 0.5% or 0.5 ps.
+     - COVER_E1
+   * - E2
+     - No bench measured the array's wake-up from pd. Four taps take 103.5 ns to settle the master lines at ss_hot,
+       against 30 ns with one.
+     - The array bench enables channels 0, 2 and 3 at pd's release, holding a one, a zero and a one, and prints
+       pd_wake_ns and pd_stray_pc.
+     - COVER_E2
+   * - E3
+     - The array's least modulation at ss_hot was 3.087 mA against 3.135 mA, and the static victim moved 179.3 uA
+       held high and 162.4 uA held low against the 100 uA crosstalk budget. Most of the victim's movement comes
+       through the common cathode's 0.5 nH.
+     - The modulation's spread is the lever for the least modulation. For the victim, the datasheet states the
+       cathode inductance at which it meets 100 uA at every corner, from a sweep, and what the supply path adds is
+       mended on the die, each within three recorded attempts. The rows keep today's package.
+     - COVER_E3
+   * - R1
+     - Enabling channel 1 at 200 ns could read the others' own wake-up tail as its disturbance.
+     - The bench prints pd_wake_ns, so the margin between the array's wake-up and channel 1's enable shows in every
+       run.
+     - COVER_R1
+   * - R2
+     - Fixed shares of the cores for the two configurations would leave the one channel's runs on one core of a
+       2-core machine.
+     - Both configurations run on all cores. Tolerances are loosened only on match, wakeup, sequence and the
+       array decks, with each figure's change measured, never on the edges of prbs.
+     - COVER_R2
