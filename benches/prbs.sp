@@ -56,8 +56,9 @@ let input = v(inp)-v(inn)
 wrdata prbs_wave.txt ivcsel dummy_drop input
 let common = (v(xdut.sp)+v(xdut.sn))/2
 let difference = v(xdut.sp)-v(xdut.sn)
-meas tran balanced_early find common when difference=0 td=window_start cross=20
-meas tran balanced_late find common when difference=0 td=window_start cross=120
+* The window holds about 64 crossings of one PRBS7 period; the balanced level is read near its start and its end.
+meas tran balanced_early find common when difference=0 td=window_start cross=10
+meas tran balanced_late find common when difference=0 td=window_start cross=60
 meas tran tail_node_min min v(xdut.xdriver.tail) from=window_start to=window_stop
 meas tran swing_low min difference from=window_start to=window_stop
 meas tran swing_high max difference from=window_start to=window_stop
