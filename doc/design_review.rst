@@ -381,13 +381,21 @@ replaced by E1. R3 to R5 belong to the power control, which is not built yet.
      - The array has its own configuration, signoff/ricsel4.toml, which the test target starts beside the one
        channel's, both on all cores. Decks whose figures are levels, charge or times in nanoseconds run at a looser
        tolerance where each figure's measured change stays within 0.5% or 0.5 ps.
-     - COVER_E1
+     - signoff/ricsel4.toml holds the array's rows and sleep4, and the test target starts it beside the one channel's
+       and the driver's. prbs measures one whole PRBS7 period instead of two (every figure within 0.1 ps and
+       0.02% of two periods), and match prints its levels and mean alone at reltol 1e-3 (at most 0.22% of change).
+       wakeup, sequence and the array keep reltol 1e-4, since every looser tolerance moved a figure by more than
+       0.5% or stopped a run. The clean-clone run at commit 315ee22 took 10 minutes 33 seconds on 8 cores and
+       60.2 core-minutes, against 25 minutes and 140, with every row and sample kept.
    * - E2
      - No bench measured the array's wake-up from pd. Four taps take 103.5 ns to settle the master lines at ss_hot,
        against 30 ns with one.
      - The array bench enables channels 0, 2 and 3 at pd's release, holding a one, a zero and a one, and prints
        pd_wake_ns and pd_stray_pc.
-     - COVER_E2
+     - The array bench prints pd_wake_ns and pd_stray_pc, held to 200 ns and 10 pC by the rows array_pd_wake and
+       array_pd_stray_charge at ss_hot and ff_hot in CI, and at tt and ss_cold by ``make array`` (88.3 and
+       102.4 ns, 0.14 and 0.96 pC). The clean-clone run at commit 315ee22 gave 128.4 and 78.9 ns and 2.91 and
+       0.07 pC at ss_hot and ff_hot.
    * - E3
      - The array's least modulation at ss_hot was 3.087 mA against 3.135 mA, and the static victim moved 179.3 uA
        held high and 162.4 uA held low against the 100 uA crosstalk budget. Most of the victim's movement comes
@@ -395,15 +403,21 @@ replaced by E1. R3 to R5 belong to the power control, which is not built yet.
      - The modulation's spread is the lever for the least modulation. For the victim, the datasheet states the
        cathode inductance at which it meets 100 uA at every corner, from a sweep, and what the supply path adds is
        mended on the die, each within three recorded attempts. The rows keep today's package.
-     - COVER_E3
+     - Least modulation: three recorded attempts (the note "Array: least modulation short of 3.135 mA at
+       ss_hot"), none kept, and the row stands in signoff/pending. Victim: ``make array`` swept the cathode, which
+       meets 100 uA at every corner at 0.1 nH, now the datasheet's package requirement; three attempts on the die
+       (the note "Array: the static victim follows the common cathode's ring, which the supply wires prolong") kept
+       the damped vdda decoupling, 176.7 to 165.4 uA at ss_hot, and the row stands in signoff/pending.
    * - R1
      - Enabling channel 1 at 200 ns could read the others' own wake-up tail as its disturbance.
      - The bench prints pd_wake_ns, so the margin between the array's wake-up and channel 1's enable shows in every
        run.
-     - COVER_R1
+     - The array bench prints pd_wake_ns in every run. In the clean-clone run at commit 315ee22 the array had
+       settled 77 ns before channel 1's enable at ss_hot, and disturb_ua was 52.2 uA.
    * - R2
      - Fixed shares of the cores for the two configurations would leave the one channel's runs on one core of a
        2-core machine.
-     - Both configurations run on all cores. Tolerances are loosened only on match, wakeup, sequence and the
+     - Both configurations run on all cores. Tolerances may be loosened only on match, wakeup, sequence and the
        array decks, with each figure's change measured, never on the edges of prbs.
-     - COVER_R2
+     - Both configurations run with signoff's default of all cores. The tolerances are as in E1; prbs keeps
+       reltol 1e-4.

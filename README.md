@@ -27,15 +27,12 @@ edge (the original's feed-forward).
 
 ## Results
 
-The figures below come from one run of `bash .ci/run` on a clean clone on 2026-12-21 at commit 4bf60b6 (run B), which
-took 54 minutes on 8 cores and 205 core-minutes of user and system time, against the 30 minutes and 200 core-minutes
-that CI is held to (the overrun is listed in signoff/pending). That run failed in two places. The sequence bench
-stopped with a step too small at ff_hot, in its vdda-absent case; commit e3d8e5d integrates that bench by the
-trapezoidal rule, and its figures below come from `signoff sim signoff/ricsel.toml sequence --corner
-tt,ss_cold,ss_hot,ff_hot` at that commit (run C). The planted fault in the tap's modulation reference was not caught,
-since under it the model bench's front-end deck stopped at ss_cold instead of missing its row; commit 1a1eeb4 draws
-that slip with twelve fingers instead of eight, and a patched copy's model bench missed the row at all four corners
-(2.389 to 2.543 mA). The whole CI has not been rerun since.
+The figures below come from one run of `bash .ci/run` on a clean clone with an empty HOME on 2026-12-21 at commit
+315ee22, which exited 0 in 10 minutes 33 seconds on 8 cores and took 60.2 core-minutes of user and system time,
+install and build included, against the 25 minutes and 140 core-minutes that CI is held to. On a 2-core machine the
+same work would take about 30 minutes by its core-minutes; that was not run. ricsel and ricsel4 end SIGNOFF OPEN, with
+every failing row in signoff/pending, and ricsel_driver SIGNOFF PASS. `make array`, whose cases CI leaves out, ran
+whole outside CI on the array before its vdda decoupling, and the array note records it.
 
 The main driver is simulated from its drawn layout, extracted for capacitance only; the input buffer, pre-amplifier,
 rail, core, taps and decoupling are schematics with the kit's junction areas and estimated wire loads. "Worst" is the
@@ -58,7 +55,7 @@ Rows of the specification (locked):
 | power-down current | at most 2 uA | 0.028 uA | ff_hot | driver extracted | met |
 | active power | at most 60 mW | 35.3 mW | tt | driver extracted | met |
 | rail loop phase margin | at least 45 deg | 68.9 deg | ff_hot | schematic (no driver in the bench) | met |
-| modulation sigma over 30 mismatch samples (stretch) | at most 3% | 0.84% | tt | driver extracted | met |
+| modulation sigma over 30 mismatch samples (stretch) | at most 3% | 0.86% | tt | driver extracted | met |
 | model agreement on modulation | at most 5% | 0.87% | ff_hot | model against the whole circuit, driver extracted | met |
 | driver alone, modulation | 2.97 to 3.63 mA | 3.028 mA | ss_cold | driver extracted | met |
 
@@ -78,7 +75,7 @@ Rows of the project's own, one channel:
 | duty-cycle distortion, 400 mVppd | within 10 ps | -26.8 ps | ss_hot | driver extracted | open |
 | duty-cycle distortion, 800 mVppd | within 10 ps | -27.9 ps | ss_hot | driver extracted | open |
 | anode capacitance, VCSEL included | at most 1.70 pF | 1.181 pF | ss_hot | driver extracted | met |
-| mean current of each of 30 mismatch samples, each corner | 2.7 to 3.3 mA | 2.852 mA | ss_hot | driver extracted | met |
+| mean current of each of 30 mismatch samples, each corner | 2.7 to 3.3 mA | 2.855 mA | ss_hot | driver extracted | met |
 | supply ripple, movement of the settled levels | at most 100 uA | 97.9 uA | ss_hot | driver extracted | met |
 | load impedance rise at the top of the swing | above 0 dB | 0.31 dB | ss_cold | driver extracted | met |
 | pre-amplifier load VDS less Vdsat | at least 50 mV | -239 mV | ss_hot | driver extracted | open |
@@ -86,12 +83,12 @@ Rows of the project's own, one channel:
 | replica output less pre-amplifier common mode | within 15 mV | 0.003 mV | ff_hot | schematic (no driver in the bench) | met |
 | model's own modulation | 2.97 to 3.63 mA | 3.134 mA | ss_cold | model, fitted to the blocks with the driver extracted | met |
 | stray charge at release, data low | at most 10 pC | 0.11 pC | ss_hot | driver extracted | met |
-| vddh current, vdda absent from the start | at most 2 uA | 0.604 uA | ff_hot | driver extracted, run C | met |
+| vddh current, vdda absent from the start | at most 2 uA | 0.604 uA | ff_hot | driver extracted | met |
 | VCSEL current, vdda absent from the start | at most 1 uA | under 0.001 uA | all | driver extracted | met |
 | VCSEL current before vdda is lost, data high | 4.185 to 5.115 mA | 4.399 mA | ss_hot | driver extracted | met |
-| vddh current, vdda lost while awake | at most 2 uA | 0.486 uA | ss_hot | driver extracted, run C | met |
+| vddh current, vdda lost while awake | at most 2 uA | 0.486 uA | ss_hot | driver extracted | met |
 | VCSEL current, vdda lost while awake | at most 1 uA | under 0.001 uA | all | driver extracted | met |
-| dummy cascode drain to gate once parked without vdda | at most 3.3 V | 3.154 V | ff_hot | driver extracted, run C | met |
+| dummy cascode drain to gate once parked without vdda | at most 3.3 V | 3.154 V | ff_hot | driver extracted | met |
 | tap outputs, disabled outputs and shared-line steps (five rows) | the tap bench's windows | met | all | schematic (no driver in the bench) | met |
 
 Rows of the project's own, four channels (ricsel4 through the package model; the array bench runs at ss_hot and
@@ -100,10 +97,12 @@ ff_hot, the array's power-down at every corner):
 | row | limit | worst | where | netlist | status |
 |---|---|---|---|---|---|
 | pattern errors of the four channels | 0 bits | 0 | both | driver extracted | met |
-| least modulation of the four channels | at least 3.135 mA | 3.087 mA | ss_hot | driver extracted | open |
-| largest modulation of the four channels | at most 3.465 mA | 3.385 mA | ff_hot | driver extracted | met |
+| least modulation of the four channels | at least 3.135 mA | 3.086 mA | ss_hot | driver extracted | open |
+| largest modulation of the four channels | at most 3.465 mA | 3.373 mA | ff_hot | driver extracted | met |
 | least mean current | at least 2.7 mA | 2.822 mA | ss_hot | driver extracted | met |
 | largest mean current | at most 3.3 mA | 3.079 mA | ff_hot | driver extracted | met |
+| the array's wake-up from pd, channels 0, 2 and 3 | at most 200 ns | 128.4 ns | ss_hot | driver extracted | met |
+| charge of channel 2, data low, after pd's release | at most 10 pC | 2.91 pC | ss_hot | driver extracted | met |
 | running channels' level movement while channel 1 wakes | at most 100 uA | 52.2 uA | ss_hot | driver extracted | met |
 | channel 1's wake-up from en, data low | at most 200 ns | 74.8 ns | ss_hot | driver extracted | met |
 | channel 1's charge above its zero level | at most 10 pC | 0.29 pC | ss_hot | driver extracted | met |
@@ -111,14 +110,23 @@ ff_hot, the array's power-down at every corner):
 
 The array prints its power (127.4 mW at ss_hot, 150.4 mW at ff_hot). The prbs bench also prints the delay from
 the input pins to the VCSEL current, 140.3 ps at tt, growing by 12.1 ps from ss_cold to ss_hot, and the off switch's
-share of the tail at 400 mVppd, 0.49 to 0.71% at tt, ss_cold and ss_hot and 2.15% at ff_hot, against the 0.5% of the
+share of the tail at 400 mVppd, 0.49 to 0.71% at tt, ss_cold and ss_hot and 2.16% at ff_hot, against the 0.5% of the
 plan's budget, and the rise exceeds the fall by 21 to 31 ps against its 15 ps. Both stand in signoff/pending, and so
-do the modulation at three crossings, two stress cases (the rail's release and an lv switch drain with vdda lost),
-the array's CI time, the array's wake-up from pd, the record of `make array` and the power control, which is not
-built yet. Four planted faults are built; run B caught three of them, and the fourth is mended as said above: the rail replica's load drawn with two fingers (by replica_tracking), the
-modulation reference in the tap drawn with twelve of its sixteen fingers (by the model's own modulation row), the tap's
-modulation dump switch gated from the wrong phase (by the tap bench) and a via left out on the anode in the layout
-script (by LVS).
+do the modulation at three crossings, three stress cases (the rail's release, an lv switch drain with vdda lost and
+the dummy cascode before its park), the power control, which is not built yet, and the misses of `make array`.
+
+`make array` ran whole before the vdda decoupling (the array note). It met the four channels on one pattern (80.1 uA
+at most), the array bench's rows at tt and ss_cold except the least modulation at ss_cold (3.046 mA), and the power
+at tt (139.2 mW against 140). It missed the crosstalk budget wherever the channels run on different phases: a static
+victim moved 138.2 to 214.2 uA over the corners, and the channels beside a disabled one 159.0 to 273.3 uA, against
+100 uA. A disabled channel's VCSEL carried spikes of up to 175 uA at the hot corners against 1 uA. With the common
+cathode at 0.1 nH instead of the package model's 0.5 nH the victim met 100 uA at every corner, so the datasheet asks
+the package for that. Each miss stands in signoff/pending.
+
+Four planted faults are built, and the clean-clone run caught every one: the rail replica's load drawn with two
+fingers (by replica_tracking), the modulation reference in the tap drawn with twelve of its sixteen fingers (by the
+model's own modulation row), the tap's modulation dump switch gated from the wrong phase (by the tap bench) and a via
+left out on the anode in the layout script (by LVS).
 
 ## Ports
 

@@ -91,6 +91,13 @@ The MIM takes 0.051 mm2 (9 times 5625 um2). The last two rows come from a hand d
 above (wires, resistance, capacitance and a current step), not from the kit's models. No MOS capacitor is used: a
 single thick-oxide device across vddh would hold more than the 3.3 V that the process rates its oxide for.
 
+Since commit ba6c6dc vdda has damped decoupling of its own, ricsel_vdda_decap: four MIM units of 60 um by 60 um, each
+behind 19 ohm of rsil, 21.6 pF behind 4.8 ohm, 0.0144 mm2. The vdda wire's 0.5 nH then rings near 1.5 GHz at
+4.8 ohm, damped, rather than near 4.6 GHz on the devices' 2.4 pF, so the die's vdda follows its vss. It is MIM because
+a thin-oxide MOS capacitor leaks about 3 nA/um2 at ff_hot, which would spend the sleep budget many times over. The
+decoupling of both supplies takes 0.065 mm2. Its effect on the static victim is in the note "Array: the static victim
+follows the common cathode's ring, which the supply wires prolong".
+
 ## Benches
 
 Every array bench starts asleep and releases pd at 2 ns. The operating point of the awake array did not converge
@@ -150,33 +157,130 @@ Every figure below comes from `signoff sim` on one bench at one corner, with the
 layout, extracted for capacitance only, and the core, taps, rails, input buffers, pre-amplifiers and the decoupling
 as schematics with the kit's junction areas and estimated wire loads, each on one thread.
 
-The array bench as it stands, at commit adb92aa (`signoff sim signoff/ricsel.toml array --corner ss_hot` and
-`--corner ff_hot`), at the two corners that CI runs:
+### The array bench in CI
+
+The clean-clone CI run at commit 315ee22 (with the vdda decoupling), `bash .ci/run` with an empty HOME:
 
 | figure | ss_hot | ff_hot | row | limit | status |
 |---|---|---|---|---|---|
-| pattern_errors | 0 | 0 | array_function | 0 bits | met |
-| imod_min_ma | 3.093 mA | 3.250 mA | array_modulation_low | at least 3.135 mA | missed at ss_hot |
-| imod_max_ma | 3.171 mA | 3.386 mA | array_modulation_high | at most 3.465 mA | met |
-| imean_min_ma | 2.820 mA | 2.924 mA | array_mean_low | at least 2.7 mA | met |
-| imean_max_ma | 2.981 mA | 3.078 mA | array_mean_high | at most 3.3 mA | met |
-| disturb_ua | 51.2 uA | 40.7 uA | array_enable_disturb | at most 100 uA | met |
-| enable_wake_ns | 58.5 ns | 45.9 ns | array_enable_wake | at most 200 ns | met |
-| enable_stray_pc | 0.24 pC | 1.33 pC | array_enable_stray_charge | at most 10 pC | met |
-| power_mw | 127.4 mW | 150.3 mW | | | |
-| die's vddh less vss over the measured bits | 31.2 mV pp | 25.2 mV pp | | | |
-| time on one thread | 25.1 minutes (22.1 CPU) | 35.1 minutes (29.4 CPU) | | | |
+| pattern errors | 0 | 0 | array_function | 0 bits | met |
+| least modulation | 3.086 mA | 3.254 mA | array_modulation_low | at least 3.135 mA | missed at ss_hot |
+| largest modulation | 3.195 mA | 3.373 mA | array_modulation_high | at most 3.465 mA | met |
+| least mean | 2.822 mA | 2.926 mA | array_mean_low | at least 2.7 mA | met |
+| largest mean | 2.981 mA | 3.078 mA | array_mean_high | at most 3.3 mA | met |
+| wake-up from pd, the latest of channels 0, 2 and 3 | 128.4 ns | 78.9 ns | array_pd_wake | at most 200 ns | met |
+| charge of channel 2 after pd's release | 2.91 pC | 0.07 pC | array_pd_stray_charge | at most 10 pC | met |
+| running channels while channel 1 wakes | 52.2 uA | 38.1 uA | array_enable_disturb | at most 100 uA | met |
+| channel 1's wake-up from en | 74.8 ns | 61.5 ns | array_enable_wake | at most 200 ns | met |
+| channel 1's charge after en | 0.29 pC | 0.10 pC | array_enable_stray_charge | at most 10 pC | met |
+| power | 127.4 mW | 150.4 mW | | | |
+| die's vddh less vss over the measured bits | 30.0 mV pp | 27.0 mV pp | | | |
 
-The clean-clone CI run at commit 4bf60b6, with the rail's final source hold, gave at ss_hot and ff_hot: no pattern
-error, modulation 3.087 to 3.194 mA and 3.251 to 3.385 mA, mean 2.822 to 2.982 mA and 2.926 to 3.079 mA, disturb_ua
-52.2 and 37.7 uA, enable_wake_ns 74.8 and 61.6 ns, enable_stray_pc 0.29 and 0.10 pC, and 127.4 and 150.4 mW.
-sleep4 gave 0.017 to 0.105 uA over the four corners, at most at ff_hot.
+The channel holding a zero is the last to settle after pd's release (128.4 ns at ss_hot, against 106.4 ns for the
+two holding a one), so channel 1's enable, 205 ns after the release, comes 77 ns after the array has settled at the
+slowest corner. sleep4 gave 0.017 to 0.105 uA over the four corners, at most at ff_hot.
 
-The least modulation at ss_hot misses by 42 uA and stands in signoff/pending; the one channel alone gives 3.172 mA
-there, and the note "Array: running channels' levels move 200 uA through the package" traces the loss to the die's
-supply bounce. Two thirds of the time points fall in the 80 bits where the four channels switch, since the bond
-wires ring at each edge, so the two CI runs take about 51.5 CPU minutes against the 45 that the array's benches are
-allowed, which also stands in signoff/pending.
+### make array
+
+`make array` ran whole as its three parts side by side, on the array of commit 9785953 (the package with the
+cathode's 0.2 ohm, before the vdda decoupling): `make array-bench JOBS=1` and `make array-cathode JOBS=3` at commit
+9785953, and `make array-cases JOBS=4` at commit 5de8fc8, whose array, decks and package are the same. The part logs
+and values are in doc/array (bench, cases and cathode, .txt and .csv), failures too.
+
+The array bench at the corners that CI leaves out:
+
+| figure | tt | ss_cold | row | limit | status |
+|---|---|---|---|---|---|
+| pattern errors | 0 | 0 | array_function_other_corners | 0 bits | met |
+| least modulation | 3.221 mA | 3.046 mA | array_modulation_low_other_corners | at least 3.135 mA | missed at ss_cold |
+| largest modulation | 3.442 mA | 3.264 mA | array_modulation_high_other_corners | at most 3.465 mA | met |
+| least and largest mean | 2.919 to 3.078 mA | 2.888 to 3.047 mA | array_mean_low and _high_other_corners | 2.7 to 3.3 mA | met |
+| wake-up from pd | 88.3 ns | 102.4 ns | array_pd_wake_other_corners | at most 200 ns | met |
+| charge of channel 2 after pd's release | 0.14 pC | 0.96 pC | array_pd_stray_charge_other_corners | at most 10 pC | met |
+| running channels while channel 1 wakes | 38.7 uA | 41.3 uA | array_enable_disturb_other_corners | at most 100 uA | met |
+| channel 1's wake-up from en | 67.4 ns | 74.1 ns | array_enable_wake_other_corners | at most 200 ns | met |
+| channel 1's charge after en | 0.04 pC | 0.12 pC | array_enable_stray_charge_other_corners | at most 10 pC | met |
+| power | 139.2 mW | 127.4 mW | array_power (tt) | at most 140 mW | met |
+
+The three cases at the four sign-off corners:
+
+| case and figure | tt | ss_cold | ss_hot | ff_hot | limit | status |
+|---|---|---|---|---|---|---|
+| coherent pattern, settled one and zero levels' movement | 27.7, 45.2 uA | 33.3, 65.0 uA | 41.3, 80.1 uA | 34.5, 28.9 uA | 100 uA | met |
+| static victim, held one and held zero | 192.1, 171.1 uA | 214.2, 185.2 uA | 176.7, 161.1 uA | 138.2, 132.1 uA | 100 uA | missed at every corner |
+| static victim, errors of the other three | 0 | 0 | 0 | 0 | 0 bits | met |
+| disabled channel 1, its largest current | under 0.001 uA | under 0.001 uA | 175.0 uA | 144.3 uA | 1 uA | missed at ss_hot and ff_hot |
+| disabled channel 1, the others' settled levels | 247.2 uA | 273.3 uA | 172.6 uA | 159.0 uA | 100 uA | missed at every corner |
+| power, coherent pattern | 139.3 mW | 127.2 mW | 126.0 mW | 151.1 mW | | |
+| die's vddh less vss, coherent pattern | 38.0 mV pp | 38.1 mV pp | 38.8 mV pp | 35.6 mV pp | | |
+
+The budgets met are the four channels on one pattern, the array's wake-up from pd and from en, the running channels
+while channel 1 wakes, the power at tt (139.2 against 140 mW) and every bit of every channel. The crosstalk budget is
+missed wherever channels run on different phases: the static victim, the levels of the running channels beside a
+disabled one, and the least modulation at ss_cold and ss_hot. The disabled channel's VCSEL also misses its 1 uA at
+the hot corners (the note "Array: a disabled channel's VCSEL lit by the cathode's ring"). Each miss stands in
+signoff/pending.
+
+### The common cathode that the crosstalk budget asks of the package
+
+array-cathode ran the static victim at the four corners with the common cathode's wire at 0.1 and 0.2 nH, its
+0.2 ohm and every other part of the package kept:
+
+| cathode inductance | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| 0.5 nH (array-cases) | 192.1 uA | 214.2 uA | 176.7 uA | 138.2 uA |
+| 0.2 nH | 99.99 uA | 102.8 uA | 71.0 uA | 69.0 uA |
+| 0.1 nH | 80.9 uA | 77.8 uA | 60.8 uA | 61.6 uA |
+
+Each figure is the larger of the held one and the held zero. At 0.1 nH the victim meets 100 uA at every corner, and
+at 0.2 nH it misses at ss_cold by 2.8 uA and meets tt by 7 nA, so the array asks its package for at most 0.1 nH from
+the common cathode to the driver's ground. Below 0.2 nH the held zero binds (60.8 to 80.9 uA at 0.1 nH), and most of
+what is left there is the channel's own tail after 64 bits of one and its slow drift, not crosstalk. The rows keep
+the package's 0.5 nH.
+
+### The static victim's supply path
+
+With the cathode's wire at 1 pH the victim moved 31.2 and 59.9 uA at ss_hot, most of it the channel's own drift and
+its tail after a long one; the supply wires add about 6 and 13 uA of it. With the cathode at 0.5 nH the vddh and vss
+wires add about 105 and 58 uA, because the cathode's ring closes through the die and back out through them. The
+damped vdda decoupling (commit ba6c6dc) was the first of three attempts on the die and the one kept: 165.4 and
+164.5 uA at ss_hot against 176.7 and 161.1 uA. The diagnosis and the attempts are in the note "Array: the static
+victim follows the common cathode's ring, which the supply wires prolong". make array ran before this decoupling.
+
+The victim's patterns begin 120 ns after pd's release, while the array's wake-up takes up to 128 ns at ss_hot, so the
+held one's drift is partly the victim's own wake-up. A 200 ns wait, as in the array bench, is not tried yet.
+
+### The least modulation
+
+The least modulation misses 3.135 mA at ss_hot (CI) and ss_cold (make array), and the largest reaches 3.442 mA at tt.
+Over one corner the four channels' modulation spans up to 220 uA, so most of the array's spread is each channel's
+settled levels moved by the others' edges, as in the victim, on top of the one channel's spread over corners and
+input swings (3.171 to 3.414 mA). Three recorded attempts on the one channel's spread are in the note "Array: least
+modulation short of 3.135 mA at ss_hot". The third met the array row at ss_hot (3.184 mA) but stopped the sequence
+bench at ff_hot and raised the modulation's mismatch sigma to 1.23%, so it was reverted. The row stands in
+signoff/pending.
+
+### CI time
+
+The clean-clone CI run at commit 315ee22 took 10 minutes 33 seconds on 8 cores and 60.2 core-minutes of user and
+system time (3583 and 30 s), against the plan's 25 minutes and 140 core-minutes, pip's install and the build
+included. The array's configuration took 616 s, its two array runs about 10 minutes each on one thread, against the
+40 core-minutes that the array's benches are allowed, and it set the run's wall time. The one channel's configuration took 397 s for its
+rows and 69 s for its faults. On a 2-core machine the same work would take about 30 minutes by its core-minutes;
+that was not run.
+
+Three changes brought CI there from the 36 minutes and 164 core-minutes of the clean-clone run at commit 98b48ad:
+
+- The array has its own configuration, started beside the one channel's, so its runs begin at once instead of about
+  16 minutes in.
+- prbs measures one whole PRBS7 period after its 32 settling bits instead of two. The first period of a two-period
+  run at commit 98b48ad gave every figure of both periods within 0.1 ps and 0.02% at tt and ss_hot.
+- match prints its levels and mean alone and runs at reltol 1e-3. Against 1e-4, over the 30 paired samples, its
+  modulation moved by at most 0.22% and its mean by at most 0.12% at tt, ss_hot and ff_hot.
+
+wakeup, sequence and the array decks keep reltol 1e-4: every looser tolerance tried moved wakeup's stray charge by
+more than 0.5% or stopped sequence on a step too small (the comments beside their tran lines). The array's was not
+tried, since the package study above showed that each channel's own edges set its step and the run fits its share.
 
 ### The first bench
 
@@ -184,13 +288,5 @@ The first array bench, at commit f0ce287, ran the other channels' patterns while
 had no source hold in the rail yet. It took 57 and 58 minutes on one thread at ss_hot and ff_hot, read disturb_ua as
 196.8 and 180.4 uA, most of it the patterns' own crosstalk through the package, and could not judge channel 1's
 wake-up, since that crosstalk moved its held zero level more than the 5% band. Read by hand, channel 1 lit to
-3.8 mA with data low for 15 to 20 ns and carried 29.6 and 25.3 pC, the design review's case D1.
-
-The coherent pattern at ss_hot (commit f0ce287, 21 minutes on one thread) moved each channel's settled one level 40.9 uA and its zero level 77.6 uA peak to peak
-over one PRBS7 period (coherent_ua = 77.6 uA, within 100 uA), with 39.1 mV peak to peak on the die's supply and
-125.9 mW. The four channels read alike, since their circuits and pattern are the same and no mismatch was drawn.
-
-The array bench at tt (`signoff sim array/ricsel_array.toml array --corner tt`) and the disabled channel at ff_hot
-(`signoff sim array/ricsel_array.toml array_disabled --corner ff_hot`) were stopped unfinished after 55 and 32
-minutes, so the power row at tt has no figure yet, and the array bench at tt ran with the first bench. Not run yet: the array bench at ss_cold, the coherent pattern at tt, ss_cold and ff_hot, and the static
-victim and the disabled channel at every corner. `make array` has not been run whole.
+3.8 mA with data low for 15 to 20 ns and carried 29.6 and 25.3 pC, the design review's case D1. The bench now holds
+the running channels' data while channel 1 wakes.

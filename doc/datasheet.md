@@ -57,7 +57,10 @@ Runs: B is `bash .ci/run` on a clean clone at commit 4bf60b6 (2026-12-21), whose
 and signoff/ricsel_driver.toml cover the corners tt, ss_cold, ss_hot and ff_hot. Its sequence bench stopped at
 ff_hot, so the sequence figures come from run C, `signoff sim signoff/ricsel.toml sequence` at the four corners at
 commit e3d8e5d, which integrates that bench by the trapezoidal rule. A is the earlier clean-clone run at commit
-a10dee9, kept where B has no figure.
+a10dee9, kept where B has no figure. D is the clean-clone run at commit 315ee22, on the same one-channel circuit, in
+which prbs measures one whole PRBS7 period instead of two and match runs at reltol 1e-3. D reproduced every figure of
+B and C in this table to its last digit, or within 0.1 ps, 0.1 mW and 0.001 mA, except the two mismatch rows,
+which are D's.
 "Extracted" means the whole circuit with the driver simulated from its drawn layout (capacitance only) and the other
 blocks as schematics with junction areas and estimated wire loads. Typical is tt; minimum and maximum are taken over
 the four corners. The input swing is 400 mVppd at the pins unless a row says otherwise. The pattern benches start
@@ -84,8 +87,8 @@ awake and settled; the wake-up bench starts asleep.
 | rail loop phase margin | | 68.9 | 69.5 | 74.2 | deg | B, schematic |
 | vrail | | 2.20 | 2.21 | 2.28 | V | B, schematic |
 | pre-amplifier bandwidth | loaded by the driver | 3.57 | 4.48 | 4.61 | GHz | B, extracted |
-| modulation sigma over mismatch | 30 fixed-seed samples at each corner | 0.70 | 0.84 | 0.94 | % | B, extracted |
-| mean current over mismatch | 30 fixed-seed samples at each corner | 2.852 | | 3.010 | mA | B, extracted |
+| modulation sigma over mismatch | 30 fixed-seed samples at each corner | 0.71 | 0.86 | 0.96 | % | D, extracted |
+| mean current over mismatch | 30 fixed-seed samples at each corner | 2.855 | | 3.010 | mA | D, extracted |
 | driver alone, modulation | sp and sn from a source at the balanced level | 3.028 | 3.221 | 3.352 | mA | A, extracted |
 | vddh current, vdda absent | from the start, and after vdda was lost awake | 0.245 | 0.421 to 0.423 | 0.604 | uA | C, extracted |
 | VCSEL current, vdda absent | as above | | | 0.001 | uA | C, extracted |
@@ -160,26 +163,39 @@ to sleep, and with vdda absent every channel falls into power-down.
 The array carries its own vddh-to-vss decoupling, ricsel_decap: nine MIM capacitors of 75 um by 75 um, each behind
 23 ohm of rsil, 75.9 pF behind 2.57 ohm at typical (at least 68.3 pF at the low corner), 0.051 mm2. It is sized for
 the 17.5 mA step of four channels at the top code of the power control to come, and its resistance damps the
-resonance with the package's bond wires. The array's benches feed it through a package model (benches/package.inc):
-vddh and vss through two bond wires each, 0.5 nH and 0.2 ohm a wire, vdda through one, and the VCSELs' common cathode
-to the bench's ground through 0.5 nH.
+resonance with the package's bond wires. vdda has damped decoupling of its own, ricsel_vdda_decap: four MIM
+capacitors of 60 um by 60 um, each behind 19 ohm of rsil, 21.6 pF behind 4.8 ohm, 0.0144 mm2. The array's benches
+feed it through a package model (benches/package.inc): vddh and vss through two bond wires each, 0.5 nH and 0.2 ohm a
+wire, vdda through one, and the VCSELs' common cathode to the bench's ground through 0.5 nH and 0.2 ohm.
+
+The package must bring the common cathode to the driver's ground through at most 0.1 nH. With the cathode's 0.5 nH
+of the package model, a channel held high or low moves 138.2 to 214.2 uA peak to peak over the corners while the
+other three run their own patterns, against the 100 uA that the crosstalk budget allows. `make array` swept the
+cathode's inductance on the static victim: at 0.1 nH it moved 60.8 to 80.9 uA over the four corners, and at 0.2 nH
+it missed at ss_cold (102.8 uA) and met elsewhere (the array note, run before the vdda decoupling, driver
+extracted).
 
 | quantity | condition | ss_hot | ff_hot | limit | run, netlist |
 |---|---|---|---|---|---|
-| pattern errors | four channels on PRBS7 phases 32 bits apart, 64 bits | 0 | 0 | 0 bits | B, extracted |
-| modulation, least and largest channel | as above | 3.087 to 3.194 mA | 3.251 to 3.385 mA | 3.135 to 3.465 mA | B, extracted |
-| mean current, least and largest channel | as above | 2.822 to 2.982 mA | 2.926 to 3.079 mA | 2.7 to 3.3 mA | B, extracted |
-| running channels' level movement while channel 1 wakes | channels 0 and 3 holding a one, channel 2 a zero | 52.2 uA | 37.7 uA | at most 100 uA | B, extracted |
-| channel 1's wake-up from en, data low | to within 5% of its zero level | 74.8 ns | 61.6 ns | at most 200 ns | B, extracted |
-| channel 1's charge above its zero level after en | data low | 0.29 pC | 0.10 pC | at most 10 pC | B, extracted |
-| power, four channels | PRBS7 | 127.4 mW | 150.4 mW | | B, extracted |
-| power-down current, whole array | pd high, every en high | 0.022 uA | 0.105 uA | at most 2 uA | B, extracted |
+| pattern errors | four channels on PRBS7 phases 32 bits apart, 64 bits | 0 | 0 | 0 bits | D, extracted |
+| modulation, least and largest channel | as above | 3.086 to 3.195 mA | 3.254 to 3.373 mA | 3.135 to 3.465 mA | D, extracted |
+| mean current, least and largest channel | as above | 2.822 to 2.981 mA | 2.926 to 3.078 mA | 2.7 to 3.3 mA | D, extracted |
+| wake-up from pd | channels 0 and 3 holding a one, channel 2 a zero, to within 5% of their levels | 128.4 ns | 78.9 ns | at most 200 ns | D, extracted |
+| charge above the zero level after pd's release | channel 2, data low | 2.91 pC | 0.07 pC | at most 10 pC | D, extracted |
+| running channels' level movement while channel 1 wakes | channels 0 and 3 holding a one, channel 2 a zero | 52.2 uA | 38.1 uA | at most 100 uA | D, extracted |
+| channel 1's wake-up from en, data low | to within 5% of its zero level | 74.8 ns | 61.5 ns | at most 200 ns | D, extracted |
+| channel 1's charge above its zero level after en | data low | 0.29 pC | 0.10 pC | at most 10 pC | D, extracted |
+| power, four channels | PRBS7 | 127.4 mW | 150.4 mW | | D, extracted |
+| power-down current, whole array | pd high, every en high | 0.022 uA | 0.105 uA | at most 2 uA | D, extracted |
 
-The power-down current of the array is 0.017 uA at ss_cold and 0.023 uA at tt. The least modulation at ss_hot misses
-the 5% window that the project holds (3.135 mA) while staying inside the specification's 10%: the die's supply
-bounces about 31 mV through the package while the four channels switch, and the levels follow it (the array note).
-The four channels on one pattern moved their settled levels 77.6 uA at ss_hot on an earlier bench (the array note);
-the static victim, the disabled channel and the power at tt, which the plan holds to 140 mW, have not run yet.
+Run D is the clean-clone CI run at commit 315ee22. The power-down current of the array is 0.017 uA at ss_cold and
+0.023 uA at tt. `make array` (the array note, before the vdda decoupling) gave the array bench at tt and ss_cold
+every bit right, a wake-up from pd of 88.3 and 102.4 ns, modulation 3.221 to 3.442 mA and 3.046 to 3.264 mA, and
+139.2 mW at tt against the plan's 140 mW. The four channels on one pattern moved their settled levels 80.1 uA at most
+(ss_hot). Where the channels run on different phases, the package model's 0.5 nH on the common cathode moves a static
+victim 138.2 to 214.2 uA and the channels beside a disabled one 159.0 to 273.3 uA, and at ss_hot and ff_hot a disabled
+channel's VCSEL carries spikes of up to 175 uA while the others switch. The least modulation misses the project's 5%
+window (3.135 mA) at ss_hot and ss_cold while staying inside the specification's 10%.
 
 ## Changes from the original
 
@@ -207,8 +223,10 @@ These figures stand open in signoff/pending, each with its best figure and the a
 | modulation within 5% at the crossings | 3.135 to 3.465 mA | 3.073 to 3.545 mA | the tail's slope and the off switch at three passives crossings, inside the specification's 10% |
 | rail release stress | hv device at most vddh | 3.513 V, 48 mV over vddh for about 1 ns at ff_hot | the pre-amplifier outputs pull vrail below vss about 20 ns after release |
 | lv switch drain with vdda lost | at most 1.5 V | up to 1.65 V (ss_cold) | the dummy-side switch drain is left charged when vdda falls while awake |
-| array modulation within 5% | 3.135 to 3.465 mA | 3.093 mA (ss_hot, an earlier run at commit adb92aa) | the die's supply bounces through the package while four channels switch |
-| array benches' CI time | 45 CPU minutes | 51.5 CPU minutes | the bond wires ring at every edge of four channels |
+| array modulation within 5% | 3.135 to 3.465 mA | 3.046 mA (ss_cold, make array) and 3.086 mA (ss_hot, D) | the one channel's spread over corners and swings, and the others' edges through the package; three attempts recorded |
+| static victim, package model's 0.5 nH | 100 uA pp | 138.2 to 214.2 uA | the common cathode's ring, which the supply wires prolong; met at 0.1 nH |
+| running channels beside a disabled one | 100 uA pp | 159.0 to 273.3 uA | as the static victim |
+| disabled channel's VCSEL | at most 1 uA | 175 uA spikes (ss_hot), under 1 nA at tt and ss_cold | the parked anode floats near the VCSEL's knee at 85 C and the cathode's ring forward-biases it |
 | dummy cascode before the park, vdda lost | at most 3.3 V | 3.46 V (ff_hot, about 1 us) | vcn falls with vdda before the ladder takes over |
 | power control | built | not built | the monitor-photodiode loop of the plan is the next work |
 

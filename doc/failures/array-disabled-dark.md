@@ -1,0 +1,28 @@
+# Array: a disabled channel's VCSEL lit by the cathode's ring
+
+The disabled-channel case of `make array` (array-cases at commit 5de8fc8, driver extracted, package with 0.5 nH on
+the common cathode) holds channel 1 disabled with its data running while the other three run their own PRBS7 phases.
+Its VCSEL must carry at most 1 uA. At tt and ss_cold it carried under 1 nA. At the hot corners it carried spikes:
+
+| corner | largest current | mean over the measured period | share of the time above 10 uA | mean before the patterns |
+|---|---|---|---|---|
+| ss_hot | 175.0 uA | 0.33 uA | 0.55% | 0.2 nA |
+| ff_hot | 144.3 uA | 0.27 uA | 0.63% | 0.7 nA |
+
+The figures were read from the case's waveform (build/array/cases, array_wave.txt) after the run.
+
+## Cause
+
+Before the patterns begin the channel is dark at every corner, so the park itself holds. The spikes come only while
+the others switch, and only where leakage is high. A disabled channel's anode is held by nothing but its parked source
+and cascode, so at 85 C their leakage lifts it toward the VCSEL's 2.2 V knee, where the junction carries the leakage
+back, while at tt and ss_cold the anode stays far below it. The common cathode rings about 200 mV pp at 5 GHz while
+the others switch (the array note, section What sets the time step), and each dip of the cathode forward-biases the
+parked junction through its 50 ohm. We did not save the anode's voltage, so its level at the hot corners is inferred
+from the currents, not read.
+
+## Fix
+
+Not mended yet, and the row array_disabled_dark stands in signoff/pending. Two levers are open: hold a disabled
+anode down while parked, which must not load the anode's edges when awake, or the package's common cathode of at most
+0.1 nH that the static victim asks for, which shrinks the ring. The case has not been run at 0.1 nH.
