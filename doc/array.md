@@ -265,9 +265,9 @@ signoff/pending.
 The clean-clone CI run at commit 315ee22 took 10 minutes 33 seconds on 8 cores and 60.2 core-minutes of user and
 system time (3583 and 30 s), against the plan's 25 minutes and 140 core-minutes, pip's install and the build
 included. The array's configuration took 616 s, its two array runs about 10 minutes each on one thread, against the
-40 core-minutes that the array's benches are allowed, and it set the run's wall time. The one channel's configuration took 397 s for its
-rows and 69 s for its faults. On a 2-core machine the same work would take about 30 minutes by its core-minutes;
-that was not run.
+40 core-minutes that the array's benches are allowed, and it set the run's wall time. The one channel's
+configuration took 397 s for its rows and 69 s for its faults. On a 2-core machine the same work would take about
+30 minutes by its core-minutes; that was not run.
 
 Three changes brought CI there from the 36 minutes and 164 core-minutes of the clean-clone run at commit 98b48ad:
 
