@@ -240,11 +240,12 @@ the package's 0.5 nH.
 
 ### The static victim's supply path
 
-With the cathode's wire at 1 pH the victim moved 31.2 and 59.9 uA at ss_hot, most of it the channel's own drift and
-its tail after a long one; the supply wires add about 6 and 13 uA of it. With the cathode at 0.5 nH the vddh and vss
+With the cathode's wire at 1 pH the victim moved 31.2 and 59.9 uA at ss_hot (`signoff sim array/ricsel_array.toml
+array_victim --corner ss_hot --at cathode_inductance=1p`, commit 9785953), most of it the channel's own drift and its
+tail after a long one, and the supply wires add about 6 and 13 uA of it. With the cathode at 0.5 nH the vddh and vss
 wires add about 105 and 58 uA, because the cathode's ring closes through the die and back out through them. The
 damped vdda decoupling (commit ba6c6dc) was the first of three attempts on the die and the one kept: 165.4 and
-164.5 uA at ss_hot against 176.7 and 161.1 uA. The diagnosis and the attempts are in the note "Array: the static
+164.5 uA at ss_hot on the same bench against 176.7 and 161.1 uA at commit 9785953. The diagnosis and the attempts are in the note "Array: the static
 victim follows the common cathode's ring, which the supply wires prolong". make array ran before this decoupling.
 
 The victim's patterns begin 120 ns after pd's release, while the array's wake-up takes up to 128 ns at ss_hot, so the
@@ -255,9 +256,10 @@ held one's drift is partly the victim's own wake-up. A 200 ns wait, as in the ar
 The least modulation misses 3.135 mA at ss_hot (CI) and ss_cold (make array), and the largest reaches 3.442 mA at tt.
 Over one corner the four channels' modulation spans up to 220 uA, so most of the array's spread is each channel's
 settled levels moved by the others' edges, as in the victim, on top of the one channel's spread over corners and
-input swings (3.171 to 3.414 mA). Three recorded attempts on the one channel's spread are in the note "Array: least
-modulation short of 3.135 mA at ss_hot". The third met the array row at ss_hot (3.184 mA) but stopped the sequence
-bench at ff_hot and raised the modulation's mismatch sigma to 1.23%, so it was reverted. The row stands in
+input swings (3.171 to 3.414 mA on the schematic at commit 98b48ad). Three recorded attempts on the one channel's
+spread are in the note "Array: least modulation short of 3.135 mA at ss_hot". The third, drawn at commit 985460a,
+met the array row at ss_hot (3.184 mA, array bench, driver extracted) but stopped the sequence bench at ff_hot and
+raised the modulation's mismatch sigma to 1.23% at ss_cold, so it was reverted. The row stands in
 signoff/pending.
 
 ### CI time
