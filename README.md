@@ -193,7 +193,7 @@ More jobs keep their records in doc/. All but the first stay outside CI:
 |---|---|
 | circuit | one SPICE subcircuit a block, the top ricsel that wires one channel and ricsel4 that wires four with their decoupling |
 | layout | the klayout.db script that draws ricsel_driver, and the one that renders its picture |
-| benches | the ngspice decks that signoff runs, their shared source and load, the array's package model, and the generated stimulus |
+| benches | the ngspice decks that signoff runs, their shared source and load, the array's fixture and package model, and the generated stimulus |
 | model | the Verilog-A model of the macro |
 | ricsel | Python: the PRBS stimulus generator, the waveform measures and the array's figures, the model's fit-and-compare bench and its pictures |
 | signoff | the three configurations (one channel, the four-channel array, and the drawn driver alone), their limits and the pending list |

@@ -254,7 +254,7 @@ held one's drift is partly the victim's own wake-up. A 200 ns wait, as in the ar
 ### The least modulation
 
 The least modulation misses 3.135 mA at ss_hot (CI) and ss_cold (make array), and the largest reaches 3.442 mA at tt.
-Over one corner the four channels' modulation spans up to 220 uA, so most of the array's spread is each channel's
+Over one corner the four channels' modulation spans up to 221 uA (tt, make array), so most of the array's spread is each channel's
 settled levels moved by the others' edges, as in the victim, on top of the one channel's spread over corners and
 input swings (3.171 to 3.414 mA on the schematic at commit 98b48ad). Three recorded attempts on the one channel's
 spread are in the note "Array: least modulation short of 3.135 mA at ss_hot". The third, drawn at commit 985460a,
