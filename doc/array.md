@@ -238,6 +238,24 @@ the common cathode to the driver's ground. Below 0.2 nH the held zero binds (60.
 what is left there is the channel's own tail after 64 bits of one and its slow drift, not crosstalk. The rows keep
 the package's 0.5 nH.
 
+### The array with its vdda decoupling
+
+After make array, the array as it lands, with the vdda decoupling, ran the static victim and the disabled channel
+again at commit f080531, `signoff sim array/ricsel_array.toml array_victim --corner tt,ss_cold,ff_hot` and with
+`--at cathode_inductance=0.1n` at the four corners, and `array_disabled --corner ss_hot,ff_hot --at
+cathode_inductance=0.1n`:
+
+| case and figure | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| static victim, 0.5 nH, held one and held zero | 168.8, 168.3 uA | 199.6, 189.2 uA | 165.4, 164.5 uA (the victim note) | 117.7, 126.0 uA | 100 uA |
+| static victim, 0.1 nH | 11.4, 81.1 uA | 12.2, 80.2 uA | 28.9, 58.4 uA | 20.3, 61.5 uA | 100 uA |
+| disabled channel 1, its largest current, 0.1 nH | | | 0.25 uA | 0.27 uA | 1 uA |
+| disabled channel 1, the others' settled levels, 0.1 nH | | | 89.0 uA | 34.6 uA | 100 uA |
+
+With the package's 0.5 nH the victim still misses everywhere. With the common cathode at 0.1 nH it meets 100 uA at
+every corner, and at the hot corners, where the disabled channel lit at 0.5 nH, that channel stays within 1 uA and
+the others' levels within 100 uA, so the datasheet's requirement on the package covers both.
+
 ### The static victim's supply path
 
 With the cathode's wire at 1 pH the victim moved 31.2 and 59.9 uA at ss_hot (`signoff sim array/ricsel_array.toml

@@ -173,7 +173,8 @@ of the package model, a channel held high or low moves 138.2 to 214.2 uA peak to
 other three run their own patterns, against the 100 uA that the crosstalk budget allows. `make array` swept the
 cathode's inductance on the static victim: at 0.1 nH it moved 60.8 to 80.9 uA over the four corners, and at 0.2 nH
 it missed at ss_cold (102.8 uA) and met elsewhere (the array note, run before the vdda decoupling, driver
-extracted).
+extracted). With the vdda decoupling and 0.1 nH it moved 58.4 to 81.1 uA, and a disabled channel, which lights in
+spikes at 0.5 nH, carried at most 0.27 uA at the hot corners while the others' levels moved at most 89.0 uA.
 
 | quantity | condition | ss_hot | ff_hot | limit | run, netlist |
 |---|---|---|---|---|---|
@@ -225,8 +226,8 @@ These figures stand open in signoff/pending, each with its best figure and the a
 | lv switch drain with vdda lost | at most 1.5 V | up to 1.65 V (ss_cold) | the dummy-side switch drain is left charged when vdda falls while awake |
 | array modulation within 5% | 3.135 to 3.465 mA | 3.046 mA (ss_cold, make array) and 3.086 mA (ss_hot, D) | the one channel's spread over corners and swings, and the others' edges through the package; three attempts recorded |
 | static victim, package model's 0.5 nH | 100 uA pp | 138.2 to 214.2 uA | the common cathode's ring, which the supply wires prolong; met at 0.1 nH |
-| running channels beside a disabled one | 100 uA pp | 159.0 to 273.3 uA | as the static victim |
-| disabled channel's VCSEL | at most 1 uA | 175 uA spikes (ss_hot), under 1 nA at tt and ss_cold | the parked anode floats near the VCSEL's knee at 85 C and the cathode's ring forward-biases it |
+| running channels beside a disabled one | 100 uA pp | 159.0 to 273.3 uA | as the static victim; 89.0 uA at 0.1 nH at ss_hot |
+| disabled channel's VCSEL | at most 1 uA | 175 uA spikes (ss_hot), under 1 nA at tt and ss_cold | the parked anode floats near the VCSEL's knee at 85 C and the cathode's ring forward-biases it; met at 0.1 nH |
 | dummy cascode before the park, vdda lost | at most 3.3 V | 3.46 V (ff_hot, about 1 us) | vcn falls with vdda before the ladder takes over |
 | power control | built | not built | the monitor-photodiode loop of the plan is the next work |
 

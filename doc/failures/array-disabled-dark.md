@@ -23,6 +23,8 @@ from the currents, not read.
 
 ## Fix
 
-Not mended yet, and the row array_disabled_dark stands in signoff/pending. Two levers are open: hold a disabled
-anode down while parked, which must not load the anode's edges when awake, or the package's common cathode of at most
-0.1 nH that the static victim asks for, which shrinks the ring. The case has not been run at 0.1 nH.
+The package's common cathode of at most 0.1 nH, which the static victim asks for, shrinks the ring enough: with it
+the case gave at most 0.25 uA at ss_hot and 0.27 uA at ff_hot (`signoff sim array/ricsel_array.toml array_disabled
+--corner ss_hot,ff_hot --at cathode_inductance=0.1n`, commit f080531). The datasheet states that requirement. The
+row keeps the package model's 0.5 nH and stands in signoff/pending, since nothing on the die mends it yet. The lever
+there is to hold a disabled anode down while parked, without loading the anode's edges when awake.
