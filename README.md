@@ -32,7 +32,9 @@ The figures below come from one run of `bash .ci/run` on a clean clone with an e
 install and build included, against the 25 minutes and 140 core-minutes that CI is held to. On a 2-core machine the
 same work would take about 30 minutes by its core-minutes; that was not run. ricsel and ricsel4 end SIGNOFF OPEN, with
 every failing row in signoff/pending, and ricsel_driver SIGNOFF PASS. `make array`, whose cases CI leaves out, ran
-whole outside CI on the array before its vdda decoupling, and the array note records it.
+whole outside CI on the array before its vdda decoupling, and the array note records it. A second clean-clone run at
+commit f9ac90a, which changed only documents and the pending list's text, exited 0 with the same verdicts in
+11 minutes 24 seconds and 63.9 core-minutes.
 
 The main driver is simulated from its drawn layout, extracted for capacitance only; the input buffer, pre-amplifier,
 rail, core, taps and decoupling are schematics with the kit's junction areas and estimated wire loads. "Worst" is the

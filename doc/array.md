@@ -287,7 +287,8 @@ system time (3583 and 30 s), against the plan's 25 minutes and 140 core-minutes,
 included. The array's configuration took 616 s, its two array runs about 10 minutes each on one thread, against the
 40 core-minutes that the array's benches are allowed, and it set the run's wall time. The one channel's
 configuration took 397 s for its rows and 69 s for its faults. On a 2-core machine the same work would take about
-30 minutes by its core-minutes; that was not run.
+30 minutes by its core-minutes; that was not run. A second clean-clone run at commit f9ac90a, after documents and
+the pending list's text only, took 11 minutes 24 seconds and 63.9 core-minutes.
 
 Three changes brought CI there from the 36 minutes and 164 core-minutes of the clean-clone run at commit 98b48ad:
 
