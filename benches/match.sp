@@ -23,7 +23,7 @@ xdut inp inn pd iref out vdda vddh 0 ricsel
 .csparam stop_time={stop_time}
 
 * Levels and the mean hold at reltol 1e-3. Against 1e-4, over the 30 paired samples at commit 98b48ad, modulation
-* moved by at most 0.13% at tt, 0.11% at ss_hot and 0.22% at ff_hot (commit ab532af), the mean by 0.11, 0.12 and
+* moved by at most 0.13% at tt, 0.11% at ss_hot and 0.22% at ff_hot (commit 3780523), the mean by 0.11, 0.12 and
 * 0.11%, and the modulation's sigma at tt, where its row reads it, by 0.3% of itself, for 13% less CPU time at tt and
 * 44% at ss_hot. The edges moved by up to 8.6 ps, which is why match prints none.
 .option reltol=1e-3

@@ -122,9 +122,9 @@ at most), the array bench's rows at tt and ss_cold except the least modulation a
 at tt (139.2 mW against 140). It missed the crosstalk budget wherever the channels run on different phases: a static
 victim moved 138.2 to 214.2 uA over the corners, and the channels beside a disabled one 159.0 to 273.3 uA, against
 100 uA. A disabled channel's VCSEL carried spikes of up to 175 uA at the hot corners against 1 uA. With the common
-cathode at 0.1 nH instead of the package model's 0.5 nH the victim met 100 uA at every corner, and later runs with
-the vdda decoupling met it again and kept the disabled channel dark at the hot corners, so the datasheet asks the
-package for at most 0.1 nH. Each miss at 0.5 nH stands in signoff/pending.
+cathode at 0.1 nH instead of the package model's 0.5 nH the victim met 100 uA at every corner, and runs with the
+vdda decoupling at commit f080531 met it again and kept the disabled channel dark at the hot corners, so the
+datasheet asks the package for at most 0.1 nH. Each miss at 0.5 nH stands in signoff/pending.
 
 Four planted faults are built, and the clean-clone run caught every one: the rail replica's load drawn with two
 fingers (by replica_tracking), the modulation reference in the tap drawn with twelve of its sixteen fingers (by the

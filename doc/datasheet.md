@@ -173,8 +173,9 @@ of the package model, a channel held high or low moves 138.2 to 214.2 uA peak to
 other three run their own patterns, against the 100 uA that the crosstalk budget allows. `make array` swept the
 cathode's inductance on the static victim: at 0.1 nH it moved 60.8 to 80.9 uA over the four corners, and at 0.2 nH
 it missed at ss_cold (102.8 uA) and met elsewhere (the array note, run before the vdda decoupling, driver
-extracted). With the vdda decoupling and 0.1 nH it moved 58.4 to 81.1 uA, and a disabled channel, which lights in
-spikes at 0.5 nH, carried at most 0.27 uA at the hot corners while the others' levels moved at most 89.0 uA.
+extracted). With the vdda decoupling and 0.1 nH (commit f080531) it moved 58.4 to 81.1 uA, and a disabled
+channel, which lights in spikes at 0.5 nH, carried at most 0.27 uA at the hot corners while the others' levels moved
+at most 89.0 uA.
 
 | quantity | condition | ss_hot | ff_hot | limit | run, netlist |
 |---|---|---|---|---|---|
