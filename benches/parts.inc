@@ -9,6 +9,15 @@ rinp inp_source inp 50
 rinn inn_source inn 50
 .ends input_source
 
+* INPUT LEGS FROM VDDA
+* As input_source, but the legs swing with the supply they sit on, so they rise and fall with vdda.
+.subckt supplied_source vdda data inp inn
+binp inp_open 0 v=v(vdda)*(1+{swing/vdd}*v(data))
+binn inn_open 0 v=v(vdda)*(1-{swing/vdd}*v(data))
+rinp inp_open inp 50
+rinn inn_open inn 50
+.ends supplied_source
+
 * REFERENCE
 * 50 uA from vdda that stops pushing as the pin nears vdda and sinks at most 50 uA above it, like a mirror's drain,
 * so cutting the reference is safe and leaves the pin at vdda.

@@ -3,15 +3,6 @@ RICSEL sequence: vddh with vdda absent from the start (xabsent), and vdda lost w
 .include ../circuit/ricsel.sp
 .include parts.inc
 
-* INPUT LEGS FROM VDDA
-* As input_source, but the legs and the pd driver swing with the supply they sit on, so they fall with vdda.
-.subckt supplied_source vdda data inp inn
-binp inp_open 0 v=v(vdda)*(1+{swing/vdd}*v(data))
-binn inn_open 0 v=v(vdda)*(1-{swing/vdd}*v(data))
-rinp inp_open inp 50
-rinn inn_open inn 50
-.ends supplied_source
-
 .param loss=200n fall=10n late=4.5u stop=5u
 
 * VDDA ABSENT FROM THE START

@@ -374,6 +374,20 @@ def run_wake(arguments):
     return 0
 
 
+def run_powerup(arguments):
+    time, columns = read_table(arguments.waveform, ["iheld", "iearly"])
+    for column, name, release in (("iheld", "wake_ns", arguments.held_release_ns),
+                                  ("iearly", "early_wake_ns", arguments.early_release_ns)):
+        try:
+            settle, final = wake(time, columns[column], release * 1e-9, DESIGN_ONE)
+        except MeasureError as error:
+            print(f"{name} not measured: {error}")
+            continue
+        print(f"{name} = {settle * 1e9:.6g}")
+        print(f"{name.replace('_ns', '_final_ma')} = {final * 1e3:.6g}")
+    return 0
+
+
 def run_ripple(arguments):
     period, first, bits = read_stimulus(arguments.stimulus)
     time, columns = read_table(arguments.waveform, ["ivcsel"])
@@ -400,6 +414,11 @@ def main(argv=None):
     three.add_argument("waveform")
     three.add_argument("stimulus")
     three.set_defaults(handler=run_ripple)
+    four = commands.add_parser("powerup", help="wake-up times, data high, of a release after the hold and of an early one")
+    four.add_argument("waveform")
+    four.add_argument("--held-release-ns", type=float, required=True)
+    four.add_argument("--early-release-ns", type=float, required=True)
+    four.set_defaults(handler=run_powerup)
     arguments = parser.parse_args(argv)
     try:
         return arguments.handler(arguments)

@@ -286,6 +286,48 @@ def test_wake_command_omits_a_failed_figure(tmp_path, capsys):
     assert "wake_low_ns not measured" in out
 
 
+
+def _printed(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+def _powerup_table(path, held_settle, early_settle, held_release=1050e-9, early_release=200e-9):
+    time = numpy.arange(0, 1430e-9, 0.1e-9)
+    iheld = numpy.where(time < held_release + held_settle, 0.0, 4.65e-3)
+    iearly = numpy.where(time < early_release + early_settle, 0.0, 4.65e-3)
+    waveforms.write_table(path, time, iheld=iheld, iearly=iearly)
+
+
+@pytest.mark.parametrize("held, early", [(80, 280), (280, 80)])
+def test_powerup_command_reads_each_release_from_its_own_time(tmp_path, capsys, held, early):
+    _powerup_table(tmp_path / "powerup.txt", held * 1e-9, early * 1e-9)
+    assert measure.main(["powerup", str(tmp_path / "powerup.txt"), "--held-release-ns", "1050",
+                         "--early-release-ns", "200"]) == 0
+    figures = _printed(capsys.readouterr().out)
+    assert figures["early_wake_ns"] == pytest.approx(early, abs=0.2)
+    assert figures["wake_ns"] == pytest.approx(held, abs=0.2)
+
+
+def test_powerup_command_omits_a_dark_channel(tmp_path, capsys):
+    time = numpy.arange(0, 1430e-9, 0.1e-9)
+    early = numpy.where(time < 300e-9, 0.0, 4.65e-3)
+    waveforms.write_table(tmp_path / "powerup.txt", time, iheld=numpy.zeros_like(time), iearly=early)
+    assert measure.main(["powerup", str(tmp_path / "powerup.txt"), "--held-release-ns", "1050",
+                         "--early-release-ns", "200"]) == 0
+    out = capsys.readouterr().out
+    assert "wake_ns not measured" in out
+    assert "wake_ns" not in _printed(out)
+    assert _printed(out)["early_wake_ns"] == pytest.approx(100, abs=0.2)
+
+
+def test_powerup_command_fails_without_its_columns(tmp_path, capsys):
+    time = numpy.arange(0, 1430e-9, 0.1e-9)
+    waveforms.write_table(tmp_path / "powerup.txt", time, ihigh=numpy.zeros_like(time), ilow=numpy.zeros_like(time))
+    assert measure.main(["powerup", str(tmp_path / "powerup.txt"), "--held-release-ns", "1050",
+                         "--early-release-ns", "200"]) == 1
+    assert "iheld" in capsys.readouterr().err
+
+
 # SUPPLY RIPPLE
 
 PERIOD_BITS = prbs.prbs7()
