@@ -264,6 +264,9 @@ Minor
      - wakeup prints the stray charge, held to 10 pC at every corner by the row dark_wake. Runs in CI at every
        corner. The clean-clone CI run at commit 4bf60b6, with the driver extracted, gave 0.03 to 0.11 pC and a
        data-high wake-up of 64.4 to 86.3 ns.
+   * - pd released 150 ns after a 50 ns ramp of both supplies woke in 273.3 ns at ss_hot, since vcp parks slowly.
+     - The datasheet asks for pd held 1 us after power-up.
+     - powerup, row powerup_wake, every corner in CI.
 
 Review of the drawn driver and of the plan for four channels
 ============================================================

@@ -31,7 +31,7 @@ currents, among them the 200 uA references of the driver, and makes the channel'
 | port | direction | domain | function |
 |---|---|---|---|
 | inp, inn | input | vdda | CML data, 50 ohm to vdda on each pin, 400 to 800 mVppd; inp above inn lights the VCSEL |
-| pd | input | vdda | power-down, asserted high |
+| pd | input | vdda | power-down, asserted high; hold it high for at least 1 us after vdda and vddh are both within range |
 | iref | input | vdda | 50 uA reference current, sunk by the macro; cut in power-down |
 | out | output | vddh | VCSEL anode; the cathode goes to vss |
 | vdda | supply | | 1.2 V core |
@@ -60,11 +60,12 @@ commit e3d8e5d, which integrates that bench by the trapezoidal rule. A is the ea
 a10dee9, kept where B has no figure. D is the clean-clone run at commit 315ee22, on the same one-channel circuit, in
 which prbs measures one whole PRBS7 period instead of two and match runs at reltol 1e-3. D reproduced every figure of
 B and C in this table to its last digit, or within 0.1 ps, 0.1 mW and 0.001 mA, except the two mismatch rows,
-which are D's.
+which are D's. E is `signoff sim signoff/ricsel.toml powerup` at the four corners, and at ss_hot with
+`--at vdd=1.26`, at commit c779479.
 "Extracted" means the whole circuit with the driver simulated from its drawn layout (capacitance only) and the other
 blocks as schematics with junction areas and estimated wire loads. Typical is tt; minimum and maximum are taken over
 the four corners. The input swing is 400 mVppd at the pins unless a row says otherwise. The pattern benches start
-awake and settled; the wake-up bench starts asleep.
+awake and settled; the wake-up bench starts asleep and settled.
 
 | quantity | condition | minimum | typical | maximum | unit | run, netlist |
 |---|---|---|---|---|---|---|
@@ -79,6 +80,7 @@ awake and settled; the wake-up bench starts asleep.
 | delay, input pins to VCSEL current | mean of the mid-level crossings | 140.3 | 140.3 | 153.3 | ps | B, extracted |
 | active power | vdda and vddh, PRBS7, VCSEL included | 32.3 | 35.3 | 38.1 | mW | B, extracted |
 | wake-up | from pd release, data high, to within 5% | 64.4 | 71.4 | 86.3 | ns | B, extracted |
+| wake-up after power-up | pd released 1 us after a 50 ns ramp of both supplies, data high, to within 5% | 54.5 | 58.7 | 80.1 | ns | E, extracted |
 | rail start-up | from pd release, data low, to within 5% | 70.7 | 76.7 | 91.4 | ns | B, extracted |
 | stray charge at release | data low, charge above the zero level | 0.03 | 0.05 | 0.11 | pC | B, extracted |
 | power-down current | vdda and vddh, pd high | 0.005 | 0.006 | 0.028 | uA | B, extracted |
@@ -114,7 +116,7 @@ the delay grows from 141.3 to 153.3 ps at 400 mVppd (12.1 ps, 1.8 mm of light's 
 pd is asserted high and comes from a driver that swings to vdda. While it is high, every tail is cut by an hv
 footer, the lv mirror gates park to vss, the PMOS source's gate parks to vddh, vrail parks to vss, and vcn and vcp
 park to vpark, which the core holds at vdda while vdda is present. The reference pin is cut, so the 50 uA source only needs compliance to sit at vdda. The macro then draws
-at most 0.025 uA from both supplies together at ff_hot.
+at most 0.028 uA from both supplies together at ff_hot.
 
 At release the bias tree starts first and the driver's mirror gates follow it. The rail holds the PMOS source's gate
 at vddh until its replica output has passed half of vdda, and keeps the driver parked on a copy of vcn for about
@@ -125,11 +127,24 @@ settles at the zero level within 91.4 ns (run B). A channel of the array enabled
 (below). At assertion the PMOS source parks on pdh, and pdl, which cuts the modulation tail, is taken from pdh, so
 the source parks first and the VCSEL does not rise above the one level while the macro falls asleep.
 
+These wake-up figures hold from a settled power-down, so pd must stay high for at least 1 us after vdda and vddh are
+both within range. vcp, the PMOS cascode gate, is decoupled to vddh by 6 pF, so a supply ramp lifts it toward vddh,
+and its park switch is weak so that the source gate parks first. One microsecond after vdda and vddh ramped together
+from 0 V in 50 ns with pd high, vcp is within 23 mV of vpark at every corner, and a release then wakes the macro with
+data high in 54.5 to 80.1 ns (run E). A release 150 ns after the same ramp leaves vcp to come down to its working
+level on its 50 uA branch. The current overshoots its final value by 13% at ss_cold and 11% at ss_hot before it
+settles, and the wake-up takes 200.4 ns at ss_cold and 273.3 ns at ss_hot, past the specification's 200 ns (75.8 ns
+at tt and 59.8 ns at ff_hot). At ss_hot with vdda at 1.26 V and vddh at 3.135 V, the release after the hold wakes in
+76.2 ns and the early one in 289.9 ns. Each channel of the array parks its own vcp through the same switch; no array
+bench ramps the supplies.
+
 With vddh present and vdda absent the level shifter falls into power-down, whether vdda never came or was lost while
 awake. vpark then comes from a ladder on vddh at 0.55 to 0.69 V, so the dummy cascode holds at most 3.15 V from
 drain to gate once parked (ff_hot, vdda lost), and vddh draws at most 0.60 uA while the VCSEL carries under a
 nanoampere (bench sequence, run C). In the 1.2 to 2.5 us between the loss of vdda and the park, the dummy cascode
-reaches 3.46 V at ff_hot, and with vdda lost the dummy side's lv switch drain stays at up to 1.65 V (below, unmet).
+reaches 3.46 V at ff_hot, and with vdda lost the dummy side's lv switch drain stays at up to 1.65 V. A fast
+power-up of both supplies with pd high also takes that drain past 1.5 V at ss_cold, to 1.64 V from drain to source
+after the 50 ns ramp of run E. Both stand below, unmet.
 
 ## Input range and reference
 
@@ -150,7 +165,7 @@ a line that the channels share. ricsel is the same core with one tap and one cha
 |---|---|---|---|
 | inp[k], inn[k] | input | vdda | CML data of channel k, as in one channel |
 | en[k] | input | vdda | channel k enabled, asserted high |
-| pd | input | vdda | power-down of the whole array, asserted high |
+| pd | input | vdda | power-down of the whole array, asserted high; hold it high for at least 1 us after vdda and vddh are both within range |
 | iref | input | vdda | one 50 uA reference for the array |
 | out[k] | output | vddh | anode of VCSEL k; the common cathode goes to vss |
 | vdda, vddh, vss | supply | | shared by the four channels |
@@ -224,7 +239,7 @@ These figures stand open in signoff/pending, each with its best figure and the a
 | tail flatness | within 3% over its drain range | about 5.5% per 100 mV | the lv tail; an hv tail held 2.6% but does not fit the driver's area as drawn |
 | modulation within 5% at the crossings | 3.135 to 3.465 mA | 3.073 to 3.545 mA | the tail's slope and the off switch at three passives crossings, inside the specification's 10% |
 | rail release stress | hv device at most vddh | 3.513 V, 48 mV over vddh for about 1 ns at ff_hot | the pre-amplifier outputs pull vrail below vss about 20 ns after release |
-| lv switch drain with vdda lost | at most 1.5 V | up to 1.65 V (ss_cold) | the dummy-side switch drain is left charged when vdda falls while awake |
+| lv switch drain with vdda lost or at a fast power-up | at most 1.5 V | up to 1.65 V (ss_cold) | the dummy-side switch drain is left charged when vdda falls while awake, and a 50 ns ramp of both supplies with pd high couples into it at ss_cold (1.64 V) |
 | array modulation within 5% | 3.135 to 3.465 mA | 3.046 mA (ss_cold, make array) and 3.086 mA (ss_hot, D) | the one channel's spread over corners and swings, and the others' edges through the package; three attempts recorded |
 | static victim, package model's 0.5 nH | 100 uA pp | 138.2 to 214.2 uA | the common cathode's ring, which the supply wires prolong; met at 0.1 nH |
 | running channels beside a disabled one | 100 uA pp | 159.0 to 273.3 uA | as the static victim; 89.0 uA at 0.1 nH at ss_hot |
